@@ -1,0 +1,42 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build gmid generated test pytest signoff sim clean
+
+all: build
+
+build: gmid rtl generated
+
+gmid: build/gmid/.done
+
+build/gmid/.done: navmdac/gmid.py
+	for device in nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt; do \
+		$(PYTHON) -m navmdac.gmid --device $$device --out build/gmid & \
+	done; wait
+	test $$(ls build/gmid/*.csv | wc -l) -eq 12
+	touch $@
+
+# committed bench inputs, rewritten from their generators and compared
+generated:
+	mkdir -p build/generated
+	$(PYTHON) -m navmdac.supply build/generated/logic_sink.inc
+	$(PYTHON) -m navmdac.conversions stage-input build/generated/stage_input.inc
+	cmp build/generated/logic_sink.inc bench/logic_sink.inc
+	cmp build/generated/stage_input.inc bench/stage_input.inc
+
+include rtl/rtl.mk
+
+test: build pytest logic-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+sim: generated
+	signoff sim signoff/navmdac.toml stage --corner tt --out build/sim
+
+clean:
+	rm -rf build

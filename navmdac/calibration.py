@@ -1,0 +1,297 @@
+"""Calibration bench: the co-simulated search, the conversions at the code it keeps, and the cross-temperature case."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import conversions, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+RESET_CYCLES = 2
+SEARCH_CYCLES = 40
+TEMPERATURE_ENDS = (-40.0, 85.0)
+SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
+         "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
+
+
+class BenchError(Exception):
+    """A simulation of this bench failed or gave nothing to judge."""
+
+
+@dataclass
+class Setting:
+    folder: Path
+    header: str
+    netlist: Path
+    temp: float
+    vdd: float
+    clock: conversions.Clock
+
+
+def setting_from_environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"the bench runs under signoff, which sets {missing}") from None
+    frequency = float(os.environ.get("SIGNOFF_FCLK", "10e6"))
+    return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency))
+
+
+def far_end(temp):
+    """The end of the temperature range farther from the corner's temperature."""
+    return max(TEMPERATURE_ENDS, key=lambda end: abs(end - temp))
+
+
+def header_at(header, temp):
+    lines = [line for line in header.splitlines() if not line.lower().startswith(".temp")]
+    return "\n".join(lines + [f".temp {temp}"])
+
+
+def common(setting, temp):
+    clock = setting.clock
+    return f"""{header_at(setting.header, temp)}
+.include {setting.netlist}
+.include {ROOT}/netlist/navmdac_stage.spice
+.include {ROOT}/netlist/navmdac_flash.spice
+.include {ROOT}/bench/harness.inc
+.include {ROOT}/bench/logic_sink.inc
+
+* shared supply, logic sink, probe at the stage's own pin
+vsupply supply 0 {{vdd}}
+rsupply supply shared 1
+xlogic shared 0 navmdac_logic_sink
+vprobe shared vdd 0
+
+* references and input
+vrefp_source refp_source 0 {{vrefp}}
+rrefp refp_source vrefp 20
+vrefn_source refn_source 0 {{vrefn}}
+rrefn refn_source vrefn 20
+rinp source_p vinp 200
+rinn source_n vinn 200
+
+* phases
+xphases p1 p1e p2 p2e cal_strobe sample sample_b top top_b navmdac_phases level={{vdd}}
++ period={clock.period:.4e} phase={clock.phase:.4e} strobe_at={clock.strobe_rise:.4e}
+
+xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal trim3 trim2 trim1 trim0 cmp_cal d2 d1 d0 vdd 0
++ navmdac_stage
+
+* next stage
+vnext_cm next_cm 0 {{(vrefp + vrefn) / 2}}
+xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
+cd2 d2 0 5f
+cd1 d1 0 5f
+cd0 d0 0 5f
+"""
+
+
+def searched(setting, temp, inputs, name):
+    """Deck of a run whose logic searches from reset; the input follows inputs cycle by cycle."""
+    clock = setting.clock
+    positive, negative = conversions.input_pwl(inputs, clock)
+    release = (RESET_CYCLES - 0.5) * clock.period
+    return f"""* navmdac calibration: search at {temp} C
+{common(setting, temp)}
+vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
+vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
+vreset rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.3e-9:.4e} {{vdd}})
+.include {ROOT}/bench/cal_logic.inc
+xcal p1 rst_n cmp_cal trim3 trim2 trim1 trim0 cal done flag shared 0 navmdac_cal_logic
+{control(len(inputs) * clock.period, name)}"""
+
+
+def fixed(setting, temp, inputs, code, name):
+    """Deck of a run at a fixed trim code with calibration off."""
+    clock = setting.clock
+    positive, negative = conversions.input_pwl(inputs, clock)
+    buffers = "\n".join(f"xtrim{bit} {'shared' if code >> bit & 1 else '0'} 0 0 shared shared trim{bit} sky130_fd_sc_hd__buf_2"
+                        for bit in range(4))
+    return f"""* navmdac calibration: conversions at code {code}, {temp} C
+{common(setting, temp)}
+vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
+vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
+{buffers}
+xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
+vreset rst_n 0 0
+rdone done 0 1meg
+rflag flag 0 1meg
+{control(len(inputs) * clock.period, name)}"""
+
+
+def control(stop, name):
+    return f""".option method=gear
+.tran 0.1n {stop:.4e} 0 0.2n
+.control
+set num_threads=1
+save {SAVED}
+run
+write {name}.raw {SAVED}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, deck):
+    """Run ngspice on the deck in the folder and return its raw file. Any failure raises BenchError."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {found[0] if found else 'see the log'}; see {log}")
+    try:
+        return measure.read_raw(folder / f"{name}.raw")
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+@dataclass
+class Search:
+    cycles: float
+    flag: int
+    code: int
+
+
+def read_search(raw, setting):
+    """Cycles from reset release to done, the flag, and the code the logic keeps."""
+    clock, supply = setting.clock, setting.vdd
+    time = np.real(raw.time)
+    done = np.real(raw["v(done)"])
+    release = (RESET_CYCLES - 0.5) * clock.period
+    rising = np.nonzero((done[1:] > supply / 2) & (done[:-1] <= supply / 2))[0]
+    moments = time[rising + 1]
+    moments = moments[moments > release]
+    end = release + SEARCH_CYCLES * clock.period + clock.period / 2
+    if len(moments) == 0 or moments[0] > end:
+        cycles = float("nan")
+    else:
+        cycles = float(np.ceil((moments[0] - release) / clock.period - 0.5))
+    settled = release + (SEARCH_CYCLES + 0.5) * clock.period
+    flag = int(measure.sample(raw, "v(flag)", settled)[0] > supply / 2)
+    code = measure.code_from_bits(*(measure.sample(raw, f"v(trim{bit})", settled)[0] for bit in (3, 2, 1, 0)),
+                                  threshold=supply / 2)
+    return Search(cycles, flag, code)
+
+
+def power_mw(raw, start, stop):
+    """The stage's own supply and reference power, averaged over whole cycles."""
+    time = np.real(raw.time)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise BenchError("the power window holds too few points")
+
+    def current_into(name):
+        return -np.real(raw[name]) if name != "i(vprobe)" else np.real(raw[name])
+
+    total = (np.real(raw["v(vdd)"]) * current_into("i(vprobe)")
+             + np.real(raw["v(vrefp)"]) * current_into("i(vrefp_source)")
+             + np.real(raw["v(vrefn)"]) * current_into("i(vrefn_source)"))
+    return float(np.trapezoid(total[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3)
+
+
+def bias_current_ua(setting, temp, code):
+    """Amplifier bias current at the code, from the bias block alone after a supply ramp, into the core's diode level."""
+    buffers = "\n".join(f"xtrim{bit} {'vdd' if code >> bit & 1 else '0'} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2"
+                        for bit in range(4))
+    deck = f"""* navmdac bias current at code {code}
+{header_at(setting.header, temp)}
+.include {setting.netlist}
+vsupply vdd 0 pwl(0 0 1u {{vdd}})
+{buffers}
+xbias trim3 trim2 trim1 trim0 ibn ibp icomp vdd 0 navmdac_bias
+vload_n ibn 0 0.6
+vload_p vdd ibp 0.6
+.tran 10n 4u
+.control
+set num_threads=1
+save i(vload_n) i(vload_p)
+run
+meas tran bias_n avg i(vload_n) from=3.5u to=4u
+meas tran bias_p avg i(vload_p) from=3.5u to=4u
+.endc
+.end
+"""
+    path = setting.folder / "bias.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
+    (setting.folder / "bias.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR.search(done.stdout):
+        raise BenchError("ngspice failed on the bias run; see bias.log")
+    try:
+        found = measure.read_printed(done.stdout)
+    except measure.MeasureError as error:
+        raise BenchError(f"bias run: {error}") from None
+    return float(found["bias_n"][-1]) * 1e6
+
+
+def run(setting):
+    folder, clock = setting.folder, setting.clock
+    points = conversions.calibration_points()
+    lead = RESET_CYCLES + SEARCH_CYCLES
+    search_inputs = [-conversions.FULL_SCALE] * lead
+    converted, measured = conversions.schedule(points, lead=0)
+    cross_temp = far_end(setting.temp)
+
+    # search and conversions at the corner; search alone at the far end
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        main = pool.submit(simulate, folder, "search", searched(setting, setting.temp, search_inputs + converted, "search"))
+        cross = pool.submit(simulate, folder, "cross_search", searched(setting, cross_temp, search_inputs, "cross_search"))
+        main_raw, cross_raw = main.result(), cross.result()
+
+    found = read_search(main_raw, setting)
+    found_cross = read_search(cross_raw, setting)
+    start = lead * clock.period
+    results = conversions.read_conversions(main_raw, [lead + cycle for cycle in measured], clock)
+    error_mv, errors = conversions.judge(results)
+    print("conversions at the corner after its own search")
+    conversions.report(results, errors)
+    power = power_mw(main_raw, start, start + len(converted) * clock.period)
+
+    # conversions at the corner with the code found at the far end
+    lead_fixed = RESET_CYCLES
+    fixed_inputs = [-conversions.FULL_SCALE] * lead_fixed + converted
+    cross_raw = simulate(folder, "cross_convert", fixed(setting, setting.temp, fixed_inputs, found_cross.code, "cross_convert"))
+    results_cross = conversions.read_conversions(cross_raw, [lead_fixed + cycle for cycle in measured], clock)
+    error_cross_mv, errors_cross = conversions.judge(results_cross)
+    print(f"conversions at the corner with the code found at {cross_temp:g} C")
+    conversions.report(results_cross, errors_cross)
+
+    bias = bias_current_ua(setting, setting.temp, found.code)
+    print(f"cycles = {found.cycles}")
+    print(f"flag = {found.flag}")
+    print(f"code = {found.code}")
+    print(f"cross_cycles = {found_cross.cycles}")
+    print(f"cross_flag = {found_cross.flag}")
+    print(f"cross_code = {found_cross.code}")
+    print(f"bias_ua = {bias:.3f}")
+    print(f"power_mw = {power:.4f}")
+    print(f"residue_error_mv = {error_mv:.4f}")
+    print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
+
+
+def main():
+    argparse.ArgumentParser(description="calibration bench, run by signoff").parse_args()
+    try:
+        run(setting_from_environment())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"calibration bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
