@@ -107,7 +107,7 @@ def searched(setting, temp, inputs, name):
 vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
 vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
 vreset rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.3e-9:.4e} {{vdd}})
-.include {ROOT}/bench/cal_logic.inc
+{logic_text(setting.folder)}
 xcal p1 rst_n cmp_cal trim3 trim2 trim1 trim0 cal done flag shared 0 navmdac_cal_logic
 {control(len(inputs) * clock.period, name)}"""
 
@@ -128,6 +128,21 @@ vreset rst_n 0 0
 rdone done 0 1meg
 rflag flag 0 1meg
 {control(len(inputs) * clock.period, name)}"""
+
+
+def logic_text(folder):
+    """The d_cosim subcircuit, its compiled logic linked into the run folder: ngspice lowers the case of sim_args."""
+    compiled = ROOT / "build/rtl/navmdac_cal_cosim.vvp"
+    if not compiled.is_file():
+        raise BenchError(f"{compiled} is missing: run make rtl")
+    link = folder / "navmdac_cal_cosim.vvp"
+    if not link.is_symlink():
+        link.symlink_to(compiled)
+    text = (ROOT / "bench/cal_logic.inc").read_text()
+    text, count = re.subn(r'sim_args=\["\$ROOT/build/rtl/navmdac_cal_cosim.vvp"\]', 'sim_args=["./navmdac_cal_cosim.vvp"]', text)
+    if count != 1:
+        raise BenchError("bench/cal_logic.inc does not name build/rtl/navmdac_cal_cosim.vvp in its sim_args")
+    return text
 
 
 def control(stop, name):

@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan, and again in a second pass that worked cases through the sequences. Every finding below was fixed in the design or is still listed in ``signoff/pending``. No limit was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - D1
+     - The calibration strobe came only 7 ns after the DAC switches closed, so a pass needed tau < 5.05 ns while the amplifier was sized for 7 ns. At slow_cold tau grows about 1.2 times and every code fails.
+     - high
+     - In calibration the decode forces its select and crossing within 1 ns of p2 and the DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 10 ns. Code 15 is sized for tau <= 4.6 ns at slow_cold, and the top comparator aims at 20 mV worst offset.
+     - calibration bench at every corner (calibration_found, residue_error); the run with +-60 mV forced at the top comparator's input at slow_cold and fast_hot, in the design notes
+   * - D2
+     - A first pass at code 15 was raised by one and wrapped to 0, leaving a third of the current and 7 to 27 mV of residue error while the flag stayed low.
+     - high
+     - The kept code saturates at 15.
+     - directed logic test (first pass at code 15 keeps 15 with the flag low)
+   * - D3
+     - The crossing followed the middle comparator during calibration. With the input at the negative end the residue headed for 3.2 V, code 0 passed and trim 1 was kept.
+     - medium
+     - xs = p2 and (code >= 4 or cal), xc = p2 and code <= 3 and not cal, so the forced code sets the crossing too.
+     - calibration bench, which holds the stage input at the negative full scale during the search
+   * - D4
+     - Each non-dominant pole was put at 2.2 times the loop bandwidth, which gives 65 degrees for one pole only. The amplifier has three such poles in series.
+     - medium
+     - The summed lag of all non-dominant poles is budgeted at 25 degrees or less at code 15, 0.5 pF and fast_hot.
+     - loop bench (phase_margin, every trim code, 0.5 and 2 pF, every corner)
+   * - D5
+     - Power was read at the bench's supply, which also feeds the 1 mA sink standing for the shared logic.
+     - medium
+     - power_mw is the current through a 0 V probe between the shared node and the stage's vdd pin, times VDD, plus the power drawn from vrefp and vrefn.
+     - power row (calibration bench)
+   * - D6
+     - The CPU estimate left out the comparator sweep, about 525 CPU minutes by ramps.
+     - medium
+     - The comparator threshold is found by bisection in one run. Calibration, residue and power share one bench.
+     - CI wall time, recorded in the design notes at every landing
+   * - D7
+     - The DAC path (4 kohm ladder taps and 0.5 to 1 kohm gates) gave about 2 ns into 0.8 pF, a second pole in the settling.
+     - medium
+     - The ladder is 2 kohm, the select and crossing gates are at most 250 ohm each at slow_cold, and the DAC path keeps tau <= 1 ns.
+     - block run of the DAC path step at slow_cold, in the design notes; residue_error
+   * - D8
+     - At 20 MS/s the window is 18 ns and needs tau <= 3.0 ns, while a strobe at p2 + 10 ns keeps a code with tau near 5 ns.
+     - low
+     - The strobe scales with the window, p2 + 5.4 ns at 20 MS/s.
+     - residue_20msps (stretch)
+   * - D9
+     - The switched-capacitor CMFB converges as (2/3)^n per cycle, about 15 cycles to 1 mV, not a few.
+     - low
+     - Accepted. It fits the 5 us start-up row.
+     - startup bench
