@@ -1,14 +1,12 @@
 navmdac top comparator threshold on the full ladder, found by bisection
+.include logic_sink.inc
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5
 
 * supply with the shared logic's sink
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
-* The sink draws 0.8 mA plus 1 ns spikes of 4 mA at the four clock edges, about 1 mA on average.
-isink vdd 0 0.8m
-isink_rise vdd 0 pulse(0 4m 0 0.3n 0.3n 0.7n 50n)
-isink_fall vdd 0 pulse(0 4m 47n 0.3n 0.3n 0.7n 50n)
+xlogic vdd 0 navmdac_logic_sink
 
 * references
 vrefp_source vrefp_source 0 {vrefp}

@@ -60,3 +60,38 @@ First review
      - low
      - Accepted. It fits the 5 us start-up row.
      - startup bench
+
+Second review
+-------------
+
+The second pass worked cases through the sequences. Each case was then run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - R1
+     - The calibrated residue was to be measured at region centres, where Vin = Vdac and the ideal residue is zero, after the outputs had been reset to VCM. Any time constant passes there, and eight residues on one side lose a common settling error to the offset removal.
+     - high
+     - The calibration bench converts both edges of every code's region, 90 mV inside each threshold, so the residues lie near +0.36 V and -0.36 V on every code. Each conversion follows a full-scale conversion from the other end of the range, and one offset is removed over all sixteen.
+     - calibration bench (residue_error, residue_error_cross); pytest case that every code reaches both signs
+   * - R2
+     - With all four stages calibrating at once, each stage samples its own taps 13 and 3, so the previous amplifier loses its 0.8 pF load and keeps too low a code.
+     - high
+     - Stages calibrate one at a time, with the next stage clocked in normal conversion and its cal low. This is a rule of use in the README's timing table, since the pipeline is not part of this IP. Every bench loads the stage with a next stage in normal mode.
+     - calibration bench, whose load is the next stage's input network in normal conversion
+   * - R3
+     - rst_n may be released as soon as VDD is valid, while the bias and common mode need up to 5 us. The search then tests codes on an amplifier that is not yet working and can keep a wrong code.
+     - high
+     - rst_n stays low for at least 5 us after VDD is valid, with the clocks running and trim 0 (README, timing table). The logic needs no change.
+     - startup bench (settle time, trim 0); one calibration run from a supply ramp with this hold, in the design notes
+   * - R4
+     - The decode outputs went idle when p2 fell, 3 ns before the p1 rise on which the correction logic would sample them, so a right residue would meet code 0.
+     - high
+     - The decode latches d2..d0 while p2 is high and holds them until the next p2 rise. The stage and calibration benches read the code 2 ns after the next p1 rise.
+     - stage bench (function_typical); pytest case that a code gone at p2 falling reads as 0

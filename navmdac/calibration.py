@@ -34,6 +34,8 @@ class Setting:
     temp: float
     vdd: float
     clock: conversions.Clock
+    offset_mv: float = 0.0
+    hold_us: float = 0.0
 
 
 def setting_from_environment():
@@ -45,7 +47,18 @@ def setting_from_environment():
     except KeyError as missing:
         raise BenchError(f"the bench runs under signoff, which sets {missing}") from None
     frequency = float(os.environ.get("SIGNOFF_FCLK", "10e6"))
-    return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency))
+
+    # review runs only, outside CI: see review() below
+    offset_mv = float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
+    hold_us = float(os.environ.get("SIGNOFF_HOLD_US", "0"))
+    return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency), offset_mv, hold_us)
+
+
+def reset_cycles(setting):
+    """Cycles with rst_n low: two, or for the start-up review the 1 us ramp and the hold after it, plus one."""
+    if not setting.hold_us:
+        return RESET_CYCLES
+    return int(np.ceil((1e-6 + setting.hold_us * 1e-6) / setting.clock.period)) + 1
 
 
 def far_end(temp):
@@ -58,17 +71,40 @@ def header_at(header, temp):
     return "\n".join(lines + [f".temp {temp}"])
 
 
+def stage_file(setting):
+    """The stage netlist, or for the offset review a copy with a source in series at the top comparator's residue input."""
+    stage = ROOT / "netlist/navmdac_stage.spice"
+    if not setting.offset_mv:
+        return stage
+    text = stage.read_text()
+    original = "xflash vinp vinn voutp voutn "
+    if text.count(original) != 1:
+        raise BenchError("the offset review cannot find the flash instance in navmdac_stage.spice")
+    text = text.replace(original, "xflash vinp vinn seen_p voutn ")
+    text = text.replace(".ends navmdac_stage", f"voffset_review voutp seen_p {setting.offset_mv / 1000:.4f}\n.ends navmdac_stage")
+    copy = setting.folder / "navmdac_stage_offset.spice"
+    copy.write_text(text)
+    return copy
+
+
+def supply_text(setting):
+    """A steady supply, or for the start-up review a ramp from zero in 1 us."""
+    if not setting.hold_us:
+        return "vsupply supply 0 {vdd}"
+    return "vsupply supply 0 pwl(0 0 1u {vdd})"
+
+
 def common(setting, temp):
     clock = setting.clock
     return f"""{header_at(setting.header, temp)}
 .include {setting.netlist}
-.include {ROOT}/netlist/navmdac_stage.spice
+.include {stage_file(setting)}
 .include {ROOT}/netlist/navmdac_flash.spice
 .include {ROOT}/bench/harness.inc
 .include {ROOT}/bench/logic_sink.inc
 
 * shared supply, logic sink, probe at the stage's own pin
-vsupply supply 0 {{vdd}}
+{supply_text(setting)}
 rsupply supply shared 1
 xlogic shared 0 navmdac_logic_sink
 vprobe shared vdd 0
@@ -101,7 +137,7 @@ def searched(setting, temp, inputs, name):
     """Deck of a run whose logic searches from reset; the input follows inputs cycle by cycle."""
     clock = setting.clock
     positive, negative = conversions.input_pwl(inputs, clock)
-    release = (RESET_CYCLES - 0.5) * clock.period
+    release = (reset_cycles(setting) - 0.5) * clock.period
     return f"""* navmdac calibration: search at {temp} C
 {common(setting, temp)}
 vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
@@ -109,7 +145,7 @@ vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
 vreset rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.3e-9:.4e} {{vdd}})
 {logic_text(setting.folder)}
 xcal p1 rst_n cmp_cal trim3 trim2 trim1 trim0 cal done flag shared 0 navmdac_cal_logic
-{control(len(inputs) * clock.period, name)}"""
+{control(clock.stop(len(inputs)), name)}"""
 
 
 def fixed(setting, temp, inputs, code, name):
@@ -127,7 +163,7 @@ xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
 vreset rst_n 0 0
 rdone done 0 1meg
 rflag flag 0 1meg
-{control(len(inputs) * clock.period, name)}"""
+{control(clock.stop(len(inputs)), name)}"""
 
 
 def logic_text(folder):
@@ -187,7 +223,7 @@ def read_search(raw, setting):
     clock, supply = setting.clock, setting.vdd
     time = np.real(raw.time)
     done = np.real(raw["v(done)"])
-    release = (RESET_CYCLES - 0.5) * clock.period
+    release = (reset_cycles(setting) - 0.5) * clock.period
     rising = np.nonzero((done[1:] > supply / 2) & (done[:-1] <= supply / 2))[0]
     moments = time[rising + 1]
     moments = moments[moments > release]
@@ -257,19 +293,31 @@ meas tran bias_p avg i(vload_p) from=3.5u to=4u
 def run(setting):
     folder, clock = setting.folder, setting.clock
     points = conversions.calibration_points()
-    lead = RESET_CYCLES + SEARCH_CYCLES
+    lead = reset_cycles(setting) + SEARCH_CYCLES
     search_inputs = [-conversions.FULL_SCALE] * lead
     converted, measured = conversions.schedule(points, lead=0)
     cross_temp = far_end(setting.temp)
+    if setting.offset_mv or setting.hold_us:
+        review(setting, search_inputs + converted, [lead + cycle for cycle in measured])
+        return
 
-    # search and conversions at the corner; search alone at the far end
+    # The far-end search and its conversions at the corner's temperature run beside the corner's own
+    # search and conversions, which keeps the bench's longest path near the corner's run alone.
+    lead_fixed = RESET_CYCLES
+    fixed_inputs = [-conversions.FULL_SCALE] * lead_fixed + converted
+
+    def far_end_case():
+        found_far = read_search(simulate(folder, "cross_search", searched(setting, cross_temp, search_inputs, "cross_search")), setting)
+        deck = fixed(setting, setting.temp, fixed_inputs, found_far.code, "cross_convert")
+        return found_far, simulate(folder, "cross_convert", deck)
+
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         main = pool.submit(simulate, folder, "search", searched(setting, setting.temp, search_inputs + converted, "search"))
-        cross = pool.submit(simulate, folder, "cross_search", searched(setting, cross_temp, search_inputs, "cross_search"))
-        main_raw, cross_raw = main.result(), cross.result()
+        cross = pool.submit(far_end_case)
+        main_raw = main.result()
+        found_cross, cross_raw = cross.result()
 
     found = read_search(main_raw, setting)
-    found_cross = read_search(cross_raw, setting)
     start = lead * clock.period
     results = conversions.read_conversions(main_raw, [lead + cycle for cycle in measured], clock)
     error_mv, errors = conversions.judge(results)
@@ -277,10 +325,6 @@ def run(setting):
     conversions.report(results, errors)
     power = power_mw(main_raw, start, start + len(converted) * clock.period)
 
-    # conversions at the corner with the code found at the far end
-    lead_fixed = RESET_CYCLES
-    fixed_inputs = [-conversions.FULL_SCALE] * lead_fixed + converted
-    cross_raw = simulate(folder, "cross_convert", fixed(setting, setting.temp, fixed_inputs, found_cross.code, "cross_convert"))
     results_cross = conversions.read_conversions(cross_raw, [lead_fixed + cycle for cycle in measured], clock)
     error_cross_mv, errors_cross = conversions.judge(results_cross)
     print(f"conversions at the corner with the code found at {cross_temp:g} C")
@@ -297,6 +341,21 @@ def run(setting):
     print(f"power_mw = {power:.4f}")
     print(f"residue_error_mv = {error_mv:.4f}")
     print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
+
+
+def review(setting, inputs, measured):
+    """Design review runs outside CI: the search and conversions at the corner alone, with a forced comparator
+    offset (design review D1) or from a supply ramp with rst_n held (second review, case 3)."""
+    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search"))
+    found = read_search(raw, setting)
+    results = conversions.read_conversions(raw, measured, setting.clock)
+    error_mv, errors = conversions.judge(results)
+    print(f"review run: offset {setting.offset_mv:g} mV at the top comparator, reset held {setting.hold_us:g} us after the ramp")
+    conversions.report(results, errors)
+    print(f"cycles = {found.cycles}")
+    print(f"flag = {found.flag}")
+    print(f"code = {found.code}")
+    print(f"residue_error_mv = {error_mv:.4f}")
 
 
 def main():

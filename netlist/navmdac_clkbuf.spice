@@ -11,10 +11,10 @@ xmn_p1_c p1_c p1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmp_p1_c p1_c p1_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_p1_t p1_t vdd p1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_p1_t p1_t vss p1_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_p1_d ph1 p1_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p1_d ph1 p1_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_p1_e ph1_b p1_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p1_e ph1_b p1_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p1_d ph1 p1_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p1_d ph1 p1_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p1_e ph1_b p1_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p1_e ph1_b p1_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 cph1 ph1 vss 20f $ wire
 cph1_b ph1_b vss 20f $ wire
 
@@ -27,10 +27,10 @@ xmn_p1e_c p1e_c p1e_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xmp_p1e_c p1e_c p1e_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_p1e_t p1e_t vdd p1e_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_p1e_t p1e_t vss p1e_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_p1e_d ph1e p1e_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p1e_d ph1e p1e_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_p1e_e ph1e_b p1e_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p1e_e ph1e_b p1e_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p1e_d ph1e p1e_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p1e_d ph1e p1e_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p1e_e ph1e_b p1e_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p1e_e ph1e_b p1e_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 cph1e ph1e vss 20f $ wire
 cph1e_b ph1e_b vss 20f $ wire
 
@@ -43,10 +43,10 @@ xmn_p2_c p2_c p2_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmp_p2_c p2_c p2_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_p2_t p2_t vdd p2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_p2_t p2_t vss p2_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_p2_d ph2 p2_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p2_d ph2 p2_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_p2_e ph2_b p2_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p2_e ph2_b p2_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p2_d ph2 p2_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p2_d ph2 p2_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p2_e ph2_b p2_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p2_e ph2_b p2_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 cph2 ph2 vss 20f $ wire
 cph2_b ph2_b vss 20f $ wire
 
@@ -59,10 +59,10 @@ xmn_p2e_c p2e_c p2e_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xmp_p2e_c p2e_c p2e_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_p2e_t p2e_t vdd p2e_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_p2e_t p2e_t vss p2e_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_p2e_d ph2e p2e_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p2e_d ph2e p2e_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_p2e_e ph2e_b p2e_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_p2e_e ph2e_b p2e_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p2e_d ph2e p2e_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p2e_d ph2e p2e_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_p2e_e ph2e_b p2e_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_p2e_e ph2e_b p2e_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 cph2e ph2e vss 20f $ wire
 cph2e_b ph2e_b vss 20f $ wire
 
@@ -75,10 +75,10 @@ xmn_cal_c cal_c cal_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xmp_cal_c cal_c cal_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_cal_t cal_t vdd cal_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_cal_t cal_t vss cal_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_cal_d cal_buf cal_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_cal_d cal_buf cal_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_cal_e cal_buf_b cal_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_cal_e cal_buf_b cal_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_cal_d cal_buf cal_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_cal_d cal_buf cal_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_cal_e cal_buf_b cal_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_cal_e cal_buf_b cal_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 ccal_buf cal_buf vss 20f $ wire
 ccal_buf_b cal_buf_b vss 20f $ wire
 
@@ -94,10 +94,10 @@ xmn_trin_c trin_c trin_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 xmp_trin_c trin_c trin_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_trin_t trin_t vdd trin_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_trin_t trin_t vss trin_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_trin_d track_in trin_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_trin_d track_in trin_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_trin_e track_in_b trin_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_trin_e track_in_b trin_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_trin_d track_in trin_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_trin_d track_in trin_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_trin_e track_in_b trin_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_trin_e track_in_b trin_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 ctrack_in track_in vss 20f $ wire
 ctrack_in_b track_in_b vss 20f $ wire
 
@@ -112,10 +112,10 @@ xmn_trcal_c trcal_c trcal_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xmp_trcal_c trcal_c trcal_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver, true side
 xmn_trcal_t trcal_t vdd trcal_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the predriver delay
 xmp_trcal_t trcal_t vss trcal_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, matches the predriver delay
-xmn_trcal_d track_cal trcal_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_trcal_d track_cal trcal_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmn_trcal_e track_cal_b trcal_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-xmp_trcal_e track_cal_b trcal_t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_trcal_d track_cal trcal_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_trcal_d track_cal trcal_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmn_trcal_e track_cal_b trcal_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
+xmp_trcal_e track_cal_b trcal_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 ctrack_cal track_cal vss 20f $ wire
 ctrack_cal_b track_cal_b vss 20f $ wire
 
@@ -126,8 +126,8 @@ xmn_st_b st_n st_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmp_st_b st_n st_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 4
 xmn_st_c st_c st_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver
 xmp_st_c st_c st_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
-xmn_st_d strobe st_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ driver, same as the phases
-xmp_st_d strobe st_c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, same as the phases
+xmn_st_d strobe st_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, same as the phases
+xmp_st_d strobe st_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, same as the phases
 cstrobe strobe vss 20f $ wire
 
 .ends navmdac_clkbuf

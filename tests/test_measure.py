@@ -152,3 +152,23 @@ def test_stage_schedule_steps_from_the_other_end():
     assert len(measured) == 22
     for cycle in measured:
         assert inputs[cycle - 1] * inputs[cycle] <= 0 and abs(inputs[cycle - 1]) == conversions.FULL_SCALE
+
+
+def one_conversion(tmp_path, held):
+    """A 10 MS/s conversion of +0.7 V: code 7 in p2, then either held or gone to 0 when p2 falls."""
+    clock = conversions.Clock(100e-9)
+    names = ["time", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(d2)", "v(d1)", "v(d0)", "v(vrefp)", "v(vrefn)", "v(vdd)"]
+    rows = []
+    for step in range(221):
+        time = step * 0.5e-9
+        bit = 1.8 if held or time < clock.p2_fall else 0.0
+        rows.append((time, 1.25, 0.55, 0.9, 0.9, bit, bit, bit, VREFP, VREFN, 1.8))
+    path = tmp_path / "conversion.raw"
+    write_raw(path, names, rows)
+    return conversions.read_conversions(measure.read_raw(path), [0], clock)[0]
+
+
+def test_code_is_read_after_the_next_p1_rise(tmp_path):
+    assert one_conversion(tmp_path, held=True).code == 7
+    assert one_conversion(tmp_path, held=False).code == 0
+    assert one_conversion(tmp_path, held=True).residue == pytest.approx(0.0)

@@ -1,0 +1,82 @@
+# navmdac
+
+navmdac is a self-calibrating 3-bit residue stage for a 9-bit pipelined ADC on SKY130 (sky130A). A seven-comparator flash on a res_high_po ladder decides the code, the same ladder supplies the DAC level, and a fully differential Castello-Gray class-AB switched-capacitor amplifier delivers 4(Vin − Vdac) to the next stage at 10 MS/s. One bit is redundant, so comparator errors up to 100 mV are corrected downstream. At power-up a SystemVerilog search, co-simulated with the transistors through d_cosim, sets the lowest amplifier bias that still settles. The stage follows the seed design, A 9 Bit 10 MHz A/D Macrocell (Burstein, 1987), sections 2 and 3, moved to 1.8 V and 130 nm.
+
+```
+              +---------------------------- navmdac_core ---------------------------+
+ vinp, vinn --+-> 4C bottom plates -> Castello-Gray OTA, C feedback, SC CMFB -------+-> voutp, voutn
+              +-----------^---------------^-----------------------^-----------------+   (next stage)
+                          | dach, dacl    | xs, xc                | ibn, ibp
+ vrefp, vrefn -> ladder --+               |                       |
+                  | taps  ^ sel1..sel7    |                       |
+ vinp, vinn --> flash ----+---> decode ---+---> d2 d1 d0          |
+ (residue in cal)  |      +------+                                |
+                   | cmp_cal                                      |
+                   v                                              |
+            navmdac_cal (SystemVerilog) -- trim[3:0] --> bias (constant-gm, start-up, trim)
+```
+
+Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`.
+
+## Results
+
+All figures below are from schematic netlists (no block is drawn yet), made by `signoff sim signoff/navmdac.toml BENCH --corner CORNER` on 2026-12-22. The other corners and every row that is not met are listed in `signoff/pending` with their figures. The run of record is the CI run, whose table is `build/signoff/navmdac/spec/table.md`.
+
+| Row | Figure | Limit | Corner | Source |
+|---|---|---|---|---|
+| function_typical (residue error, trim 15, 22 conversions) | FUNCTION_TT mV | at most 6.4 mV | tt | schematic, stage bench |
+| residue_error (after calibration, 16 conversions) | 0.71 mV | at most 6.4 mV | tt | schematic, calibration bench |
+| residue_error_cross (code found at −40 °C) | CROSS_TT mV | at most 6.4 mV | tt | schematic, calibration bench |
+| calibration_time | CYCLES_TT cycles | at most 40 | tt | schematic with the logic co-simulated |
+| calibration code found, and its bias current | CODE_TT, BIAS_TT µA | | tt | schematic with the logic co-simulated |
+| power with the calibrated code | POWER_TT mW | at most 4.4 mW | tt | schematic, calibration bench |
+| comparator_threshold (worst of 30 mismatch samples) | 8.50 mV | at most 60 mV | tt | schematic |
+| supply_rejection at 1 MHz (worst of 10 mismatch samples) | 29.5 dB, not met | at least 40 dB | tt | schematic |
+| phase_margin, every trim code (0.5 pF, 2 pF) | 78.4°, 86.0° | at least 55° | tt | schematic |
+| startup_time (−40 °C, 85 °C) | 2.20 µs, 2.00 µs | at most 5 µs | tt | schematic |
+| startup_bias (−40 °C, 85 °C) | 62.3 µA, 84.2 µA | at least 1 µA | tt | schematic |
+
+## Use
+
+```
+make sim     # one conversion sweep of the stage at typical; prints codes and residues
+make test    # builds from source, runs pytest, the logic test and signoff on every configuration
+```
+
+`make test` is what CI runs (`.ci/run`). It needs ngspice, Icarus Verilog (iverilog, vvp), Python 3 with numpy, matplotlib and pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.9 V ± 0.4 V each side, sampled on the input caps in p1 |
+| voutp, voutn | out | residue 4(Vin − Vdac), valid at the end of p2; drives the next stage's 4C and comparators |
+| vrefp, vrefn | in | ladder references, 1.3 V and 0.5 V; the ladder midpoint is the common mode (0.9 V) |
+| p1, p1e, p2, p2e | in | non-overlapping phases, 0.3 ns edges; p1e and p2e fall 1 ns before p1 and p2 |
+| cal_strobe | in | calibration strobe, rising at p2 + 10 ns (p2 + 5.4 ns at 20 MS/s), falling 5 ns after the next p1 rise |
+| cal | in | calibration mode, from navmdac_cal |
+| trim3..trim0 | in | amplifier bias code; current = I0·(15 + 2·code)/15 |
+| cmp_cal | out | top comparator decision, read by navmdac_cal on the p1 rise |
+| d2, d1, d0 | out | code of the selected DAC level |
+| vdd, vss | supply | 1.71 V to 1.89 V, shared with the chip's logic |
+
+The timing that a user of the stage must keep:
+
+| Rule | Value |
+|---|---|
+| d2..d0 valid | from p2 + 3 ns until the next p2 rise; the bits are latched at p2 falling. Capture them on the p1 rise that follows the conversion (50 ns of hold at 10 MS/s). |
+| Reset after power-up | rst_n of navmdac_cal stays low for at least 5 µs after VDD is valid, with the clocks running and trim 0. The bias and the common-mode loop need that time (startup bench), and a search that starts earlier can keep a wrong code. |
+| Calibrating a pipeline | the stages calibrate one at a time. While a stage calibrates, the stage after it is clocked in normal conversion with its cal low, so the amplifier sees the load that it drives in conversion. |
+| Calibration time | done rises at most 34 cycles after rst_n rises; flag high means no code settled and trim 15 is kept. |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `netlist/` | one subcircuit a file: stage, core, ota, ladder, comp, flash, decode, bias, clkbuf |
+| `rtl/`, `tb/` | calibration search, its d_cosim wrapper, and its directed Icarus test |
+| `bench/` | ngspice decks and included harness; generated inputs say so in their first line |
+| `navmdac/` | Python: gm/ID sweeps, conversion schedules, measurement, calibration bench |
+| `tests/` | pytest cases, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
+| `doc/` | design review table and design notes |
