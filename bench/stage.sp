@@ -28,8 +28,9 @@ xtrim2 shared 0 0 shared shared trim2 sky130_fd_sc_hd__buf_2
 xtrim1 shared 0 0 shared shared trim1 sky130_fd_sc_hd__buf_2
 xtrim0 shared 0 0 shared shared trim0 sky130_fd_sc_hd__buf_2
 xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
+xcal_test 0 0 0 shared shared cal_test sky130_fd_sc_hd__buf_2
 
-xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal trim3 trim2 trim1 trim0 cmp_cal d2 d1 d0 vdd 0
+xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal cal_test trim3 trim2 trim1 trim0 cmp_cal d2 d1 d0 vdd 0
 + navmdac_stage
 
 * next stage samples in our p2 and opens its top plates on our p2e

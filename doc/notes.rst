@@ -1,10 +1,49 @@
 Design notes
 ============
 
-Each design failure met while building the stage, with its cause and fix, and every attempt at a figure that still misses. Figures name the run that made them and say schematic, model or extracted.
+Each design failure met while building the stage, with its cause and fix, and every attempt at a figure that still misses. Figures name the run that made them and say schematic, model or extracted. Runs named ``signoff sim`` were made with ``signoff sim signoff/navmdac.toml BENCH --corner CORNER`` on the schematic netlists.
+
+Circuit failures
+----------------
+
+Calibration test cycle started with its load precharged
+   The first D1 run (below) found code 1 at slow_cold and fast_hot with +60 mV and with -60 mV forced at the top comparator's input, and the same code at tt. A block trace of the search at slow_cold showed why. The settle cycle repeated the test cycle's step, so the next stage's input caps and the comparator caps came into the test cycle holding +0.76 V. When p2 closed them onto our output, charge sharing carried the residue most of the way, and code 0 reached 0.6 V by p2 + 4 ns in the test cycle against p2 + 14 ns in the settle cycle. Every test passed at code 0, and code 1 then missed the residue row at slow_cold by a wide margin (33.7 mV, schematic). The logic now has a ``test`` output, high in the test cycle only, which reaches the stage as ``cal_test``. In the settle cycle the decode forces code 6, whose level equals the sampled taps 13 and 3, so the residue and the load sit at mid-scale when the test's step starts. In the test cycle it forces code 5 as before. This is the step that the strobe time was derived for. The crossing is straight in both cycles.
+
+Trim legs of uneven widths
+   The first trim legs were single devices of different widths, so the binary weights missed by the narrow-width effect. Every leg is now made of unit devices of one size.
+
+Trim mirror in triode
+   The nmos output mirror of the bias ran in triode at the top codes, because its cascode gate was set by a diode of the same length. A longer cascode diode (l = 8) now holds the mirror's Vds near 0.25 V at 60 uA.
 
 Bench and tool failures
 -----------------------
 
 Logic sink would not repeat
    The seeded sink that stands for the shared logic was first written as a 20-cycle PWL with ``r=0``. ngspice refuses ``r=`` on a current source ("unknown parameter (r)") and aborts the run. The generator now writes 250 cycles (25 us) outright, longer than any bench run.
+
+Logic sink time points collapsed
+   The generator printed the sink's times with five significant digits. Past 10 us the spikes' 0.5 ns steps rounded onto each other, and ngspice warned 600 times of non-increasing PWL points and dropped them. Times are now printed with seven digits, and the committed file was rewritten by its generator.
+
+Kit buffer missing from the calibration bench
+   The calibration bench is a command bench, and its ``cell`` list did not name sky130_fd_sc_hd__buf_2, which the logic's output bridges and the fixed-code runs use. Every calibration run stopped at once on an unknown subcircuit, and the calibration rows had no value in CI. The kit buffer is now listed.
+
+Search read past the end of its run
+   The far-end search run ended exactly at the time where the bench reads the kept code. At 20 MS/s the rounding put that time outside the run and the bench failed. Every run now ends a tenth of a period after the last time that is read.
+
+Code read while it was still guaranteed
+   The stage bench read d2..d0 at p2e falling, which would pass a decode whose outputs go idle when p2 falls. It now reads them 2 ns after the next p1 rise, where the correction logic takes them (second review, case 4).
+
+Loop bench scalars lost
+   The loop bench computed its margins with ``let`` after each ``ac``. Each analysis opens a new plot, so scalars defined before it vanished. The bench now defines them up front in the const plot.
+
+Design review runs
+------------------
+
+D1: calibration with the top comparator's offset forced
+   The calibration bench takes ``offset_mv`` from ``signoff sim --at offset_mv=60,-60``. It then puts a source of that value in series with the residue at the top comparator's input, in a copy of the stage netlist, and runs the search and the conversions at the corner only. Results are listed below.
+
+D7: DAC path step at slow_cold
+   ``bench/dac_path.sp`` steps the 4C bottom plates of both sides from the opposite reference to taps 15 and 1 through the select gates and the straight crossing gates, with the open gates and input switches hanging on the plates. At slow_cold the tail time constant is 0.55 ns on the dach side and 0.30 ns on the dacl side, and both plates are within 1 mV of their level 3.7 ns after the select edge (``signoff sim signoff/navmdac.toml dac_path --corner slow_cold``, schematic, ideal 0.3 ns select edges). The budget was 1 ns.
+
+Second review, case 3: calibration from a supply ramp
+   The calibration bench takes ``hold_us`` from ``signoff sim --at hold_us=5``. The supply then ramps from zero in 1 us, rst_n stays low for 1 us plus the hold with the clocks running, and the search and conversions follow. Results are listed below.

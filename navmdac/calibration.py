@@ -121,7 +121,7 @@ rinn source_n vinn 200
 xphases p1 p1e p2 p2e cal_strobe sample sample_b top top_b navmdac_phases level={{vdd}}
 + period={clock.period:.4e} phase={clock.phase:.4e} strobe_at={clock.strobe_rise:.4e}
 
-xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal trim3 trim2 trim1 trim0 cmp_cal d2 d1 d0 vdd 0
+xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal cal_test trim3 trim2 trim1 trim0 cmp_cal d2 d1 d0 vdd 0
 + navmdac_stage
 
 * next stage
@@ -144,7 +144,7 @@ vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
 vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
 vreset rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.3e-9:.4e} {{vdd}})
 {logic_text(setting.folder)}
-xcal p1 rst_n cmp_cal trim3 trim2 trim1 trim0 cal done flag shared 0 navmdac_cal_logic
+xcal p1 rst_n cmp_cal trim3 trim2 trim1 trim0 cal cal_test done flag shared 0 navmdac_cal_logic
 {control(clock.stop(len(inputs)), name)}"""
 
 
@@ -160,6 +160,7 @@ vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
 vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
 {buffers}
 xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
+xcal_test 0 0 0 shared shared cal_test sky130_fd_sc_hd__buf_2
 vreset rst_n 0 0
 rdone done 0 1meg
 rflag flag 0 1meg

@@ -1,9 +1,11 @@
 // Power-up search for the lowest amplifier bias code that still settles.
 // After reset we raise cal and step the trim code up from 0, giving each code one
 // settle cycle and one test cycle, and read the top comparator (cmp_cal) on the clock
-// edge that ends the test cycle. The first pass keeps one code above the tested one,
-// saturating at 15; a fail at code 15 raises flag. Either way done rises, cal falls,
-// and the outputs hold until the next reset.
+// edge that ends the test cycle. test is high through the test cycle only, so the stage
+// leaves its output and its load at mid-scale in the settle cycle and steps to full scale
+// in the test. The first pass keeps one code above the tested one, saturating at 15; a
+// fail at code 15 raises flag. Either way done rises, cal falls, and the outputs hold
+// until the next reset.
 
 `timescale 1ns / 1ps
 
@@ -13,6 +15,7 @@ module navmdac_cal (
     input  logic       cmp_cal,
     output logic [3:0] trim,
     output logic       cal,
+    output logic       test,
     output logic       done,
     output logic       flag
 );
@@ -31,9 +34,12 @@ module navmdac_cal (
             state <= IDLE;
             trim  <= 4'd0;
             cal   <= 1'b0;
+            test  <= 1'b0;
             done  <= 1'b0;
             flag  <= 1'b0;
         end else begin
+            test <= (state == SETTLE);
+
             case (state)
                 IDLE: begin
                     cal   <= 1'b1;

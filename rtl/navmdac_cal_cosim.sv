@@ -4,11 +4,12 @@
 
 module navmdac_cal_cosim (
     input  logic [2:0] in_bits,
-    output logic [6:0] out_bits
+    output logic [7:0] out_bits
 );
 
     logic [3:0] trim;
     logic       cal;
+    logic       test;
     logic       done;
     logic       flag;
 
@@ -18,10 +19,11 @@ module navmdac_cal_cosim (
         .cmp_cal(in_bits[0]),
         .trim   (trim),
         .cal    (cal),
+        .test   (test),
         .done   (done),
         .flag   (flag)
     );
 
-    assign out_bits = {trim, cal, done, flag};
+    assign out_bits = {trim, cal, test, done, flag};
 
 endmodule

@@ -9,6 +9,7 @@ module navmdac_cal_tb;
     logic       cmp_cal = 1'b0;
     logic [3:0] trim;
     logic       cal;
+    logic       test;
     logic       done;
     logic       flag;
 
@@ -26,6 +27,7 @@ module navmdac_cal_tb;
         .cmp_cal(cmp_cal),
         .trim   (trim),
         .cal    (cal),
+        .test   (test),
         .done   (done),
         .flag   (flag)
     );
@@ -56,8 +58,8 @@ module navmdac_cal_tb;
     endtask
 
     task automatic check_known(input string where);
-        check((^{trim, cal, done, flag}) !== 1'bx, $sformatf("unknown output %s: trim %b cal %b done %b flag %b",
-                                                              where, trim, cal, done, flag));
+        check((^{trim, cal, test, done, flag}) !== 1'bx,
+              $sformatf("unknown output %s: trim %b cal %b test %b done %b flag %b", where, trim, cal, test, done, flag));
     endtask
 
     // Resets the logic, runs a search that first passes at pass_at (16 for never), and
@@ -75,11 +77,12 @@ module navmdac_cal_tb;
         @(negedge clk);
         rst_n = 1'b0;
         #1;
-        check({trim, cal, done, flag} === 7'b0, $sformatf("%s: outputs in reset %b", name, {trim, cal, done, flag}));
+        check({trim, cal, test, done, flag} === 8'b0, $sformatf("%s: outputs in reset %b", name, {trim, cal, test, done, flag}));
 
         repeat (2) @(posedge clk);
         #1;
-        check({trim, cal, done, flag} === 7'b0, $sformatf("%s: outputs held in reset %b", name, {trim, cal, done, flag}));
+        check({trim, cal, test, done, flag} === 8'b0,
+              $sformatf("%s: outputs held in reset %b", name, {trim, cal, test, done, flag}));
 
         @(negedge clk);
         rst_n = 1'b1;
@@ -99,6 +102,7 @@ module navmdac_cal_tb;
                 in_test = (edges % 2 == 0);
                 expected_code = (edges - 1) / 2;
                 check(cal === 1'b1, $sformatf("%s: cal low during the search at edge %0d", name, edges));
+                check(test === in_test, $sformatf("%s: test %b at edge %0d, expected %b", name, test, edges, in_test));
                 check(trim === expected_code[3:0], $sformatf("%s: trim %0d at edge %0d, expected %0d", name, trim, edges,
                                                              expected_code));
             end
@@ -110,6 +114,7 @@ module navmdac_cal_tb;
         check(trim === keep[3:0], $sformatf("%s: kept trim %0d, expected %0d", name, trim, keep));
         check(flag === flag_expected, $sformatf("%s: flag %b, expected %b", name, flag, flag_expected));
         check(cal === 1'b0, $sformatf("%s: cal still high after done", name));
+        check(test === 1'b0, $sformatf("%s: test still high after done", name));
         $display("%s: trim %0d, flag %b, done at edge %0d", name, trim, flag, edges);
 
         // everything holds after done, whatever the comparator does
@@ -118,8 +123,8 @@ module navmdac_cal_tb;
             @(posedge clk);
             #1;
             check_known($sformatf("%s, after done", name));
-            check({trim, cal, done, flag} === {keep[3:0], 1'b0, 1'b1, flag_expected},
-                  $sformatf("%s: outputs moved after done: %b", name, {trim, cal, done, flag}));
+            check({trim, cal, test, done, flag} === {keep[3:0], 1'b0, 1'b0, 1'b1, flag_expected},
+                  $sformatf("%s: outputs moved after done: %b", name, {trim, cal, test, done, flag}));
         end
     endtask
 
@@ -145,7 +150,7 @@ module navmdac_cal_tb;
         #20;
         rst_n = 1'b0;
         #1;
-        check({trim, cal, done, flag} === 7'b0, $sformatf("asynchronous reset: outputs %b", {trim, cal, done, flag}));
+        check({trim, cal, test, done, flag} === 8'b0, $sformatf("asynchronous reset: outputs %b", {trim, cal, test, done, flag}));
         #20;
         rst_n = 1'b1;
 

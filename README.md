@@ -55,16 +55,17 @@ make test    # builds from source, runs pytest, the logic test and signoff on ev
 | p1, p1e, p2, p2e | in | non-overlapping phases, 0.3 ns edges; p1e and p2e fall 1 ns before p1 and p2 |
 | cal_strobe | in | calibration strobe, rising at p2 + 10 ns (p2 + 5.4 ns at 20 MS/s), falling 5 ns after the next p1 rise |
 | cal | in | calibration mode, from navmdac_cal |
+| cal_test | in | high in the test cycle of each calibration step, from navmdac_cal; low in conversion |
 | trim3..trim0 | in | amplifier bias code; current = I0·(15 + 2·code)/15 |
 | cmp_cal | out | top comparator decision, read by navmdac_cal on the p1 rise |
-| d2, d1, d0 | out | code of the selected DAC level |
+| d2, d1, d0 | out | code of the selected DAC level; 5 while cal is high |
 | vdd, vss | supply | 1.71 V to 1.89 V, shared with the chip's logic |
 
 The timing that a user of the stage must keep:
 
 | Rule | Value |
 |---|---|
-| d2..d0 valid | from p2 + 3 ns until the next p2 rise; the bits are latched at p2 falling. Capture them on the p1 rise that follows the conversion (50 ns of hold at 10 MS/s). |
+| d2..d0 valid | from p2 + 3 ns until the next p2 rise; the bits are latched at p2 falling. Capture them on the p1 rise that follows the conversion (50 ns of hold at 10 MS/s). In the stage bench at tt the bits change 0.6 ns after p2 rises. |
 | Reset after power-up | rst_n of navmdac_cal stays low for at least 5 µs after VDD is valid, with the clocks running and trim 0. The bias and the common-mode loop need that time (startup bench), and a search that starts earlier can keep a wrong code. |
 | Calibrating a pipeline | the stages calibrate one at a time. While a stage calibrates, the stage after it is clocked in normal conversion with its cal low, so the amplifier sees the load that it drives in conversion. |
 | Calibration time | done rises at most 34 cycles after rst_n rises; flag high means no code settled and trim 15 is kept. |
