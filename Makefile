@@ -32,11 +32,15 @@ test: build pytest logic-test signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# every figure not met and every part not built yet
 signoff:
+	@echo "signoff/pending:"; cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 sim: generated
+	rm -rf build/sim
 	signoff sim signoff/navmdac.toml stage --corner tt --out build/sim
+	cat build/sim/spec/stage/tt/post.log
 
 clean:
 	rm -rf build

@@ -40,7 +40,38 @@ Design review runs
 ------------------
 
 D1: calibration with the top comparator's offset forced
-   The calibration bench takes ``offset_mv`` from ``signoff sim --at offset_mv=60,-60``. It then puts a source of that value in series with the residue at the top comparator's input, in a copy of the stage netlist, and runs the search and the conversions at the corner only. Results are listed below.
+   The calibration bench takes ``offset_mv`` from ``signoff sim --at offset_mv=60,-60``. It then puts a source of that value in series with the residue at the top comparator's input, in a copy of the stage netlist, and runs the search and the conversions at the corner only. A positive value makes the test stricter. The first run, before the test cycle was fixed (see above), found code 1 in all four cases. After the fix (``signoff sim signoff/navmdac.toml calibration --corner C --at offset_mv=60,-60``, schematic, 2026-12-22):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Offset
+        - Code kept
+        - Cycles
+        - Residue error
+      * - slow_cold
+        - +60 mV
+        - 5
+        - 11
+        - 29.8 mV
+      * - slow_cold
+        - -60 mV
+        - 1
+        - 3
+        - 33.7 mV
+      * - fast_hot
+        - +60 mV
+        - 1
+        - 3
+        - 0.62 mV
+      * - fast_hot
+        - -60 mV
+        - 1
+        - 3
+        - 0.62 mV
+
+   The offset now moves the code at slow_cold, and at fast_hot code 0 passes even the strictest test. The flag stayed low in every case. The residue row misses at slow_cold whatever the code (see below), so D1 stays open there.
 
 D7: DAC path step at slow_cold
    ``bench/dac_path.sp`` steps the 4C bottom plates of both sides from the opposite reference to taps 15 and 1 through the select gates and the straight crossing gates, with the open gates and input switches hanging on the plates. At slow_cold the tail time constant is 0.55 ns on the dach side and 0.30 ns on the dacl side, and both plates are within 1 mV of their level 3.7 ns after the select edge (``signoff sim signoff/navmdac.toml dac_path --corner slow_cold``, schematic, ideal 0.3 ns select edges). The budget was 1 ns.

@@ -53,11 +53,12 @@ xntopn topn ph1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xptopn topn ph1e_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output reset on ph1, which also clears the feedback caps
-* switch, about 2 kohm at slow_cold
-xnrstp voutp ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprstp voutp ph1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnrstn voutn ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprstn voutn ph1_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The outputs are shorted to each other, not to vcm. A reset to vcm let the amplifier's output stage
+* pull the ladder's midpoint down by up to 0.13 V in ph1 at slow_cold, which moved the top plates'
+* common mode. The common-mode loop sets the outputs in ph1 as in ph2.
+* switch, about 1 kohm at slow_cold
+xnrst voutp ph1 voutn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xprst voutp ph1_b voutn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * common-mode sense caps, 50 fF
 xccmp cmc voutp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
