@@ -95,3 +95,28 @@ The second pass worked cases through the sequences. Each case was then run on th
      - high
      - The decode latches d2..d0 while p2 is high and holds them until the next p2 rise. The stage and calibration benches read the code 2 ns after the next p1 rise.
      - stage bench (function_typical); pytest case that a code gone at p2 falling reads as 0
+
+Changes since the reviews
+-------------------------
+
+Two changes to the plan came out of runs, and each was worked through the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - C1
+     - The settle cycle repeated the test cycle's full-scale step, so the next stage's caps entered the test holding +0.76 V and carried the residue most of the way. Code 0 passed at every corner with either sign of forced offset, and code 1 missed the residue row at slow_cold.
+     - high
+     - The logic gains a ``test`` output (stage port ``cal_test``), high in the test cycle only. In the settle cycle the decode forces code 6, whose level equals the sampled taps, so the test starts from mid-scale. Reviewed against the strobe timing, which assumes exactly that start.
+     - D1 runs in the design notes; directed logic test (test high in test cycles only); calibration bench
+   * - C2
+     - The output reset to VCM let the output stage pull the ladder midpoint 0.13 V low in p1 at slow_cold.
+     - high
+     - The outputs are reset to each other. The common-mode loop holds them in p1. The feedback caps then keep a common-mode charge only.
+     - stage bench at every corner (function)

@@ -9,6 +9,9 @@ Circuit failures
 Calibration test cycle started with its load precharged
    The first D1 run (below) found code 1 at slow_cold and fast_hot with +60 mV and with -60 mV forced at the top comparator's input, and the same code at tt. A block trace of the search at slow_cold showed why. The settle cycle repeated the test cycle's step, so the next stage's input caps and the comparator caps came into the test cycle holding +0.76 V. When p2 closed them onto our output, charge sharing carried the residue most of the way, and code 0 reached 0.6 V by p2 + 4 ns in the test cycle against p2 + 14 ns in the settle cycle. Every test passed at code 0, and code 1 then missed the residue row at slow_cold by a wide margin (33.7 mV, schematic). The logic now has a ``test`` output, high in the test cycle only, which reaches the stage as ``cal_test``. In the settle cycle the decode forces code 6, whose level equals the sampled taps 13 and 3, so the residue and the load sit at mid-scale when the test's step starts. In the test cycle it forces code 5 as before. This is the step that the strobe time was derived for. The crossing is straight in both cycles.
 
+Output reset loaded the ladder midpoint
+   At slow_cold the stage bench missed by 35.3 mV (trim 15, schematic) while tt gave 0.41 mV. A trace of the first ten cycles showed the ladder's midpoint t8, which is the stage's VCM, at 0.77 to 0.85 V through every p1 and back at 0.90 V in p2. The output reset switches tied both outputs to VCM, so in p1 the class-AB output stage drove its common-mode error into the 500 ohm midpoint of the ladder. The top plates were then sampled up to 0.13 V low, and the amplifier's input common mode in p2 fell with them. The reset is now a single gate between the two outputs, and the common-mode loop holds the outputs in p1 as it does in p2. The stage bench then gave 12.9 mV at slow_cold and 0.41 mV at tt (``signoff sim``, schematic). This is the first recorded attempt at the function row at slow_cold, see below.
+
 Trim legs of uneven widths
    The first trim legs were single devices of different widths, so the binary weights missed by the narrow-width effect. Every leg is now made of unit devices of one size.
 
@@ -35,6 +38,15 @@ Code read while it was still guaranteed
 
 Loop bench scalars lost
    The loop bench computed its margins with ``let`` after each ``ac``. Each analysis opens a new plot, so scalars defined before it vanished. The bench now defines them up front in the const plot.
+
+Rows not met
+------------
+
+function at slow_cold (stage bench, trim 15, schematic)
+   Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV. What remains has two parts. At the region centres the error is +6 to +9 mV for codes 0 to 3 and -8 to -10 mV for codes 4 to 7, so it follows the crossing. Where a residue has the sign of the input (the previous conversion's residue had the other sign), it falls short by about 12 mV, which is the slow tail seen after the next stage's caps are connected. Both are left for the work on the corners.
+
+supply_rejection (psrr bench, ten mismatch samples, schematic)
+   Worst of ten: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. Half of the tt samples pass, which points at mismatch in the amplifier turning supply ripple into a differential output. No attempt has been made yet.
 
 Design review runs
 ------------------
@@ -71,10 +83,10 @@ D1: calibration with the top comparator's offset forced
         - 3
         - 0.62 mV
 
-   The offset now moves the code at slow_cold, and at fast_hot code 0 passes even the strictest test. The flag stayed low in every case. The residue row misses at slow_cold whatever the code (see below), so D1 stays open there.
+   The offset now moves the code at slow_cold, and at fast_hot code 0 passes even the strictest test. The flag stayed low in every case. These runs were made before the output reset was changed (above). The residue row misses at slow_cold whatever the code (see below), so D1 stays open there.
 
 D7: DAC path step at slow_cold
    ``bench/dac_path.sp`` steps the 4C bottom plates of both sides from the opposite reference to taps 15 and 1 through the select gates and the straight crossing gates, with the open gates and input switches hanging on the plates. At slow_cold the tail time constant is 0.55 ns on the dach side and 0.30 ns on the dacl side, and both plates are within 1 mV of their level 3.7 ns after the select edge (``signoff sim signoff/navmdac.toml dac_path --corner slow_cold``, schematic, ideal 0.3 ns select edges). The budget was 1 ns.
 
 Second review, case 3: calibration from a supply ramp
-   The calibration bench takes ``hold_us`` from ``signoff sim --at hold_us=5``. The supply then ramps from zero in 1 us, rst_n stays low for 1 us plus the hold with the clocks running, and the search and conversions follow. Results are listed below.
+   The calibration bench takes ``hold_us`` from ``signoff sim --at hold_us=5``. The supply then ramps from zero in 1 us, rst_n stays low for 1 us plus the hold with the clocks running, and the search and conversions follow. At tt with a 5 us hold (rst_n rising at 6.05 us), the search kept code 1 after 3 cycles with the flag low, and the residue error was 0.71 mV, the same code and figure as the bench without a ramp. The deck was written by ``signoff sim signoff/navmdac.toml calibration --corner tt --at hold_us=5`` and, since the 133 cycles outran the bench's time limit under load, run to its end with ngspice in the same folder and read with the bench's own functions (schematic, before the output reset change). A search that starts without the hold was not run.

@@ -25,29 +25,29 @@ All figures below are from schematic netlists (no block is drawn yet), made by `
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | function_typical (residue error, trim 15, 22 conversions) | 0.41 mV | at most 6.4 mV | tt | schematic, stage bench |
-| residue_error (after calibration, 16 conversions) | 0.71 mV | at most 6.4 mV | tt | schematic, calibration bench |
-| residue_error_cross (code found at −40 °C) | 0.83 mV | at most 6.4 mV | tt | schematic, calibration bench |
+| residue_error (after calibration, 16 conversions) | 0.72 mV | at most 6.4 mV | tt | schematic, calibration bench |
+| residue_error_cross (code found at −40 °C) | 0.92 mV | at most 6.4 mV | tt | schematic, calibration bench |
 | calibration_time | 3 cycles | at most 40 | tt | schematic with the logic co-simulated |
 | calibration code found, and its bias current | code 1, 22.6 µA | | tt | schematic with the logic co-simulated |
 | power with the calibrated code | 1.07 mW | at most 4.4 mW | tt | schematic, calibration bench |
 | comparator_threshold (worst of 30 mismatch samples) | 8.50 mV | at most 60 mV | tt | schematic |
 | supply_rejection at 1 MHz (worst of 10 mismatch samples) | 29.5 dB, not met | at least 40 dB | tt | schematic |
 | phase_margin, every trim code (0.5 pF, 2 pF) | 78.4°, 86.0° | at least 55° | tt | schematic |
-| startup_time (−40 °C, 85 °C) | 2.20 µs, 2.00 µs | at most 5 µs | tt | schematic |
+| startup_time (−40 °C, 85 °C) | 2.20 µs, 1.90 µs | at most 5 µs | tt | schematic |
 | startup_bias (−40 °C, 85 °C) | 62.3 µA, 84.2 µA | at least 1 µA | tt | schematic |
 
 At the other corners (same runs, schematic):
 
 | Figure | slow_cold | fast_hot |
 |---|---|---|
-| residue error, trim 15 (function) | 35.3 mV, not met | 0.48 mV |
-| calibration: code kept, cycles, bias current | 1, 3, 15.9 µA | 1, 3, 31.3 µA |
-| residue error after calibration | 33.7 mV, not met | 0.62 mV |
-| code found at the far temperature end, and its residue error | 5 (85 °C), 31.8 mV, not met | 1 (−40 °C), 0.69 mV |
-| power with the calibrated code | 0.81 mW | 1.47 mW |
+| residue error, trim 15 (function) | 12.9 mV, not met | 0.50 mV |
+| calibration: code kept, cycles, bias current | 2, 5, 17.8 µA | 1, 3, 31.3 µA |
+| residue error after calibration | 23.2 mV, not met | 0.61 mV |
+| code found at the far temperature end, and its residue error | 5 (85 °C), 18.7 mV, not met | 1 (−40 °C), 0.74 mV |
+| power with the calibrated code | 0.83 mW | 1.46 mW |
 | supply rejection at 1 MHz, worst of 10 | 26.2 dB, not met | 31.8 dB, not met |
 | phase margin, 0.5 pF and 2 pF | 78.8°, 86.0° | 78.0°, 86.0° |
-| start-up time at −40 °C and 85 °C | 2.40 µs, 2.10 µs | 2.20 µs, 2.00 µs |
+| start-up time at −40 °C and 85 °C | 2.30 µs, 2.00 µs | 2.10 µs, 1.90 µs |
 | bias current after start-up at −40 °C and 85 °C | 52.5 µA, 71.4 µA | 76.8 µA, 103 µA |
 
 ## Use
