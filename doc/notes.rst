@@ -90,3 +90,6 @@ D7: DAC path step at slow_cold
 
 Second review, case 3: calibration from a supply ramp
    The calibration bench takes ``hold_us`` from ``signoff sim --at hold_us=5``. The supply then ramps from zero in 1 us, rst_n stays low for 1 us plus the hold with the clocks running, and the search and conversions follow. At tt with a 5 us hold (rst_n rising at 6.05 us), the search kept code 1 after 3 cycles with the flag low, and the residue error was 0.71 mV, the same code and figure as the bench without a ramp. The deck was written by ``signoff sim signoff/navmdac.toml calibration --corner tt --at hold_us=5`` and, since the 133 cycles outran the bench's time limit under load, run to its end with ngspice in the same folder and read with the bench's own functions (schematic, before the output reset change). A search that starts without the hold was not run.
+
+D6: CI wall time
+   ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22: ``make test`` took 3420 s, against the 30 minutes the plan aims at, and ended SIGNOFF OPEN. The spec check took 2623 s. Its longest path is the calibration bench at slow_cold: the corner's search and its 32 conversions are one 74-cycle run, and with eleven ngspice runs sharing 8 cores each cycle of the 450-device stage took about 30 s. The faults check then took 703 s, because it reruns the 46-cycle stage bench for the planted crossing fault after the spec check. The build, the gm/ID sweeps, pytest and the logic test took about 90 s. The stretch row at 20 MS/s was met there with 3.09 mV.

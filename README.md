@@ -35,8 +35,9 @@ All figures below are from schematic netlists (no block is drawn yet), made by `
 | phase_margin, every trim code (0.5 pF, 2 pF) | 78.4°, 86.0° | at least 55° | tt | schematic |
 | startup_time (−40 °C, 85 °C) | 2.20 µs, 1.90 µs | at most 5 µs | tt | schematic |
 | startup_bias (−40 °C, 85 °C) | 62.3 µA, 84.2 µA | at least 1 µA | tt | schematic |
+| residue_20msps (stretch, recalibrated at 20 MS/s) | 3.09 mV | at most 6.4 mV | tt | schematic, CI run of 2026-12-22 |
 
-At the other corners (same runs, schematic):
+At the other corners (same kind of runs, schematic; the comparator figures are from the CI run of 2026-12-22):
 
 | Figure | slow_cold | fast_hot |
 |---|---|---|
@@ -45,6 +46,7 @@ At the other corners (same runs, schematic):
 | residue error after calibration | 23.2 mV, not met | 0.61 mV |
 | code found at the far temperature end, and its residue error | 5 (85 °C), 18.7 mV, not met | 1 (−40 °C), 0.74 mV |
 | power with the calibrated code | 0.83 mW | 1.46 mW |
+| comparator threshold error, worst of 30 | 5.5 mV | 20.5 mV |
 | supply rejection at 1 MHz, worst of 10 | 26.2 dB, not met | 31.8 dB, not met |
 | phase margin, 0.5 pF and 2 pF | 78.8°, 86.0° | 78.0°, 86.0° |
 | start-up time at −40 °C and 85 °C | 2.30 µs, 2.00 µs | 2.10 µs, 1.90 µs |
