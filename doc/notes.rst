@@ -46,7 +46,7 @@ function at slow_cold (stage bench, trim 15, schematic)
    Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV. What remains has two parts. At the region centres the error is +6 to +9 mV for codes 0 to 3 and -8 to -10 mV for codes 4 to 7, so it follows the crossing. Where a residue has the sign of the input (the previous conversion's residue had the other sign), it falls short by about 12 mV, which is the slow tail seen after the next stage's caps are connected. Both are left for the work on the corners.
 
 residue_error and residue_error_cross at slow_cold (calibration bench, schematic)
-   Before the test-cycle fix the search kept code 1 and missed by 33.7 mV (code found at 85 C: 5, 31.8 mV). After the test-cycle fix (first run of ``signoff sim signoff/navmdac.toml calibration --corner slow_cold``) the figures were unchanged, because the code found was the same. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. The residual errors have the pattern of the function row, so these rows wait on the same work.
+   Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. The residual errors have the pattern of the function row, so these rows wait on the same work.
 
 supply_rejection (psrr bench, ten mismatch samples, schematic)
    Worst of ten: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. Half of the tt samples pass, which points at mismatch in the amplifier turning supply ripple into a differential output. No attempt has been made yet.
