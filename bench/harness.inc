@@ -1,37 +1,61 @@
 * Bench parts shared by the stage and calibration benches
 
-* next stage input network: 4C and seven comparator caps per side
+* next stage input network, a copy of what a real navmdac stage shows in its p1 (our p2)
+* Its switches are the core's and the comparators' own devices. The 4C plates float through our p1,
+* where a real stage puts them on its DAC level, within 50 mV a side of our last residue. Checked
+* against a second navmdac_stage as the load at tt and slow_cold (design notes).
 .subckt navmdac_next_stage inp inn vcm sample sample_b top top_b vdd vss
-xtp inp bottom_p sample sample_b vdd vss navmdac_bench_gate
-xtn inn bottom_n sample sample_b vdd vss navmdac_bench_gate
-xrp bottom_p vcm sample_b sample vdd vss navmdac_bench_gate
-xrn bottom_n vcm sample_b sample vdd vss navmdac_bench_gate
-xcp1 bottom_p top_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcp2 bottom_p top_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcp3 bottom_p top_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcp4 bottom_p top_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcn1 bottom_n top_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcn2 bottom_n top_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcn3 bottom_n top_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcn4 bottom_n top_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xsp top_p vcm top top_b vdd vss navmdac_bench_gate
-xsn top_n vcm top top_b vdd vss navmdac_bench_gate
-* seven comparators, 40 fF each, lumped per side
-xkp inp compare_p sample sample_b vdd vss navmdac_bench_gate
-xkn inn compare_n sample sample_b vdd vss navmdac_bench_gate
-xcc1 compare_p ctop_p sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
-xcc2 compare_n ctop_n sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
-xcs1 ctop_p vcm top top_b vdd vss navmdac_bench_gate
-xcs2 ctop_n vcm top top_b vdd vss navmdac_bench_gate
+
+* 4C bottom plates, track_in switches of the core
+xsnp inp sample bottom_p vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xspp inp sample_b bottom_p vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsnn inn sample bottom_n vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xspn inn sample_b bottom_n vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xcp1 top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcp2 top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcp3 top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcp4 top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcn1 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcn2 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcn3 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcn4 top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* feedback caps to the outputs, which the next stage holds at its common mode in its p1
+xcfp top_p vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfn top_n vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* top plates to the ladder midpoint, 500 ohm, through the core's top switches
+rmidpoint vcm midpoint 500
+xtnp top_p top midpoint vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpp top_p top_b midpoint vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtnn top_n top midpoint vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtpn top_n top_b midpoint vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* seven comparators lumped: input plate on the signal in our p2 and on its taps (mean vcm) in our p1
+xksp inp sample compare_p vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xksp2 inp sample_b compare_p vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xkrp vcm sample_b compare_p vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xkrp2 vcm sample compare_p vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xksn inn sample compare_n vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xksn2 inn sample_b compare_n vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xkrn vcm sample_b compare_n vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xkrn2 vcm sample compare_n vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xccp ctop_p compare_p sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
+xccn ctop_n compare_n sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68
+
+* top plates: auto-zeroed on the preamplifier drains in our p1, floating onto their gates in our p2
+vpreamp preamp vss {vdd - 0.5}
+xazp ctop_p top_b preamp vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xazp2 ctop_p top preamp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xazn ctop_n top_b preamp vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xazn2 ctop_n top preamp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* seven preamplifier gates, about 80 fF
+xgp ctop_p vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xgn ctop_n vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+
 cw_p inp vss 30f
 cw_n inn vss 30f
 .ends navmdac_next_stage
-
-* transmission gate of the next stage
-.subckt navmdac_bench_gate a b on on_b vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp a on_b b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-.ends navmdac_bench_gate
 
 * bench phases, 0.3 ns edges through 100 ohm, and the next stage's own phases
 .subckt navmdac_phases p1 p1e p2 p2e cal_strobe sample sample_b top top_b

@@ -120,3 +120,48 @@ Two changes to the plan came out of runs, and each was worked through the same w
      - high
      - The outputs are reset to each other. The common-mode loop holds them in p1. The feedback caps then keep a common-mode charge only.
      - stage bench at every corner (function)
+
+Review of the first build
+-------------------------
+
+The first build converted at typical and missed at slow_cold. A review of its runs worked the misses back to their causes. Each fix was then run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - B1
+     - At slow_cold the residue crept for 40 ns after a full-scale conversion from the other end (12.85 mV on the stage bench at trim 15), while tt settled with one time constant. The loop bench's small-signal figures did not show it.
+     - high
+     - The top-plate switches to VCM sit 0.9 V from their bodies and barely conduct at slow_cold, so the top plates ended p1 up to 0.6 mV off VCM, depending on the last residue. They are four times wider. Part of the creep came from the bench's load network (B6).
+     - stage bench at every corner (function), calibration bench (residue_error, residue_error_cross); trace runs in the design notes
+   * - B2
+     - CI took 3420 s on 8 cores. The calibration bench simulated a fixed 42-cycle search and its 32 conversions in one run, and the planted fault reran the 46-cycle stage bench.
+     - high
+     - The search run stops one cycle after done rises. The conversions run as short fixed-code runs side by side. The planted fault has a short bench of its own. .ci/run prints its wall and CPU time.
+     - CI wall and CPU time, printed by .ci/run and kept in the design notes
+   * - B3
+     - Supply rejection at 1 MHz, worst of ten mismatch samples, was 26.2 to 31.8 dB against 40 dB.
+     - high
+     - See the design notes for the mismatch that converts the supply ripple and the change made at its cause.
+     - psrr bench (supply_rejection, ten samples, every corner)
+   * - B4
+     - The common-mode loop's phase margin was printed but held by no row.
+     - medium
+     - A row of the project's own, cm_phase_margin, at least 55 degrees at every corner, every code and both loads.
+     - loop bench (cm_phase_margin)
+   * - B5
+     - The loop and psrr benches built the amplify configuration from the amplifier alone with their own capacitors, so a drawn core would never be judged by them.
+     - medium
+     - Both benches instantiate navmdac_core in its amplify state. The feedback network hangs on the core's sensep and sensen pins, which the stage ties to the outputs, so both loops are broken at the core's pins by Tian's probe.
+     - loop bench (phase_margin, cm_phase_margin), psrr bench (supply_rejection)
+   * - B6
+     - The bench's next-stage network was heavier than a real next stage at slow_cold (11.55 mV against 3.87 mV on the same conversions). Its top-plate and comparator switches were normal-threshold gates that hardly conduct at VCM, and its comparator caps came into our p2 holding our last residue with their top plates grounded.
+     - high
+     - The network copies what a real stage shows in its p1: the core's input and top-plate switches, the feedback caps, and lumped comparators whose input plates sit on their taps in our p1 and whose top plates float onto the preamplifier gates in our p2.
+     - a run outside CI with a second navmdac_stage as the load at tt and slow_cold, in the design notes

@@ -22,7 +22,7 @@ xdecode th1 th2 th3 th4 th5 th6 cmp_cal ph2 ph2_b cal_buf cal_buf_b cal_test sel
 + xs xs_b xc xc_b d2 d1 d0 vdd vss navmdac_decode
 
 * amplifier core
-xcore vinp vinn dach dacl calp caln t8 voutp voutn ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
+xcore vinp vinn dach dacl calp caln t8 voutp voutn voutp voutn ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
 + track_in track_in_b track_cal track_cal_b xs xs_b xc xc_b ibn ibp vdd vss navmdac_core
 
 * wire loads
