@@ -9,6 +9,9 @@ Circuit failures
 Calibration test cycle started with its load precharged
    The first D1 run (below) found code 1 at slow_cold and fast_hot with +60 mV and with -60 mV forced at the top comparator's input, and the same code at tt. A block trace of the search at slow_cold showed why. The settle cycle repeated the test cycle's step, so the next stage's input caps and the comparator caps came into the test cycle holding +0.76 V. When p2 closed them onto our output, charge sharing carried the residue most of the way, and code 0 reached 0.6 V by p2 + 4 ns in the test cycle against p2 + 14 ns in the settle cycle. Every test passed at code 0, and code 1 then missed the residue row at slow_cold by a wide margin (33.7 mV, schematic). The logic now has a ``test`` output, high in the test cycle only, which reaches the stage as ``cal_test``. In the settle cycle the decode forces code 6, whose level equals the sampled taps 13 and 3, so the residue and the load sit at mid-scale when the test's step starts. In the test cycle it forces code 5 as before. This is the step that the strobe time was derived for. The crossing is straight in both cycles.
 
+Top plates left off VCM at slow_cold
+   After the output reset change the stage bench still missed at slow_cold by 12.85 mV (trim 15, schematic), and the error of each conversion followed the residue of the conversion before it. A trace of the core's nodes over eight conversions (both edges of codes 1, 3, 4 and 6, each after a full-scale conversion from the other end, 12 lead cycles, slow_cold, trim 15) showed why. The amplifier's inner differential nodes (dp and dn, ep and en, up and un) stayed in proportion to its input throughout p2, so no node inside the amplifier was slow. The input itself, the top plates, ended p1 up to 0.55 mV apart and the outputs 0.6 mV apart, with the sign of the last residue. The top-plate switches to VCM are nfet and pfet lvt pairs whose sources sit at 0.9 V, 0.9 V from the nfet's body and 0.81 V from the pfet's, so at ss and -40 C the 2 um and 4 um pair hardly conducts, and the kick that p1 gives the top plates was not gone after 46 ns. Sampled that way, 0.55 mV on the top plates is about 2.2 mV at the output. The switches are now four times wider (8 um and 16 um). On the eight conversions with the new load network (below) the worst error went from 3.94 mV to 0.53 mV (0.69 mV with eight times wider switches, from the larger junctions on the summing node). Widening the next stage's top switches alone, with ours as they were, gave 3.36 mV. The stage bench at slow_cold then gave 0.35 mV (``signoff sim``, schematic, 2026-12-22), against 12.85 mV before.
+
 Output reset loaded the ladder midpoint
    At slow_cold the stage bench missed by 35.3 mV (trim 15, schematic) while tt gave 0.41 mV. A trace of the first ten cycles showed the ladder's midpoint t8, which is the stage's VCM, at 0.77 to 0.85 V through every p1 and back at 0.90 V in p2. The output reset switches tied both outputs to VCM, so in p1 the class-AB output stage drove its common-mode error into the 500 ohm midpoint of the ladder. The top plates were then sampled up to 0.13 V low, and the amplifier's input common mode in p2 fell with them. The reset is now a single gate between the two outputs, and the common-mode loop holds the outputs in p1 as it does in p2. The stage bench then gave 12.9 mV at slow_cold and 0.41 mV at tt (``signoff sim``, schematic). This is the first recorded attempt at the function row at slow_cold, see below.
 
@@ -20,6 +23,37 @@ Trim mirror in triode
 
 Bench and tool failures
 -----------------------
+
+Next-stage network heavier than a real stage
+   The bench's next-stage network lumped the seven comparator caps with their top plates on VCM through our p2 and their input plates floating through our p1, so they came back holding our last residue. Its top-plate and input gates were normal-threshold devices, which hardly conduct at VCM at slow_cold, so the network's own top plates crept for tens of nanoseconds. The network now copies what a real stage shows in its p1 (``bench/harness.inc``): the core's input and top-plate switches, its feedback caps to a node at its common mode, and lumped comparators whose input plates sit on their taps (mean VCM) in our p1 and whose top plates float onto about 80 fF of preamplifier gate in our p2. The 4C bottom plates float through our p1, where a real stage holds them at its DAC level, within 50 mV a side of our last residue.
+
+   The check runs outside CI: the stage loaded by a second navmdac_stage with its phases swapped (its own output on the network), against the stage loaded by the network, over the eight conversions of the trace above (trim 15, 12 lead cycles, schematic, ngspice on decks written by ``signoff sim`` for the stage bench, 2026-12-22).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Core
+        - Old network
+        - New network
+        - Second stage
+      * - tt
+        - top switches 8/16 um
+        -
+        - 0.87 mV
+        - 0.82 mV
+      * - slow_cold
+        - top switches 8/16 um
+        -
+        - 0.54 mV
+        - 0.46 mV
+      * - slow_cold
+        - top switches 2/4 um (before)
+        - 12.31 mV
+        - 3.94 mV
+        - 4.42 mV
+
+   With the present core the network is within 1 mV of the real load and never lighter. With the earlier core it was 0.48 mV lighter, because the real stage's own slow top plates added to the load. The second stage costs about four times the CPU of the network, so CI keeps the network.
 
 Logic sink would not repeat
    The seeded sink that stands for the shared logic was first written as a 20-cycle PWL with ``r=0``. ngspice refuses ``r=`` on a current source ("unknown parameter (r)") and aborts the run. The generator now writes 250 cycles (25 us) outright, longer than any bench run.
