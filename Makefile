@@ -2,11 +2,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid generated test pytest signoff sim clean
+.PHONY: all build gmid generated layout test pytest signoff sim clean crossings mismatch
 
 all: build
 
-build: gmid rtl generated
+build: gmid rtl generated layout
 
 gmid: build/gmid/.done
 
@@ -17,13 +17,20 @@ build/gmid/.done: navmdac/gmid.py
 	test $$(ls build/gmid/*.csv | wc -l) -eq 12
 	touch $@
 
+layout: build/layout/navmdac_core.gds
+
+build/layout/navmdac_core.gds: layout/navmdac_core.py netlist/navmdac_ota.spice netlist/navmdac_core.spice
+	$(PYTHON) layout/navmdac_core.py
+
 # committed bench inputs, rewritten from their generators and compared
 generated:
 	mkdir -p build/generated
 	$(PYTHON) -m navmdac.supply build/generated/logic_sink.inc
 	$(PYTHON) -m navmdac.conversions stage-input build/generated/stage_input.inc
+	$(PYTHON) -m navmdac.conversions stage-short-input build/generated/stage_short_input.inc
 	cmp build/generated/logic_sink.inc bench/logic_sink.inc
 	cmp build/generated/stage_input.inc bench/stage_input.inc
+	cmp build/generated/stage_short_input.inc bench/stage_short_input.inc
 
 include rtl/rtl.mk
 
@@ -36,6 +43,13 @@ pytest:
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# range crossings and mismatch samples beyond the locked rows, outside CI; each writes a table under build/
+crossings: build
+	$(PYTHON) crossings/crossings.py -j 2
+
+mismatch: build
+	$(PYTHON) crossings/mismatch.py -j 2
 
 sim: generated
 	rm -rf build/sim

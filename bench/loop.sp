@@ -1,7 +1,6 @@
-navmdac amplifier loop gain by Tian's probe in the amplify configuration, every trim code
+navmdac core loop gain in the amplify state by Tian's probe at the sense pins, every trim code
 
-.include ../netlist/navmdac_ota.spice
-.param vdd=1.8 code=15 cload=0.5p
+.param vdd=1.8 vrefp=1.3 vrefn=0.5 code=15 cload=0.5p
 .param bit3={floor(code/8)} bit2={floor(code/4) - 2*floor(code/8)}
 .param bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
 
@@ -21,56 +20,46 @@ xicomp icomp icomp 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58
 cwibn ibn 0 8f
 cwibp ibp 0 8f
 
-* the positive caps' top plate is the inverting input
-xota gate_p gate_n outp outn cmc_ota cmref ibn ibp vdd 0 navmdac_ota
+* core held in p2 with the straight crossing
+xcore vcm vcm dach dacl vcm vcm vcm voutp voutn sensep sensen 0 vdd 0 vdd vdd 0 vdd 0
++ 0 vdd 0 vdd vdd 0 0 vdd ibn ibp vdd 0 navmdac_core
 
-* bottom plates on the DAC path
+* DAC levels, taps 15 and 1
 * The path is taken at 300 ohm, the least that taps 15 and 1 with fast gates give, because a
 * lower resistance leaves less phase lead from the input caps.
 vvcm vcm 0 0.9
-rdacp bottomp vcm 300
-rdacn bottomn vcm 300
-xcinp1 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinp2 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinp3 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinp4 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinn1 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinn2 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinn3 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcinn4 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcfbp topp outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcfbn topn outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-lfbp topp outp 1g
-lfbn topn outn 1g
-cwtopp topp 0 8f
-cwtopn topn 0 8f
+vdach dach_level 0 {vrefn + 15*(vrefp - vrefn)/16}
+vdacl dacl_level 0 {vrefn + (vrefp - vrefn)/16}
+rdach dach_level dach 300
+rdacl dacl_level dacl 300
 
-* differential probes, network side first
-vprobep gate_n topp dc 0 ac 0
-vproben gate_p topn dc 0 ac 0
-iprobep 0 gate_n dc 0 ac 0
-iproben 0 gate_p dc 0 ac 0
+* floating plates
+* The inductors hold the floating plates at DC and are open from 1 kHz up. A floating plate carries
+* no DC current, so the control block moves the levels until none flows. Plates held at the p1
+* levels would take the amplifier's offset current (17 uA in one mismatch sample), and the supply
+* would modulate that current into the output.
+vtopp top_p_level 0 0.9
+vtopn top_n_level 0 0.9
+vrefresho refresh_out_level 0 0.9
+vcmref cmref_level 0 0.5
+ltopp xcore.topp top_p_level 1g
+ltopn xcore.topn top_n_level 1g
+lrefreshop xcore.refreshop refresh_out_level 1g
+lrefreshon xcore.refreshon refresh_out_level 1g
+lrefreshcp xcore.refreshcp cmref_level 1g
+lrefreshcn xcore.refreshcn cmref_level 1g
 
-* common-mode feedback caps, both refresh caps on the outputs as in ph2
-xccmp cmc outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xccmn cmc outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcrp cmc outp sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcrn cmc outn sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-lcmp outp refreshp 1g
-lcmn outn refreshn 1g
-ecmp refreshp cmc vcm cmref 1
-ecmn refreshn cmc vcm cmref 1
-vprobec cmc_ota cmc dc 0 ac 0
-iprobec 0 cmc_ota dc 0 ac 0
+* probes, network side first
+vprobep sensep voutp dc 0 ac 0
+vproben sensen voutn dc 0 ac 0
+iprobep 0 sensep dc 0 ac 0
+iproben 0 sensen dc 0 ac 0
 
 * next stage and wiring
-cloadp outp 0 {cload}
-cloadn outn 0 {cload}
-cwoutp outp 0 30f
-cwoutn outn 0 30f
-
-* The amplify configuration also settles with the inputs near ground, so the search starts at 0.9 V.
-.nodeset v(outp)=0.9 v(outn)=0.9 v(topp)=0.9 v(topn)=0.9 v(gate_p)=0.9 v(gate_n)=0.9
+cloadp voutp 0 {cload}
+cloadn voutn 0 {cload}
+cwoutp voutp 0 30f
+cwoutn voutn 0 30f
 
 .control
 set num_threads=1
@@ -81,13 +70,32 @@ let fastest = 0
 let code_now = 0
 
 * scalars live in the const plot, so they survive the analyses below
+let cmref_now = 0
+let offset = 0
+let shift = 0
+let step = 0
+let top_p = 0
+let top_n = 0
+let refresh_out = 0
+let refresh_cmc = 0
+let idm = 0
+let icm = 0
+let idm0 = 0
+let icm0 = 0
+let gdm = 0
+let gcm = 0
 let cm_error = 0
 let dm_error = 0
 let op_good = 1
 let pm_dm = 0
 let pm_cm = 0
 let dc_gain = 0
+let cm_gain = 0
 let unity = 0
+let cm_unity = 0
+let cm_unity_mhz = 0
+let offset_mv = 0
+let shift_mv = 0
 let unity_mhz = 0
 let share = 0
 let margin = 0
@@ -96,8 +104,50 @@ while code_now < 16
   alterparam code = $&code_now
   reset
   op
-  let cm_error = abs((v(outp) + v(outn))/2 - 0.9)
-  let dm_error = abs(v(outp) - v(outn))
+  let cmref_now = v(xcore.cmref)
+
+  * null the DC currents into the inductors, the differential one by the top plates' offset and
+  * the common one by shifting both plates of the refresh caps
+  let offset = 0
+  let shift = 0
+  let step = 0
+  while step < 10
+    let top_p = 0.9 + offset/2
+    let top_n = 0.9 - offset/2
+    let refresh_out = 0.9 + shift
+    let refresh_cmc = cmref_now + shift
+    alter vtopp dc = $&top_p
+    alter vtopn dc = $&top_n
+    alter vrefresho dc = $&refresh_out
+    alter vcmref dc = $&refresh_cmc
+    op
+    let idm = i(lrefreshop) - i(lrefreshon)
+    let icm = i(lrefreshop) + i(lrefreshon)
+    if step = 0
+      let idm0 = idm
+      let icm0 = icm
+      let offset = 0.001
+    end
+    if step = 1
+      let gdm = (idm - idm0)/0.001
+      let offset = 0
+      let shift = 0.001
+    end
+    if step = 2
+      let gcm = (icm - icm0)/0.001
+      let offset = -idm0/gdm
+      let shift = -icm0/gcm
+    end
+    if step > 2
+      if step < 9
+        let offset = offset - idm/gdm
+        let shift = shift - icm/gcm
+      end
+    end
+    let step = step + 1
+  end
+  let cm_error = abs((v(voutp) + v(voutn))/2 - 0.9)
+  let dm_error = abs(v(voutp) - v(voutn))
   let op_good = 1
   if cm_error > 0.1
     let op_good = 0
@@ -105,12 +155,18 @@ while code_now < 16
   if dm_error > 0.05
     let op_good = 0
   end
+  if abs(offset) > 0.05
+    let op_good = 0
+  end
+  if abs(idm) + abs(icm) > 2e-8
+    let op_good = 0
+  end
 
   * differential loop
   alter vprobep ac = 1
   alter vproben ac = -1
   ac dec 20 1k 10g
-  let vratio = -(v(topp) - v(topn))/(v(gate_n) - v(gate_p))
+  let vratio = -(v(voutp) - v(voutn))/(v(sensep) - v(sensen))
   set voltage_plot = $curplot
   alter vprobep ac = 0
   alter vproben ac = 0
@@ -123,12 +179,11 @@ while code_now < 16
   let loop_gain = (iratio*vratio - 1)/(iratio + vratio + 2)
   alter iprobep ac = 0
   alter iproben ac = 0
-  let pm_dm = -999
-  let unity = 0
   let mag = db(loop_gain)
   let phase = cph(loop_gain)*180/pi
   let phase = phase - 360*floor((phase[0] + 180)/360)
   let dc_gain = mag[0]
+  let unity = 0
   let k = 0
   let pm_dm = 1000
   while k < length(mag) - 1
@@ -149,20 +204,27 @@ while code_now < 16
   end
 
   * common-mode loop
-  alter vprobec ac = 1
+  alter vprobep ac = 1
+  alter vproben ac = 1
   ac dec 20 1k 10g
-  let vratio = -v(cmc)/v(cmc_ota)
+  let vratio = -(v(voutp) + v(voutn))/(v(sensep) + v(sensen))
   set voltage_plot = $curplot
-  alter vprobec ac = 0
-  alter iprobec ac = 1
+  alter vprobep ac = 0
+  alter vproben ac = 0
+  alter iprobep ac = 1
+  alter iproben ac = 1
   ac dec 20 1k 10g
-  let iratio = i(vprobec)/(1 - i(vprobec))
+  let isum = i(vprobep) + i(vproben)
+  let iratio = isum/(2 - isum)
   let vratio = {$voltage_plot}.vratio
   let loop_gain = (iratio*vratio - 1)/(iratio + vratio + 2)
-  alter iprobec ac = 0
+  alter iprobep ac = 0
+  alter iproben ac = 0
   let mag = db(loop_gain)
   let phase = cph(loop_gain)*180/pi
   let phase = phase - 360*floor((phase[0] + 180)/360)
+  let cm_gain = mag[0]
+  let cm_unity = 0
   let k = 0
   let pm_cm = 1000
   while k < length(mag) - 1
@@ -170,6 +232,7 @@ while code_now < 16
       if mag[k+1] < 0
         let share = mag[k]/(mag[k] - mag[k+1])
         let margin = 180 + phase[k] + share*(phase[k+1] - phase[k])
+        let cm_unity = real(frequency[k]) + share*real(frequency[k+1] - frequency[k])
         if margin < pm_cm
           let pm_cm = margin
         end
@@ -187,7 +250,12 @@ while code_now < 16
     let pm_cm = -999
   end
   let unity_mhz = unity/1e6
-  echo "code $&code_now: margin $&pm_dm deg, common mode $&pm_cm deg, loop gain $&dc_gain dB, unity $&unity_mhz MHz"
+  let cm_unity_mhz = cm_unity/1e6
+  let offset_mv = offset*1000
+  let shift_mv = shift*1000
+  echo "code $&code_now: top plates $&offset_mv mV apart, refresh caps shifted $&shift_mv mV"
+  echo "code $&code_now: margin $&pm_dm deg, loop gain $&dc_gain dB, unity $&unity_mhz MHz"
+  echo "code $&code_now: common mode $&pm_cm deg, loop gain $&cm_gain dB, unity $&cm_unity_mhz MHz"
   if pm_dm < worst_dm
     let worst_dm = pm_dm
   end

@@ -17,6 +17,17 @@ ROOT = Path(__file__).resolve().parent.parent
 RESET_CYCLES = 2
 SEARCH_CYCLES = 40
 TEMPERATURE_ENDS = (-40.0, 85.0)
+MAX_STEP = 0.2e-9
+
+# Fixed-code runs start with the common-mode loop settled (cmfb_start), and two cycles at zero come ahead
+# of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
+# 2.2 mV off the same conversion later in a run, and one with three cycles ahead of it 32 uV off.
+# Four runs side by side hold the 16 conversions of a code.
+LEAD_CYCLES = 2
+CONVERSIONS_PER_RUN = 4
+WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "4"))
+
+SEARCH_SAVED = "v(done) v(flag) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(rst_n) v(p1)"
 SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
          "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
@@ -94,7 +105,18 @@ def supply_text(setting):
     return "vsupply supply 0 pwl(0 0 1u {vdd})"
 
 
-def common(setting, temp):
+def cmfb_start(levels):
+    """Initial conditions that start the common-mode loop settled: its sense and refresh caps hold the ladder
+    midpoint less cmref. From a cold start the loop closes by a third a cycle and needs about 15 cycles, while
+    the chip holds rst_n for 50."""
+    if levels is None:
+        return ""
+    cmref, middle = levels
+    return f""".ic v(xstage.xcore.cmc)={cmref:.5f} v(xstage.xcore.refreshcp)={cmref:.5f} v(xstage.xcore.refreshcn)={cmref:.5f}
++ v(xstage.xcore.refreshop)={middle:.5f} v(xstage.xcore.refreshon)={middle:.5f} v(voutp)={middle:.5f} v(voutn)={middle:.5f}"""
+
+
+def common(setting, temp, levels=None):
     clock = setting.clock
     return f"""{header_at(setting.header, temp)}
 .include {setting.netlist}
@@ -130,32 +152,37 @@ xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
 cd2 d2 0 5f
 cd1 d1 0 5f
 cd0 d0 0 5f
+
+{cmfb_start(levels)}
 """
 
 
-def searched(setting, temp, inputs, name):
-    """Deck of a run whose logic searches from reset; the input follows inputs cycle by cycle."""
+def searched(setting, temp, inputs, name, levels=None, early=True):
+    """Deck of a run whose logic searches from reset; the input follows inputs cycle by cycle.
+    An early run ends a cycle after done rises."""
     clock = setting.clock
     positive, negative = conversions.input_pwl(inputs, clock)
     release = (reset_cycles(setting) - 0.5) * clock.period
+    stop = clock.stop(len(inputs))
+    ending = search_control(stop, name, setting) if early else control(stop, name)
     return f"""* navmdac calibration: search at {temp} C
-{common(setting, temp)}
+{common(setting, temp, levels)}
 vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
 vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
 vreset rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.3e-9:.4e} {{vdd}})
 {logic_text(setting.folder)}
 xcal p1 rst_n cmp_cal trim3 trim2 trim1 trim0 cal cal_test done flag shared 0 navmdac_cal_logic
-{control(clock.stop(len(inputs)), name)}"""
+{ending}"""
 
 
-def fixed(setting, temp, inputs, code, name):
+def fixed(setting, temp, inputs, code, name, levels=None, ending=None):
     """Deck of a run at a fixed trim code with calibration off."""
     clock = setting.clock
     positive, negative = conversions.input_pwl(inputs, clock)
     buffers = "\n".join(f"xtrim{bit} {'shared' if code >> bit & 1 else '0'} 0 0 shared shared trim{bit} sky130_fd_sc_hd__buf_2"
                         for bit in range(4))
     return f"""* navmdac calibration: conversions at code {code}, {temp} C
-{common(setting, temp)}
+{common(setting, temp, levels)}
 vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
 vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
 {buffers}
@@ -164,7 +191,7 @@ xcal_test 0 0 0 shared shared cal_test sky130_fd_sc_hd__buf_2
 vreset rst_n 0 0
 rdone done 0 1meg
 rflag flag 0 1meg
-{control(clock.stop(len(inputs)), name)}"""
+{ending or control(clock.stop(len(inputs)), name)}"""
 
 
 def logic_text(folder):
@@ -184,7 +211,7 @@ def logic_text(folder):
 
 def control(stop, name):
     return f""".option method=gear
-.tran 0.1n {stop:.4e} 0 0.2n
+.tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1
 save {SAVED}
@@ -193,6 +220,55 @@ write {name}.raw {SAVED}
 .endc
 .end
 """
+
+
+def search_control(stop, name, setting):
+    """The run halts where done rises, goes on for one more cycle, and is written. Without done it runs to stop."""
+    period = setting.clock.period
+    return f""".option method=gear
+.tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
+.control
+set num_threads=1
+save {SEARCH_SAVED}
+stop when v(done) > {setting.vdd / 2:.4f}
+run
+let last = time[length(time) - 1]
+if last < {stop - period / 2:.4e}
+  let finish = last + {period:.4e}
+  delete all
+  stop when time > $&finish
+  resume
+end
+write {name}.raw {SEARCH_SAVED}
+.endc
+.end
+"""
+
+
+def levels_at(setting, temp, code, name):
+    """(cmref, ladder midpoint) at the code, from an operating point with calibration off. The search decks
+    can't take it themselves: the co-simulated logic runs once a process, and an op would use it up."""
+    ending = f""".control
+set num_threads=1
+op
+let cmfb_level = v(xstage.xcore.cmref)
+let middle_level = v(xstage.t8)
+print cmfb_level middle_level
+.endc
+.end
+"""
+    deck = fixed(setting, temp, [0.0], code, name, ending=ending)
+    path = setting.folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
+    (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR.search(done.stdout):
+        raise BenchError(f"ngspice failed on the operating point {name}; see {name}.log")
+    try:
+        found = measure.read_printed(done.stdout)
+        return found["cmfb_level"][-1], found["middle_level"][-1]
+    except (measure.MeasureError, KeyError) as error:
+        raise BenchError(f"{name}: no level was printed ({error})") from None
 
 
 def simulate(folder, name, deck):
@@ -231,9 +307,10 @@ def read_search(raw, setting):
     end = release + SEARCH_CYCLES * clock.period + clock.period / 2
     if len(moments) == 0 or moments[0] > end:
         cycles = float("nan")
+        settled = release + (SEARCH_CYCLES + 0.5) * clock.period
     else:
         cycles = float(np.ceil((moments[0] - release) / clock.period - 0.5))
-    settled = release + (SEARCH_CYCLES + 0.5) * clock.period
+        settled = moments[0] + clock.period / 2
     flag = int(measure.sample(raw, "v(flag)", settled)[0] > supply / 2)
     code = measure.code_from_bits(*(measure.sample(raw, f"v(trim{bit})", settled)[0] for bit in (3, 2, 1, 0)),
                                   threshold=supply / 2)
@@ -291,53 +368,81 @@ meas tran bias_p avg i(vload_p) from=3.5u to=4u
     return float(found["bias_n"][-1]) * 1e6
 
 
+def search(setting, temp, name):
+    """The co-simulated search from reset at the temperature. A search that does not end fails the bench."""
+    inputs = [-conversions.FULL_SCALE] * (reset_cycles(setting) + SEARCH_CYCLES + 1)
+    levels = levels_at(setting, temp, 0, f"{name}_levels")
+    found = read_search(simulate(setting.folder, name, searched(setting, temp, inputs, name, levels)), setting)
+    if np.isnan(found.cycles):
+        raise BenchError(f"{name}: done did not rise within {SEARCH_CYCLES} cycles of the reset release "
+                         f"(trim {found.code} and flag {found.flag} at the end)")
+    return found
+
+
+def convert(setting, code, levels, points, name):
+    """A fixed-code run at the corner's temperature: (conversions, power in mW, length of the power window)."""
+    clock = setting.clock
+    inputs, measured = conversions.schedule(points, lead=LEAD_CYCLES)
+    raw = simulate(setting.folder, name, fixed(setting, setting.temp, inputs, code, name, levels))
+    start, stop = LEAD_CYCLES * clock.period, len(inputs) * clock.period
+    return conversions.read_conversions(raw, measured, clock), power_mw(raw, start, stop), stop - start
+
+
+def gather(runs):
+    """Conversions of the runs in order, and their power averaged over all of their windows."""
+    results, energy, length = [], 0.0, 0.0
+    for future in runs:
+        found, power, window = future.result()
+        results += found
+        energy += power * window
+        length += window
+    return results, energy / length
+
+
 def run(setting):
-    folder, clock = setting.folder, setting.clock
     points = conversions.calibration_points()
-    lead = reset_cycles(setting) + SEARCH_CYCLES
-    search_inputs = [-conversions.FULL_SCALE] * lead
-    converted, measured = conversions.schedule(points, lead=0)
     cross_temp = far_end(setting.temp)
     if setting.offset_mv or setting.hold_us:
-        review(setting, search_inputs + converted, [lead + cycle for cycle in measured])
+        lead = reset_cycles(setting) + SEARCH_CYCLES
+        converted, measured = conversions.schedule(points, lead=0)
+        review(setting, [-conversions.FULL_SCALE] * lead + converted, [lead + cycle for cycle in measured])
         return
 
-    # The far-end search and its conversions at the corner's temperature run beside the corner's own
-    # search and conversions, which keeps the bench's longest path near the corner's run alone.
-    lead_fixed = RESET_CYCLES
-    fixed_inputs = [-conversions.FULL_SCALE] * lead_fixed + converted
+    # Both searches run side by side. As each ends, the conversions at its code follow in runs of a few
+    # conversions, each run on its own; a code found at both temperatures is converted once.
+    groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
+    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    try:
+        searches = {pool.submit(search, setting, setting.temp, "search"): "own",
+                    pool.submit(search, setting, cross_temp, "cross_search"): "cross"}
+        found, runs = {}, {}
+        for future in concurrent.futures.as_completed(searches):
+            result = found[searches[future]] = future.result()
+            if result.code not in runs:
+                levels = levels_at(setting, setting.temp, result.code, f"code{result.code}_levels")
+                runs[result.code] = [pool.submit(convert, setting, result.code, levels, group, f"code{result.code}_{index}")
+                                     for index, group in enumerate(groups)]
+        bias = pool.submit(bias_current_ua, setting, setting.temp, found["own"].code)
+        results, power = gather(runs[found["own"].code])
+        results_cross, _ = gather(runs[found["cross"].code])
+        bias = bias.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
 
-    def far_end_case():
-        found_far = read_search(simulate(folder, "cross_search", searched(setting, cross_temp, search_inputs, "cross_search")), setting)
-        deck = fixed(setting, setting.temp, fixed_inputs, found_far.code, "cross_convert")
-        return found_far, simulate(folder, "cross_convert", deck)
-
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        main = pool.submit(simulate, folder, "search", searched(setting, setting.temp, search_inputs + converted, "search"))
-        cross = pool.submit(far_end_case)
-        main_raw = main.result()
-        found_cross, cross_raw = cross.result()
-
-    found = read_search(main_raw, setting)
-    start = lead * clock.period
-    results = conversions.read_conversions(main_raw, [lead + cycle for cycle in measured], clock)
     error_mv, errors = conversions.judge(results)
-    print("conversions at the corner after its own search")
+    print(f"conversions at the corner with its own code {found['own'].code}")
     conversions.report(results, errors)
-    power = power_mw(main_raw, start, start + len(converted) * clock.period)
-
-    results_cross = conversions.read_conversions(cross_raw, [lead_fixed + cycle for cycle in measured], clock)
     error_cross_mv, errors_cross = conversions.judge(results_cross)
-    print(f"conversions at the corner with the code found at {cross_temp:g} C")
+    print(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C")
     conversions.report(results_cross, errors_cross)
 
-    bias = bias_current_ua(setting, setting.temp, found.code)
-    print(f"cycles = {found.cycles}")
-    print(f"flag = {found.flag}")
-    print(f"code = {found.code}")
-    print(f"cross_cycles = {found_cross.cycles}")
-    print(f"cross_flag = {found_cross.flag}")
-    print(f"cross_code = {found_cross.code}")
+    own, cross = found["own"], found["cross"]
+    print(f"cycles = {own.cycles}")
+    print(f"flag = {own.flag}")
+    print(f"code = {own.code}")
+    print(f"cross_cycles = {cross.cycles}")
+    print(f"cross_flag = {cross.flag}")
+    print(f"cross_code = {cross.code}")
     print(f"bias_ua = {bias:.3f}")
     print(f"power_mw = {power:.4f}")
     print(f"residue_error_mv = {error_mv:.4f}")
@@ -347,7 +452,8 @@ def run(setting):
 def review(setting, inputs, measured):
     """Design review runs outside CI: the search and conversions at the corner alone, with a forced comparator
     offset (design review D1) or from a supply ramp with rst_n held (second review, case 3)."""
-    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search"))
+    levels = None if setting.hold_us else levels_at(setting, setting.temp, 0, "search_levels")
+    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search", levels, early=False))
     found = read_search(raw, setting)
     results = conversions.read_conversions(raw, measured, setting.clock)
     error_mv, errors = conversions.judge(results)

@@ -1,0 +1,161 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from navmdac import calibration, conversions, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK = conversions.Clock(100e-9)
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# short stage bench
+
+def test_short_stage_bench_fits_ten_cycles():
+    inputs, measured = conversions.STAGE_SHORT.schedule()
+    assert len(inputs) <= 10 and len(measured) == len(conversions.SHORT_POINTS)
+    assert inputs[:2] == [0.0, 0.0]
+    for cycle in measured:
+        assert inputs[cycle - 1] * inputs[cycle] <= 0 and abs(inputs[cycle - 1]) == conversions.FULL_SCALE
+
+
+def test_short_points_reach_both_extreme_codes():
+    codes = np.clip(np.floor(np.array(conversions.SHORT_POINTS) / 0.2 + 4), 0, 7).astype(int)
+    assert set(codes) >= {0, 7}
+
+
+def test_stage_input_files_are_current(tmp_path):
+    for bench in (conversions.STAGE, conversions.STAGE_SHORT):
+        written = tmp_path / f"{bench.name}_input.inc"
+        conversions.write_stage_input(written, bench)
+        assert written.read_text() == (ROOT / "bench" / f"{bench.name}_input.inc").read_text()
+
+
+# search
+
+def setting(tmp_path):
+    return calibration.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK)
+
+
+def search_raw(done_at, code=5, flag=0, stop=None):
+    """A search run: done rises at done_at (or never), trim holds code from the start."""
+    stop = stop or (calibration.RESET_CYCLES + calibration.SEARCH_CYCLES + 1) * CLOCK.period
+    time = np.arange(0.0, stop, 0.5e-9)
+    done = np.where(time >= done_at, 1.8, 0.0) if done_at is not None else np.zeros_like(time)
+    columns = [time, done, np.full_like(time, 1.8 * flag)]
+    columns += [np.full_like(time, 1.8 * (code >> bit & 1)) for bit in (3, 2, 1, 0)]
+    return measure.Raw("search", ["time", "v(done)", "v(flag)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"],
+                       np.array(columns).T)
+
+
+def test_search_cycles_and_code(tmp_path):
+    release = (calibration.RESET_CYCLES - 0.5) * CLOCK.period
+    done_at = 5 * CLOCK.period + 0.2e-9
+    found = calibration.read_search(search_raw(done_at, code=2, stop=done_at + CLOCK.period), setting(tmp_path))
+    assert found.cycles == np.ceil((done_at - release) / CLOCK.period - 0.5) == 4
+    assert (found.code, found.flag) == (2, 0)
+
+
+def test_search_without_done_fails_the_bench(tmp_path, monkeypatch):
+    found = calibration.read_search(search_raw(None), setting(tmp_path))
+    assert np.isnan(found.cycles)
+    monkeypatch.setattr(calibration, "levels_at", lambda *arguments: (0.7, 0.9))
+    monkeypatch.setattr(calibration, "simulate", lambda folder, name, deck: search_raw(None))
+    monkeypatch.setattr(calibration, "searched", lambda *arguments, **keywords: "")
+    with pytest.raises(calibration.BenchError, match="done did not rise"):
+        calibration.search(setting(tmp_path), 27.0, "search")
+
+
+def test_search_with_late_done_fails_the_bench(tmp_path, monkeypatch):
+    late = (calibration.RESET_CYCLES + calibration.SEARCH_CYCLES + 0.5) * CLOCK.period
+    monkeypatch.setattr(calibration, "levels_at", lambda *arguments: (0.7, 0.9))
+    monkeypatch.setattr(calibration, "simulate", lambda folder, name, deck: search_raw(late))
+    monkeypatch.setattr(calibration, "searched", lambda *arguments, **keywords: "")
+    with pytest.raises(calibration.BenchError):
+        calibration.search(setting(tmp_path), 27.0, "search")
+
+
+def test_garbled_search_run_fails(tmp_path):
+    raw = measure.Raw("search", ["time", "v(flag)"], np.zeros((10, 2)))
+    with pytest.raises(measure.MeasureError):
+        calibration.read_search(raw, setting(tmp_path))
+
+
+def test_search_deck_stops_a_cycle_after_done(tmp_path):
+    deck = calibration.search_control(4.2e-6, "search", setting(tmp_path))
+    assert "stop when v(done) > 0.9000" in deck and "resume" in deck
+    assert "let finish = last + 1.0000e-07" in deck
+
+
+# fixed-code runs
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_power_is_averaged_over_every_window(order):
+    runs = [Done((["a"], 1.0, 1e-6)), Done((["b", "c"], 4.0, 3e-6))]
+    if order:
+        runs.reverse()
+    results, power = calibration.gather(runs)
+    assert power == pytest.approx((1.0 * 1 + 4.0 * 3) / 4)
+    assert sorted(results) == ["a", "b", "c"]
+
+
+def test_common_mode_loop_starts_settled():
+    text = calibration.cmfb_start((0.69864, 0.9))
+    assert "v(xstage.xcore.cmc)=0.69864" in text and "v(xstage.xcore.refreshcn)=0.69864" in text
+    assert "v(xstage.xcore.refreshop)=0.90000" in text and "v(voutn)=0.90000" in text
+    assert calibration.cmfb_start(None) == ""
+
+
+# crossings table
+
+def test_crossing_table_is_read(tmp_path):
+    crossings = load(ROOT / "crossings" / "crossings.py")
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                    "| phase_margin | at least 55 | 78.4 | deg | tt | 78.4 | 86 | met on the schematic |\n")
+    assert crossings.read_table(path) == {"phase_margin": ("at least 55", "78.4", "deg", "tt", "met on the schematic")}
+    assert crossings.read_table(tmp_path / "absent.md") == {}
+    path.write_text("| Row | Limit |\n|---|---|\n| phase_margin | 55 |\n")
+    with pytest.raises(SystemExit):
+        crossings.read_table(path)
+
+
+def test_mismatch_figures_take_the_last_value(tmp_path):
+    mismatch = load(ROOT / "crossings" / "mismatch.py")
+    log = tmp_path / "run.log"
+    log.write_text("cycles = 3\ncode = 2\nnoise line\ncode = 1\n")
+    assert mismatch.figures_of(log) == {"cycles": "3", "code": "1"}
+    assert mismatch.figures_of(tmp_path / "absent.log") == {}
+
+
+# review runs
+
+def test_hold_review_ramps_the_supply_without_a_settled_start(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration, "logic_text", lambda folder: "")
+    review = calibration.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, hold_us=5.0)
+    inputs = [0.0] * (calibration.reset_cycles(review) + calibration.SEARCH_CYCLES)
+    deck = calibration.searched(review, 27.0, inputs, "search", None, early=False)
+    assert "vsupply supply 0 pwl(0 0 1u {vdd})" in deck
+    assert ".ic " not in deck and "stop when" not in deck
+
+
+def test_offset_review_moves_the_flash_input(tmp_path):
+    review = calibration.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, offset_mv=60.0)
+    text = calibration.stage_file(review).read_text()
+    assert "voffset_review voutp seen_p 0.0600" in text and "xflash vinp vinn seen_p voutn " in text
