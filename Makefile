@@ -26,10 +26,8 @@ build/layout/navmdac_core.gds: layout/navmdac_core.py netlist/navmdac_ota.spice 
 generated:
 	mkdir -p build/generated
 	$(PYTHON) -m navmdac.supply build/generated/logic_sink.inc
-	$(PYTHON) -m navmdac.conversions stage-input build/generated/stage_input.inc
 	$(PYTHON) -m navmdac.conversions stage-short-input build/generated/stage_short_input.inc
 	cmp build/generated/logic_sink.inc bench/logic_sink.inc
-	cmp build/generated/stage_input.inc bench/stage_input.inc
 	cmp build/generated/stage_short_input.inc bench/stage_short_input.inc
 
 include rtl/rtl.mk
@@ -54,7 +52,7 @@ mismatch: build
 sim: generated
 	rm -rf build/sim
 	signoff sim signoff/navmdac.toml stage --corner tt --out build/sim
-	cat build/sim/spec/stage/tt/post.log
+	cat build/sim/spec/stage/tt/command.log
 
 clean:
 	rm -rf build

@@ -148,8 +148,8 @@ The first build converted at typical and missed at slow_cold. A review of its ru
    * - B3
      - Supply rejection at 1 MHz, worst of ten mismatch samples, was 26.2 to 31.8 dB against 40 dB.
      - high
-     - See the design notes for the mismatch that converts the supply ripple and the change made at its cause.
-     - psrr bench (supply_rejection, ten samples, every corner)
+     - The ripple was converted by the amplifier's input offset, through an offset current that only the bench carried: it pinned the floating top plates at 0.9 V, where a real floating plate takes no DC current. The bench now sets the plates' levels so that no DC current flows (design notes). No circuit change was needed, and no limit moved.
+     - psrr bench (supply_rejection, ten samples, every corner); the per-device sensitivity run in the design notes
    * - B4
      - The common-mode loop's phase margin was printed but held by no row.
      - medium

@@ -73,17 +73,20 @@ Code read while it was still guaranteed
 Loop bench scalars lost
    The loop bench computed its margins with ``let`` after each ``ac``. Each analysis opens a new plot, so scalars defined before it vanished. The bench now defines them up front in the const plot.
 
-Rows not met
-------------
+Rows and their attempts
+-----------------------
 
-function at slow_cold (stage bench, trim 15, schematic)
-   Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV. What remains has two parts. At the region centres the error is +6 to +9 mV for codes 0 to 3 and -8 to -10 mV for codes 4 to 7, so it follows the crossing. Where a residue has the sign of the input (the previous conversion's residue had the other sign), it falls short by about 12 mV, which is the slow tail seen after the next stage's caps are connected. Both are left for the work on the corners.
+function at slow_cold (stage bench, trim 15)
+   Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV (schematic). Attempt 2: top-plate switches four times wider and the next-stage network made true to a real stage (above), 12.85 mV to 0.35 mV (``signoff sim``, schematic without the core's estimated wire loads, 2026-12-22). On the extracted core the same bench gave 1.04 mV at slow_cold, 1.17 mV at tt and 1.39 mV at fast_hot (``signoff sim`` with the core's layout key, 2026-12-22). Met.
 
-residue_error and residue_error_cross at slow_cold (calibration bench, schematic)
-   Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. The residual errors have the pattern of the function row, so these rows wait on the same work.
+residue_error and residue_error_cross at slow_cold (calibration bench)
+   Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). Met.
 
-supply_rejection (psrr bench, ten mismatch samples, schematic)
-   Worst of ten: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. Half of the tt samples pass, which points at mismatch in the amplifier turning supply ripple into a differential output. No attempt has been made yet.
+supply_rejection (psrr bench, ten mismatch samples)
+   Worst of ten before: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. The bench held the floating top plates and the refresh caps at the levels that p1 leaves there (top plates at 0.9 V) through 1 GH inductors. A floating plate carries no DC current in p2, but a pinned one does: the amplifier's input offset then drove its offset current (about 8.6 uA a side in tt sample 3) through the refresh switches into the inductors, and the supply modulated that current into the output. The bench with the amplifier on the core still gave 29.5 dB at tt (sample 3). A sensitivity run on that sample (1 mV shifted into each of the 163 devices' thresholds in turn, 1 MHz output summed over them, 3.20e-2 against 3.38e-2 simulated) put almost all of it on the input quad (xmip, xmin, xmfp, xmfn), which is the input offset. With the top plates moved apart until no differential current flows (15.3 mV in that sample), the same sample gave 60.5 dB. The bench now finds those levels for every code with a short Newton search of operating points (differential current on the top plates, common-mode current on the refresh caps, under 1 nA left). No circuit was changed. Worst of ten after: 53.5 dB at tt, 49.0 dB at slow_cold, 55.7 dB at fast_hot (``signoff sim signoff/navmdac.toml psrr --corner tt,slow_cold,fast_hot``, schematic core, 2026-12-22). What is left at slow_cold is spread over the output stage (xpcn, xncp, xncn, xnon1, xpop1, xpdp). Met.
+
+Phase margin of the drawn core
+   The loop bench on the extracted core, every code, 0.5 pF and 2 pF, with the bias block from its schematic (``signoff sim signoff/navmdac_core.toml loop``, 2026-12-22). The schematic gave 79.6 and 86.3 degrees at tt (unity 99 MHz). The first clean layout left the dummy capacitors floating, and the loop's matrix was singular. With the dummies tied to vss the margin was 70.1 and 82.0 degrees at tt, and codes 0 and 1 failed at slow_cold. Keeping the amplifier's nets local (mirror-node wiring from 57 to 28 fF) and routing the top plates symmetrically gave 77.4 and 84.7 degrees at tt. Forcing every matched pair to at least two fingers broke the common-mode loop at slow_cold, because the common-mode devices then took other finger widths than their replica (xnref) and fell in another model bin. Fingers now keep the schematic device's own width: 77.0 and 84.6 degrees at tt (unity 73 MHz), 78.6 and 84.9 at slow_cold, 76.4 and 84.5 at fast_hot. The extraction puts 93 and 89 fF of wiring on topp and topn, 13 fF between them, and about 190 fF on each bottom-plate net.
 
 Design review runs
 ------------------
@@ -129,4 +132,7 @@ Second review, case 3: calibration from a supply ramp
    The calibration bench takes ``hold_us`` from ``signoff sim --at hold_us=5``. The supply then ramps from zero in 1 us, rst_n stays low for 1 us plus the hold with the clocks running, and the search and conversions follow. At tt with a 5 us hold (rst_n rising at 6.05 us), the search kept code 1 after 3 cycles with the flag low, and the residue error was 0.71 mV, the same code and figure as the bench without a ramp. The deck was written by ``signoff sim signoff/navmdac.toml calibration --corner tt --at hold_us=5`` and, since the 133 cycles outran the bench's time limit under load, run to its end with ngspice in the same folder and read with the bench's own functions (schematic, before the output reset change). A search that starts without the hold was not run.
 
 D6: CI wall time
-   ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22: ``make test`` took 3420 s, against the 30 minutes the plan aims at, and ended SIGNOFF OPEN. The spec check took 2623 s. Its longest path is the calibration bench at slow_cold: the corner's search and its 32 conversions are one 74-cycle run, and with eleven ngspice runs sharing 8 cores each cycle of the 450-device stage took about 30 s. The faults check then took 703 s, because it reruns the 46-cycle stage bench for the planted crossing fault after the spec check. The build, the gm/ID sweeps, pytest and the logic test took about 90 s. The stretch row at 20 MS/s was met there with 3.09 mV.
+   ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22, before this work: ``make test`` took 3420 s and ended SIGNOFF OPEN. Its longest path was the calibration bench at slow_cold, whose search and 32 conversions were one 74-cycle run at about 30 s a cycle with eleven ngspice runs on 8 cores. The planted fault then reran the 46-cycle stage bench (703 s).
+
+   The benches were cut as follows. The search stops one cycle after done rises (ngspice ``stop when`` and ``resume`` under d_cosim), and a search that has not ended after 40 cycles fails the bench. The conversions of each code kept run as four fixed-code runs of four conversions side by side, and the stage bench spreads its 22 conversions over four runs the same way. Each such run starts with the common-mode loop settled, by an ``.ic`` on the core's labelled nets (cmc and the refresh caps at cmref, the outputs at the ladder midpoint) taken from an operating point of the same deck. From a cold start the loop closes by about a third a cycle, and the output common mode was still 0.69 V at cycle 3 and 0.87 V at cycle 9 (tt and slow_cold alike, against about 0.89 V), where the chip holds rst_n for 50 cycles. Two zero cycles come ahead of the first full-scale step. Without them the first conversion read 2.17 mV off the same conversion later in a run, and with them the later ones agree within 5 uV (slow_cold). The planted crossing fault now runs a 10-cycle stage bench (``stage_short``, four conversions, its own row ``function_short`` at tt), which read 2015 mV with the fault against 0.745 mV without (schematic core). A 1 ns maximum step was tried against 0.2 ns on that bench: the residues agreed within 0.3 uV at tt but moved by 138 to 180 uV at slow_cold, and it saved no CPU under load (137 against 148 s at tt), so every transient bench keeps 0.2 ns.
+

@@ -27,6 +27,10 @@ LEAD_CYCLES = 2
 CONVERSIONS_PER_RUN = 4
 WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "4"))
 
+# The stage bench holds trim 15 and spreads its 22 conversions over four runs.
+STAGE_CODE = 15
+STAGE_RUNS = 4
+
 SEARCH_SAVED = "v(done) v(flag) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(rst_n) v(p1)"
 SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
          "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")
@@ -465,12 +469,28 @@ def review(setting, inputs, measured):
     print(f"residue_error_mv = {error_mv:.4f}")
 
 
+def stage(setting):
+    """The stage bench: the 22 conversions at trim 15, each after a full-scale step, in a few runs side by side."""
+    points = conversions.stage_points()
+    size = -(-len(points) // STAGE_RUNS)
+    groups = [points[index:index + size] for index in range(0, len(points), size)]
+    levels = levels_at(setting, setting.temp, STAGE_CODE, "stage_levels")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results, _ = gather([pool.submit(convert, setting, STAGE_CODE, levels, group, f"stage_{index}")
+                             for index, group in enumerate(groups)])
+    error_mv, errors = conversions.judge(results)
+    conversions.report(results, errors)
+    print(f"residue_error_mv = {error_mv:.4f}")
+
+
 def main():
-    argparse.ArgumentParser(description="calibration bench, run by signoff").parse_args()
+    parser = argparse.ArgumentParser(description="calibration and stage benches, run by signoff")
+    parser.add_argument("bench", nargs="?", choices=["calibration", "stage"], default="calibration")
+    arguments = parser.parse_args()
     try:
-        run(setting_from_environment())
+        (stage if arguments.bench == "stage" else run)(setting_from_environment())
     except (BenchError, measure.MeasureError) as error:
-        print(f"calibration bench failed: {error}", file=sys.stderr)
+        print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
 

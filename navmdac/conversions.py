@@ -116,11 +116,10 @@ class StageBench:
         return schedule(list(self.points), self.lead)
 
 
-STAGE = StageBench("stage", tuple(stage_points()), 2)
 STAGE_SHORT = StageBench("stage_short", SHORT_POINTS, 2)
 
 
-def write_stage_input(path, bench=STAGE):
+def write_stage_input(path, bench=STAGE_SHORT):
     clock = Clock(100e-9)
     inputs, _ = bench.schedule()
     positive, negative = input_pwl(inputs, clock)
@@ -178,7 +177,7 @@ def report(conversions, errors, stream=None):
     return text
 
 
-def stage_post(folder, bench=STAGE):
+def stage_post(folder, bench=STAGE_SHORT):
     """A stage bench's post step: judge the conversions in the run's raw file."""
     raw = measure.read_raw(Path(folder) / f"{bench.name}.raw")
     _, cycles = bench.schedule()
@@ -190,10 +189,10 @@ def stage_post(folder, bench=STAGE):
 
 def main():
     parser = argparse.ArgumentParser(description="conversion schedules and their judgement")
-    parser.add_argument("what", choices=["stage-input", "stage-post", "stage-short-input", "stage-short-post"])
+    parser.add_argument("what", choices=["stage-short-input", "stage-short-post"])
     parser.add_argument("path", nargs="?", default="")
     arguments = parser.parse_args()
-    bench = STAGE_SHORT if arguments.what.startswith("stage-short") else STAGE
+    bench = STAGE_SHORT
     if arguments.what.endswith("input"):
         write_stage_input(arguments.path or f"bench/{bench.name}_input.inc", bench)
     else:

@@ -16,7 +16,11 @@ navmdac is a self-calibrating 3-bit residue stage for a 9-bit pipelined ADC on S
             navmdac_cal (SystemVerilog) -- trim[3:0] --> bias (constant-gm, start-up, trim)
 ```
 
-Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`.
+Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. The amplifier core (`navmdac_core`: amplifier, capacitor network, switches and common-mode feedback) is drawn by `layout/navmdac_core.py`, and every bench that instantiates it simulates its extraction (capacitance only).
+
+![navmdac_core layout](doc/navmdac_core_layout.png)
+
+The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows with their matched pairs interdigitated, and the wiring of the two sides is mirrored (left).
 
 ## Results
 
@@ -55,11 +59,14 @@ At the other corners (same kind of runs, schematic; the comparator figures are f
 ## Use
 
 ```
-make sim     # one conversion sweep of the stage at typical; prints codes and residues
-make test    # builds from source, runs pytest, the logic test and signoff on every configuration
+make sim        # the stage bench at typical; prints codes and residues
+make layout     # draws the core into build/layout/navmdac_core.gds
+make test       # builds from source, runs pytest, the logic test and signoff on every configuration
+make crossings  # each block's shortest bench at the range crossings, outside CI (build/crossings/table.md)
+make mismatch   # the calibration bench over five mismatch samples at slow_cold and fast_hot, outside CI
 ```
 
-`make test` is what CI runs (`.ci/run`). It needs ngspice, Icarus Verilog (iverilog, vvp), Python 3 with numpy, matplotlib and pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+`make test` is what CI runs (`.ci/run`). It needs ngspice, Icarus Verilog (iverilog, vvp), Python 3 with numpy, matplotlib, pytest and gdstk, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -93,7 +100,9 @@ The timing that a user of the stage must keep:
 | `netlist/` | one subcircuit a file: stage, core, ota, ladder, comp, flash, decode, bias, clkbuf |
 | `rtl/`, `tb/` | calibration search, its d_cosim wrapper, and its directed Icarus test |
 | `bench/` | ngspice decks and included harness; generated inputs say so in their first line |
-| `navmdac/` | Python: gm/ID sweeps, conversion schedules, measurement, calibration bench |
+| `navmdac/` | Python: gm/ID sweeps, conversion schedules, measurement, stage and calibration benches |
+| `layout/` | the gdstk script of the core and the script that plots it |
+| `crossings/` | configurations and scripts of the runs outside CI (range crossings, mismatch) |
 | `tests/` | pytest cases, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
+| `signoff/` | the sign-off configurations (stage, drawn core), the locked limits copies and `pending` |
 | `doc/` | design review table and design notes |
