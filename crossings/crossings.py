@@ -32,6 +32,8 @@ def main():
     parser.add_argument("--corner", action="append", help="only these crossings")
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--table-only", action="store_true", help="collate the runs already in the folder")
+    # two mismatch samples where a row has samples (signoff takes 0, or 2 or more); one run elsewhere
+    parser.add_argument("--samples", type=int, default=2, help="mismatch samples of the rows that have them")
     arguments = parser.parse_args()
 
     setting = tomllib.loads(CONFIG.read_text())
@@ -43,7 +45,7 @@ def main():
     # one run folder a crossing, so each table holds one crossing's verdicts
     for corner in [] if arguments.table_only else corners:
         command = ["signoff", "sim", str(CONFIG), *benches, "--corner", corner, "-j", str(arguments.jobs),
-                   "--out", str(out / corner)]
+                   "--samples", str(arguments.samples), "--out", str(out / corner)]
         print(" ".join(command), flush=True)
         subprocess.run(command, stdout=subprocess.DEVNULL)
 

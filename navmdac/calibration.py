@@ -406,7 +406,10 @@ def gather(runs):
 def run(setting):
     points = conversions.calibration_points()
     cross_temp = far_end(setting.temp)
-    if setting.offset_mv or setting.hold_us:
+    if setting.offset_mv:
+        offset_review(setting, points)
+        return
+    if setting.hold_us:
         lead = reset_cycles(setting) + SEARCH_CYCLES
         converted, measured = conversions.schedule(points, lead=0)
         review(setting, [-conversions.FULL_SCALE] * lead + converted, [lead + cycle for cycle in measured])
@@ -453,15 +456,32 @@ def run(setting):
     print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
 
 
+def offset_review(setting, points):
+    """Design review D1, outside CI: the corner's own search with an offset forced at the top comparator's
+    residue input, then the conversions at the code it keeps, as in the bench."""
+    groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
+    found = search(setting, setting.temp, "search")
+    levels = levels_at(setting, setting.temp, found.code, f"code{found.code}_levels")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results, _ = gather([pool.submit(convert, setting, found.code, levels, group, f"code{found.code}_{index}")
+                             for index, group in enumerate(groups)])
+    error_mv, errors = conversions.judge(results)
+    print(f"review run: offset {setting.offset_mv:g} mV at the top comparator")
+    conversions.report(results, errors)
+    print(f"cycles = {found.cycles}")
+    print(f"flag = {found.flag}")
+    print(f"code = {found.code}")
+    print(f"residue_error_mv = {error_mv:.4f}")
+
+
 def review(setting, inputs, measured):
-    """Design review runs outside CI: the search and conversions at the corner alone, with a forced comparator
-    offset (design review D1) or from a supply ramp with rst_n held (second review, case 3)."""
-    levels = None if setting.hold_us else levels_at(setting, setting.temp, 0, "search_levels")
-    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search", levels, early=False))
+    """Second review, case 3, outside CI: the search and conversions at the corner alone, in one run from a
+    supply ramp with rst_n held."""
+    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search", None, early=False))
     found = read_search(raw, setting)
     results = conversions.read_conversions(raw, measured, setting.clock)
     error_mv, errors = conversions.judge(results)
-    print(f"review run: offset {setting.offset_mv:g} mV at the top comparator, reset held {setting.hold_us:g} us after the ramp")
+    print(f"review run: reset held {setting.hold_us:g} us after the ramp")
     conversions.report(results, errors)
     print(f"cycles = {found.cycles}")
     print(f"flag = {found.flag}")
