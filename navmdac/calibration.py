@@ -22,10 +22,11 @@ MAX_STEP = 0.2e-9
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and two cycles at zero come ahead
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
 # 2.2 mV off the same conversion later in a run, and one with three cycles ahead of it 32 uV off.
-# Four runs side by side hold the 16 conversions of a code.
+# Four runs hold the 16 conversions of a code, two at a time: each ngspice run of the extracted stage takes
+# 0.8 GB, and signoff already runs eight benches at once, so four a bench ran 24 GB out of memory in CI.
 LEAD_CYCLES = 2
 CONVERSIONS_PER_RUN = 4
-WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "4"))
+WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "2"))
 
 # The stage bench holds trim 15 and spreads its 22 conversions over four runs.
 STAGE_CODE = 15
