@@ -143,7 +143,7 @@ The first build converted at typical and missed at slow_cold. A review of its ru
    * - B2
      - CI took 3420 s on 8 cores. The calibration bench simulated a fixed 42-cycle search and its 32 conversions in one run, and the planted fault reran the 46-cycle stage bench.
      - high
-     - The search run stops one cycle after done rises. The conversions run as short fixed-code runs side by side. The planted fault has a short bench of its own. .ci/run prints its wall and CPU time.
+     - The search run stops one cycle after done rises. The conversions of the calibration and stage benches run as short fixed-code runs, two at a time, each started with the common-mode loop settled. The planted fault has a short bench of its own. .ci/run prints its wall and CPU time.
      - CI wall and CPU time, printed by .ci/run and kept in the design notes
    * - B3
      - Supply rejection at 1 MHz, worst of ten mismatch samples, was 26.2 to 31.8 dB against 40 dB.

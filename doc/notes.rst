@@ -55,6 +55,9 @@ Next-stage network heavier than a real stage
 
    With the present core the network is within 1 mV of the real load and never lighter. With the earlier core it was 0.48 mV lighter, because the real stage's own slow top plates added to the load. The second stage costs about four times the CPU of the network, so CI keeps the network.
 
+Benches ran the machine out of memory
+   Each ngspice run of the stage with the extracted core holds about 0.8 GB. With signoff running eight benches at once and the stage and calibration benches each running four simulations side by side, a CI run on a fresh clone reached 24 GB, and the kernel killed the calibration search at tt, which failed the bench. The two benches now run two simulations at a time (``CALIBRATION_WORKERS``, default 2), at most 16 runs and about 13 GB in all.
+
 Logic sink would not repeat
    The seeded sink that stands for the shared logic was first written as a 20-cycle PWL with ``r=0``. ngspice refuses ``r=`` on a current source ("unknown parameter (r)") and aborts the run. The generator now writes 250 cycles (25 us) outright, longer than any bench run.
 
@@ -136,3 +139,59 @@ D6: CI wall time
 
    The benches were cut as follows. The search stops one cycle after done rises (ngspice ``stop when`` and ``resume`` under d_cosim), and a search that has not ended after 40 cycles fails the bench. The conversions of each code kept run as four fixed-code runs of four conversions side by side, and the stage bench spreads its 22 conversions over four runs the same way. Each such run starts with the common-mode loop settled, by an ``.ic`` on the core's labelled nets (cmc and the refresh caps at cmref, the outputs at the ladder midpoint) taken from an operating point of the same deck. From a cold start the loop closes by about a third a cycle, and the output common mode was still 0.69 V at cycle 3 and 0.87 V at cycle 9 (tt and slow_cold alike, against about 0.89 V), where the chip holds rst_n for 50 cycles. Two zero cycles come ahead of the first full-scale step. Without them the first conversion read 2.17 mV off the same conversion later in a run, and with them the later ones agree within 5 uV (slow_cold). The planted crossing fault now runs a 10-cycle stage bench (``stage_short``, four conversions, its own row ``function_short`` at tt), which read 2015 mV with the fault against 0.745 mV without (schematic core). A 1 ns maximum step was tried against 0.2 ns on that bench: the residues agreed within 0.3 uV at tt but moved by 138 to 180 uV at slow_cold, and it saved no CPU under load (137 against 148 s at tt), so every transient bench keeps 0.2 ns.
 
+Range crossings
+   ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. Four of the nine crossings were run on the schematic core (before the core's layout key) with every mismatch sample of the locked rows (30 for the comparator, 10 for supply rejection), ``python3 crossings/crossings.py`` on 2026-12-22. Every row was met there:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - ss 1.71 V 85 C
+        - ff 1.71 V 85 C
+        - ff 1.89 V -40 C
+        - ss, passives low
+      * - function_short (mV)
+        - at most 6.4
+        - 0.54
+        - 1.03
+        - 0.84
+        - 0.36
+      * - comparator_threshold, worst of 30 (mV)
+        - at most 60
+        - 7.50
+        - 8.50
+        - 9.50
+        - 8.50
+      * - supply_rejection, worst of 10 (dB)
+        - at least 40
+        - 51.5
+        - 51.2
+        - 53.8
+        - 46.4
+      * - phase_margin (deg)
+        - at least 55
+        - 80.1
+        - 80.0
+        - 79.2
+        - 79.0
+      * - cm_phase_margin (deg)
+        - at least 55
+        - 89.8
+        - 90.0
+        - 89.9
+        - 89.6
+      * - startup_time (us)
+        - at most 5
+        - 2.00
+        - 1.90
+        - 2.10
+        - 2.30
+      * - startup_bias (uA)
+        - at least 1
+        - 83.8
+        - 82.4
+        - 62.9
+        - 75.4
+
+   ff with the passives high, and sf and fs at 1.71 V at both temperature ends, were not run to their end in this session, and stay on the pending list.
