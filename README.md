@@ -24,37 +24,23 @@ The 4C and C units of both sides sit in one common-centroid array inside a ring 
 
 ## Results
 
-All figures below are from schematic netlists (no block is drawn yet), made by `signoff sim signoff/navmdac.toml BENCH --corner CORNER` on 2026-12-22. The other corners and every row that is not met are listed in `signoff/pending` with their figures. The run of record is the CI run, whose table is `build/signoff/navmdac/spec/table.md`.
+The figures below come from single-bench runs made while the design was closed on 2026-12-22 (`signoff sim CONFIG BENCH --corner CORNER`), and each names its source. "Extracted core" means navmdac_core as drawn and extracted (capacitance only) with every other block as schematic. The run of record is the CI run, whose table is `build/signoff/navmdac/spec/table.md` (and `build/signoff/navmdac_core/` for the drawn core). The rows and parts not met or not built are listed in `signoff/pending` with their reasons.
 
-| Row | Figure | Limit | Corner | Source |
-|---|---|---|---|---|
-| function_typical (residue error, trim 15, 22 conversions) | 0.41 mV | at most 6.4 mV | tt | schematic, stage bench |
-| residue_error (after calibration, 16 conversions) | 0.72 mV | at most 6.4 mV | tt | schematic, calibration bench |
-| residue_error_cross (code found at −40 °C) | 0.92 mV | at most 6.4 mV | tt | schematic, calibration bench |
-| calibration_time | 3 cycles | at most 40 | tt | schematic with the logic co-simulated |
-| calibration code found, and its bias current | code 1, 22.6 µA | | tt | schematic with the logic co-simulated |
-| power with the calibrated code | 1.07 mW | at most 4.4 mW | tt | schematic, calibration bench |
-| comparator_threshold (worst of 30 mismatch samples) | 8.50 mV | at most 60 mV | tt | schematic |
-| supply_rejection at 1 MHz (worst of 10 mismatch samples) | 29.5 dB, not met | at least 40 dB | tt | schematic |
-| phase_margin, every trim code (0.5 pF, 2 pF) | 78.4°, 86.0° | at least 55° | tt | schematic |
-| startup_time (−40 °C, 85 °C) | 2.20 µs, 1.90 µs | at most 5 µs | tt | schematic |
-| startup_bias (−40 °C, 85 °C) | 62.3 µA, 84.2 µA | at least 1 µA | tt | schematic |
-| residue_20msps (stretch, recalibrated at 20 MS/s) | 3.09 mV | at most 6.4 mV | tt | schematic, CI run of 2026-12-22 |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 1.17 mV | 1.04 mV | 1.39 mV | extracted core, stage bench as one 46-cycle deck |
+| function, stage bench as four runs | at most 6.4 mV | | 0.94 mV | | extracted core |
+| function_short (own row, 4 conversions) | at most 6.4 mV | 0.91 mV | | | extracted core |
+| residue_error after calibration | at most 6.4 mV | 0.71 mV | 0.68 mV | | schematic core |
+| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 0.71 mV (−40 °C) | 0.79 mV (85 °C) | | schematic core |
+| calibration_time | at most 40 cycles | 3 | 9 | | schematic core, logic co-simulated |
+| code kept, and its amplifier bias current | | 1, 22.6 µA | 4, 21.6 µA | | schematic core, logic co-simulated |
+| power with the calibrated code | at most 4.4 mW | 1.07 mW | | | schematic core |
+| supply_rejection at 1 MHz, worst of 10 samples | at least 40 dB | 53.5 dB | 49.0 dB | 55.7 dB | schematic core |
+| phase_margin, every code, 0.5 pF and 2 pF | at least 55° | 77.0°, 84.6° | 78.6°, 84.9° | 76.4°, 84.5° | extracted core |
+| cm_phase_margin (own row), 0.5 pF and 2 pF | at least 55° | 89.9°, 90.2° | 89.7°, 90.0° | 90.0°, 90.3° | schematic core |
 
-At the other corners (same kind of runs, schematic; the comparator figures are from the CI run of 2026-12-22):
-
-| Figure | slow_cold | fast_hot |
-|---|---|---|
-| residue error, trim 15 (function) | 12.9 mV, not met | 0.50 mV |
-| calibration: code kept, cycles, bias current | 2, 5, 17.8 µA | 1, 3, 31.3 µA |
-| residue error after calibration | 23.2 mV, not met | 0.61 mV |
-| code found at the far temperature end, and its residue error | 5 (85 °C), 18.7 mV, not met | 1 (−40 °C), 0.74 mV |
-| power with the calibrated code | 0.83 mW | 1.46 mW |
-| comparator threshold error, worst of 30 | 5.5 mV | 20.5 mV |
-| supply rejection at 1 MHz, worst of 10 | 26.2 dB, not met | 31.8 dB, not met |
-| phase margin, 0.5 pF and 2 pF | 78.8°, 86.0° | 78.0°, 86.0° |
-| start-up time at −40 °C and 85 °C | 2.30 µs, 2.00 µs | 2.10 µs, 1.90 µs |
-| bias current after start-up at −40 °C and 85 °C | 52.5 µA, 71.4 µA | 76.8 µA, 103 µA |
+The comparator and start-up rows were not touched by this work, and their last figures are those of the CI run of 2026-12-22 before it (schematic): comparator threshold error within 20.5 mV worst of 30 at every corner, start-up within 2.3 µs, and at least 52 µA of bias current after start-up. The calibration bench at fast_hot and at 20 MS/s (stretch) was not run on its own after the changes, and its figures are only in the CI run's table.
 
 ## Use
 
