@@ -80,10 +80,10 @@ Rows and their attempts
 -----------------------
 
 function at slow_cold (stage bench, trim 15)
-   Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV (schematic). Attempt 2: top-plate switches four times wider and the next-stage network made true to a real stage (above), 12.85 mV to 0.35 mV (``signoff sim``, schematic without the core's estimated wire loads, 2026-12-22). On the extracted core the same bench gave 1.04 mV at slow_cold, 1.17 mV at tt and 1.39 mV at fast_hot (``signoff sim`` with the core's layout key, 2026-12-22). Met.
+   Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV (schematic). Attempt 2: top-plate switches four times wider and the next-stage network made true to a real stage (above), 12.85 mV to 0.35 mV (``signoff sim``, schematic without the core's estimated wire loads, 2026-12-22). On the extracted core the same bench gave 1.04 mV at slow_cold, 1.17 mV at tt and 1.39 mV at fast_hot (``signoff sim`` with the core's layout key, 2026-12-22), and as four runs with the common-mode loop started settled 0.94, 0.94 and 1.39 mV (pre-landing CI run). Met.
 
 residue_error and residue_error_cross at slow_cold (calibration bench)
-   Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). Met.
+   Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
 
 supply_rejection (psrr bench, ten mismatch samples)
    Worst of ten before: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. The bench held the floating top plates and the refresh caps at the levels that p1 leaves there (top plates at 0.9 V) through 1 GH inductors. A floating plate carries no DC current in p2, but a pinned one does: the amplifier's input offset then drove its offset current (about 8.6 uA a side in tt sample 3) through the refresh switches into the inductors, and the supply modulated that current into the output. The bench with the amplifier on the core still gave 29.5 dB at tt (sample 3). A sensitivity run on that sample (1 mV shifted into each of the 163 devices' thresholds in turn, 1 MHz output summed over them, 3.20e-2 against 3.38e-2 simulated) put almost all of it on the input quad (xmip, xmin, xmfp, xmfn), which is the input offset. With the top plates moved apart until no differential current flows (15.3 mV in that sample), the same sample gave 60.5 dB. The bench now finds those levels for every code with a short Newton search of operating points (differential current on the top plates, common-mode current on the refresh caps, under 1 nA left). No circuit was changed. Worst of ten after: 53.5 dB at tt, 49.0 dB at slow_cold, 55.7 dB at fast_hot (``signoff sim signoff/navmdac.toml psrr --corner tt,slow_cold,fast_hot``, schematic core, 2026-12-22). What is left at slow_cold is spread over the output stage (xpcn, xncp, xncn, xnon1, xpop1, xpdp). Met.

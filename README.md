@@ -24,18 +24,17 @@ The 4C and C units of both sides sit in one common-centroid array inside a ring 
 
 ## Results
 
-The figures below come from single-bench runs made while the design was closed on 2026-12-22 (`signoff sim CONFIG BENCH --corner CORNER`), and each names its source. "Extracted core" means navmdac_core as drawn and extracted (capacitance only) with every other block as schematic. The run of record is the CI run, whose table is `build/signoff/navmdac/spec/table.md` (and `build/signoff/navmdac_core/` for the drawn core). The rows and parts not met or not built are listed in `signoff/pending` with their reasons.
+The figures below come from the pre-landing CI run (`.ci/run` on a fresh clone, 2026-12-22, rows read from its bench logs) or from single-bench runs made while the design was closed on the same day (`signoff sim CONFIG BENCH --corner CORNER`), and each names its source. "Extracted core" means navmdac_core as drawn and extracted (capacitance only) with every other block as schematic. The run of record is the CI run, whose table is `build/signoff/navmdac/spec/table.md` (and `build/signoff/navmdac_core/` for the drawn core). The rows and parts not met or not built are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 1.17 mV | 1.04 mV | 1.39 mV | extracted core, stage bench as one 46-cycle deck |
-| function, stage bench as four runs | at most 6.4 mV | | 0.94 mV | | extracted core |
+| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 0.94 mV | 0.94 mV | 1.39 mV | extracted core, pre-landing CI run |
 | function_short (own row, 4 conversions) | at most 6.4 mV | 0.91 mV | | | extracted core |
-| residue_error after calibration | at most 6.4 mV | 0.71 mV | 0.68 mV | | schematic core |
-| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 0.71 mV (−40 °C) | 0.79 mV (85 °C) | | schematic core |
-| calibration_time | at most 40 cycles | 3 | 9 | | schematic core, logic co-simulated |
-| code kept, and its amplifier bias current | | 1, 22.6 µA | 4, 21.6 µA | | schematic core, logic co-simulated |
-| power with the calibrated code | at most 4.4 mW | 1.07 mW | | | schematic core |
+| residue_error after calibration | at most 6.4 mV | 1.32 mV | 1.38 mV | 1.75 mV | extracted core, pre-landing CI run |
+| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 1.32 mV (−40 °C) | 1.38 mV (85 °C) | 1.75 mV (−40 °C) | extracted core, pre-landing CI run |
+| calibration_time | at most 40 cycles | 3 | 13 | 3 | extracted core, logic co-simulated, pre-landing CI run |
+| code kept (both temperature ends), and its amplifier bias current | | 1, 22.6 µA | 6, 25.3 µA | 1, 31.3 µA | pre-landing CI run |
+| power with the calibrated code | at most 4.4 mW | 1.07 mW | 0.92 mW | 1.46 mW | extracted core, pre-landing CI run |
 | supply_rejection at 1 MHz, worst of 10 samples | at least 40 dB | 53.5 dB | 49.0 dB | 55.7 dB | schematic core |
 | phase_margin, every code, 0.5 pF and 2 pF | at least 55° | 77.0°, 84.6° | 78.6°, 84.9° | 76.4°, 84.5° | extracted core |
 | cm_phase_margin (own row), 0.5 pF and 2 pF | at least 55° | 89.9°, 90.2° | 89.7°, 90.0° | 90.0°, 90.3° | schematic core |
