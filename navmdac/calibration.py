@@ -466,13 +466,7 @@ def offset_review(setting, points):
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         results, _ = gather([pool.submit(convert, setting, found.code, levels, group, f"code{found.code}_{index}")
                              for index, group in enumerate(groups)])
-    error_mv, errors = conversions.judge(results)
-    print(f"review run: offset {setting.offset_mv:g} mV at the top comparator")
-    conversions.report(results, errors)
-    print(f"cycles = {found.cycles}")
-    print(f"flag = {found.flag}")
-    print(f"code = {found.code}")
-    print(f"residue_error_mv = {error_mv:.4f}")
+    review_report(f"offset {setting.offset_mv:g} mV at the top comparator", found, results)
 
 
 def review(setting, inputs, measured):
@@ -481,8 +475,12 @@ def review(setting, inputs, measured):
     raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search", None, early=False))
     found = read_search(raw, setting)
     results = conversions.read_conversions(raw, measured, setting.clock)
+    review_report(f"reset held {setting.hold_us:g} us after the ramp", found, results)
+
+
+def review_report(what, found, results):
     error_mv, errors = conversions.judge(results)
-    print(f"review run: reset held {setting.hold_us:g} us after the ramp")
+    print(f"review run: {what}")
     conversions.report(results, errors)
     print(f"cycles = {found.cycles}")
     print(f"flag = {found.flag}")
