@@ -140,7 +140,7 @@ D6: CI wall time
    The benches were cut as follows. The search stops one cycle after done rises (ngspice ``stop when`` and ``resume`` under d_cosim), and a search that has not ended after 40 cycles fails the bench. The conversions of each code kept run as four fixed-code runs of four conversions side by side, and the stage bench spreads its 22 conversions over four runs the same way. Each such run starts with the common-mode loop settled, by an ``.ic`` on the core's labelled nets (cmc and the refresh caps at cmref, the outputs at the ladder midpoint) taken from an operating point of the same deck. From a cold start the loop closes by about a third a cycle, and the output common mode was still 0.69 V at cycle 3 and 0.87 V at cycle 9 (tt and slow_cold alike, against about 0.89 V), where the chip holds rst_n for 50 cycles. Two zero cycles come ahead of the first full-scale step. Without them the first conversion read 2.17 mV off the same conversion later in a run, and with them the later ones agree within 5 uV (slow_cold). The planted crossing fault now runs a 10-cycle stage bench (``stage_short``, four conversions, its own row ``function_short`` at tt), which read 2015 mV with the fault against 0.745 mV without (schematic core). A 1 ns maximum step was tried against 0.2 ns on that bench: the residues agreed within 0.3 uV at tt but moved by 138 to 180 uV at slow_cold, and it saved no CPU under load (137 against 148 s at tt), so every transient bench keeps 0.2 ns.
 
 Pre-landing CI run with the extracted core
-   ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22, with the core's layout key in the models configuration, so that every bench that instantiates navmdac_core simulated its extraction: ``make test`` took 46.9 min and 331.5 CPU-minutes (printed by ``.ci/run``) and ended SIGNOFF FAIL. The planted crossing fault was caught (164 s). Met on the extracted core: function 0.94, 0.94 and 1.39 mV (tt, slow_cold, fast_hot), residue_error and residue_error_cross 1.32, 1.38 and 1.75 mV with codes 1, 6 and 1 (the same code at both temperature ends, 3, 13 and 3 cycles), power 1.07 mW at tt. Two rows failed there. supply_rejection read -999 dB in 22 of 30 samples, which is the psrr bench's operating-point guard, so its level search did not settle on the extraction. startup_time read 999 us at fast_hot and 85 C, where the output common mode ended 105 mV low and the residue 19 mV off. Neither cause was found in this session. The stage benches went back to the schematic core, and both misses, the CI time over its aim and the extracted-core judgement of the residue rows are on the pending list. On the schematic core the startup bench then met its rows at every corner and both temperature ends, 1.90 to 2.30 us and at least 52.5 uA (``signoff sim signoff/navmdac.toml startup --corner tt,slow_cold,fast_hot``, 2026-12-22). The whole configuration was not run again through ``.ci/run`` before the end of the session. The 46.9 minutes came mostly from the calibration bench at slow_cold and at 20 MS/s, whose searches took 20 to 30 minutes of wall time with 16 simulations sharing 8 cores.
+   ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22, with the core's layout key in the models configuration, so that every bench that instantiates navmdac_core simulated its extraction: ``make test`` took 46.9 min and 331.5 CPU-minutes (printed by ``.ci/run``) and ended SIGNOFF FAIL. The planted crossing fault was caught (164 s). Met on the extracted core: function 0.94, 0.94 and 1.39 mV (tt, slow_cold, fast_hot), residue_error and residue_error_cross 1.32, 1.38 and 1.75 mV with codes 1, 6 and 1 (the same code at both temperature ends, 3, 13 and 3 cycles), power 1.07 mW at tt. Two rows failed there. supply_rejection read -999 dB in 22 of 30 samples, which is the psrr bench's operating-point guard, so its level search did not settle on the extraction. startup_time read 999 us at fast_hot and 85 C, where the output common mode ended 105 mV low and the residue 19 mV off. Neither cause was found in this session. The stage benches went back to the schematic core, and both misses, the CI time over its aim and the extracted-core judgement of the residue rows are on the pending list. On the schematic core the startup bench then met its rows at every corner and both temperature ends, 1.90 to 2.30 us and at least 52.5 uA (``signoff sim signoff/navmdac.toml startup --corner tt,slow_cold,fast_hot``, 2026-12-22). The calibration bench at fast_hot on the schematic core kept code 1 in 3 cycles at both temperature ends, with 1.62 mV of residue error and 1.46 mW (``signoff sim signoff/navmdac.toml calibration --corner fast_hot``). The whole configuration was not run again through ``.ci/run`` before the end of the session. The 46.9 minutes came mostly from the calibration bench at slow_cold and at 20 MS/s, whose searches took 20 to 30 minutes of wall time with 16 simulations sharing 8 cores.
 
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. Four of the nine crossings were run on the schematic core (before the core's layout key) with every mismatch sample of the locked rows (30 for the comparator, 10 for supply rejection), ``python3 crossings/crossings.py`` on 2026-12-22. Every row was met there:
