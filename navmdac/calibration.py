@@ -404,6 +404,15 @@ def gather(runs):
     return results, energy / length
 
 
+def converted_apart(setting, code, points, per_run, name):
+    """The conversions of the points at a fixed code, in runs of per_run conversions side by side."""
+    levels = levels_at(setting, setting.temp, code, f"{name}_levels")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results, _ = gather([pool.submit(convert, setting, code, levels, points[index:index + per_run], f"{name}_{number}")
+                             for number, index in enumerate(range(0, len(points), per_run))])
+    return results
+
+
 def run(setting):
     points = conversions.calibration_points()
     cross_temp = far_end(setting.temp)
@@ -460,12 +469,8 @@ def run(setting):
 def offset_review(setting, points):
     """Design review D1, outside CI: the corner's own search with an offset forced at the top comparator's
     residue input, then the conversions at the code it keeps, as in the bench."""
-    groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
     found = search(setting, setting.temp, "search")
-    levels = levels_at(setting, setting.temp, found.code, f"code{found.code}_levels")
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results, _ = gather([pool.submit(convert, setting, found.code, levels, group, f"code{found.code}_{index}")
-                             for index, group in enumerate(groups)])
+    results = converted_apart(setting, found.code, points, CONVERSIONS_PER_RUN, f"code{found.code}")
     review_report(f"offset {setting.offset_mv:g} mV at the top comparator", found, results)
 
 
@@ -491,12 +496,7 @@ def review_report(what, found, results):
 def stage(setting):
     """The stage bench: the 22 conversions at trim 15, each after a full-scale step, in a few runs side by side."""
     points = conversions.stage_points()
-    size = -(-len(points) // STAGE_RUNS)
-    groups = [points[index:index + size] for index in range(0, len(points), size)]
-    levels = levels_at(setting, setting.temp, STAGE_CODE, "stage_levels")
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results, _ = gather([pool.submit(convert, setting, STAGE_CODE, levels, group, f"stage_{index}")
-                             for index, group in enumerate(groups)])
+    results = converted_apart(setting, STAGE_CODE, points, -(-len(points) // STAGE_RUNS), "stage")
     error_mv, errors = conversions.judge(results)
     conversions.report(results, errors)
     print(f"residue_error_mv = {error_mv:.4f}")
