@@ -1,16 +1,14 @@
 navmdac core loop gain in the amplify state by Tian's probe at the sense pins, every trim code
 
-.param vdd=1.8 vrefp=1.3 vrefn=0.5 code=15 cload=0.5p
-.param bit3={floor(code/8)} bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
+.param vdd=1.8 vrefp=1.3 vrefn=0.5 cload=0.5p
 
 * supply and bias with its trim
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vtrim3 trim3_in 0 {bit3*vdd}
-vtrim2 trim2_in 0 {bit2*vdd}
-vtrim1 trim1_in 0 {bit1*vdd}
-vtrim0 trim0_in 0 {bit0*vdd}
+vtrim3 trim3_in 0 0
+vtrim2 trim2_in 0 0
+vtrim1 trim1_in 0 0
+vtrim0 trim0_in 0 0
 xbuf3 trim3_in 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
 xbuf2 trim2_in 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbuf1 trim1_in 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
@@ -35,13 +33,15 @@ rdacl dacl_level dacl 300
 
 * floating plates
 * The inductors hold the floating plates at DC and are open from 1 kHz up. A floating plate carries
-* no DC current, so the control block moves the levels until none flows. Plates held at the p1
+* no DC current, so the control block moves the levels until none flows. The refresh caps' inner
+* plates follow the amplifier's cmref as p1 leaves them, plus the same shift as their outer plates. Plates held at the p1
 * levels would take the amplifier's offset current (17 uA in one mismatch sample), and the supply
 * would modulate that current into the output.
 vtopp top_p_level 0 0.9
 vtopn top_n_level 0 0.9
 vrefresho refresh_out_level 0 0.9
-vcmref cmref_level 0 0.5
+vshift shift_level 0 0
+bcmref cmref_level 0 v = v(xcore.cmref) + v(shift_level)
 ltopp xcore.topp top_p_level 1g
 ltopn xcore.topn top_n_level 1g
 lrefreshop xcore.refreshop refresh_out_level 1g
@@ -70,18 +70,25 @@ let fastest = 0
 let code_now = 0
 
 * scalars live in the const plot, so they survive the analyses below
-let cmref_now = 0
+let first = 1
+let supply_level = 0
+let code_value = 0
+let trim_bit = 0
+let trim_level = 0
 let offset = 0
 let shift = 0
 let step = 0
 let top_p = 0
 let top_n = 0
 let refresh_out = 0
-let refresh_cmc = 0
 let idm = 0
 let icm = 0
 let idm0 = 0
 let icm0 = 0
+let idm_last = 0
+let icm_last = 0
+let offset_last = 0
+let shift_last = 0
 let gdm = 0
 let gcm = 0
 let cm_error = 0
@@ -100,26 +107,46 @@ let unity_mhz = 0
 let share = 0
 let margin = 0
 let k = 0
+let supply_level = @vsupply[dc]
 while code_now < 16
-  alterparam code = $&code_now
-  reset
-  op
-  let cmref_now = v(xcore.cmref)
+  let code_value = code_now
+
+  * The trim bits go straight onto their sources, so the circuit needs no reload.
+  let trim_bit = floor(code_value/8)
+  let trim_level = trim_bit*supply_level
+  alter vtrim3 dc = $&trim_level
+  let trim_bit = floor(code_value/4) - 2*floor(code_value/8)
+  let trim_level = trim_bit*supply_level
+  alter vtrim2 dc = $&trim_level
+  let trim_bit = floor(code_value/2) - 2*floor(code_value/4)
+  let trim_level = trim_bit*supply_level
+  alter vtrim1 dc = $&trim_level
+  let trim_bit = code_value - 2*floor(code_value/2)
+  let trim_level = trim_bit*supply_level
+  alter vtrim0 dc = $&trim_level
 
   * null the DC currents into the inductors, the differential one by the top plates' offset and
   * the common one by shifting both plates of the refresh caps
-  let offset = 0
-  let shift = 0
-  let step = 0
+  * The first code finds the slopes by probing. Every later code starts from the levels and slopes
+  * of the code before, which are close, so it skips the probes.
+  let step = 3
+  let offset_last = offset
+  let shift_last = shift
+  if first > 0
+    let offset = 0
+    let shift = 0
+    let step = 0
+  end
+  let first = 0
   while step < 10
     let top_p = 0.9 + offset/2
     let top_n = 0.9 - offset/2
     let refresh_out = 0.9 + shift
-    let refresh_cmc = cmref_now + shift
     alter vtopp dc = $&top_p
     alter vtopn dc = $&top_n
     alter vrefresho dc = $&refresh_out
-    alter vcmref dc = $&refresh_cmc
+    alter vshift dc = $&shift
+    destroy all
     op
     let idm = i(lrefreshop) - i(lrefreshon)
     let icm = i(lrefreshop) + i(lrefreshon)
@@ -135,17 +162,40 @@ while code_now < 16
     end
     if step = 2
       let gcm = (icm - icm0)/0.001
+      let offset_last = 0
+      let shift_last = 0.001
+      let idm_last = idm
+      let icm_last = icm
       let offset = -idm0/gdm
       let shift = -icm0/gcm
     end
+
+    * secant slopes from here on, since a large common-mode shift bends the current
     if step > 2
-      if step < 9
-        let offset = offset - idm/gdm
-        let shift = shift - icm/gcm
+      if abs(offset - offset_last) > 1e-5
+        let gdm = (idm - idm_last)/(offset - offset_last)
       end
+      if abs(shift - shift_last) > 1e-5
+        let gcm = (icm - icm_last)/(shift - shift_last)
+      end
+      let offset_last = offset
+      let shift_last = shift
+      let idm_last = idm
+      let icm_last = icm
+      let offset = offset - idm/gdm
+      let shift = shift - icm/gcm
     end
     let step = step + 1
+    if step > 3
+      if abs(idm) + abs(icm) < 1e-9
+        let step = 10
+      end
+    end
   end
+
+  * a failed operating point leaves these and voids the code
+  let cm_error = 1
+  let dm_error = 1
   let cm_error = abs((v(voutp) + v(voutn))/2 - 0.9)
   let dm_error = abs(v(voutp) - v(voutn))
   let op_good = 1

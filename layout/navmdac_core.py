@@ -1,73 +1,12 @@
 """Draw navmdac_core from its two schematic netlists and write build/layout/navmdac_core.gds."""
 
-import math
-import re
 import sys
-from pathlib import Path
 
-import gdstk
+from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row,
+                     read_subckt, row_sizes, spans_of, tap_stubs)
 
-ROOT = Path(__file__).resolve().parent.parent
-LAYER = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
-             mcon=(67, 44), met1=(68, 20), via1=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20),
-             via3=(70, 44), met4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44),
-             npc=(95, 20))
-LABEL = (69, 5)
-
-# widest finger and routing pitches, um
-WIDEST = {"n": 5.0, "p": 7.5}
-BAR = 0.5
-SLOT = 0.7
-TRACK = 0.5
-
-cell = gdstk.Cell("navmdac_core")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             *LAYER[layer]))
-
-
-def cut(layer, x, y, size):
-    x, y = snap(x), snap(y)
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-class Frame:
-    """Row coordinates, y measured from the diffusion's edge; the pfet row is mirrored (sign -1)."""
-
-    def __init__(self, origin, sign):
-        self.origin, self.sign = snap(origin), sign
-
-    def box(self, layer, x0, y0, x1, y1):
-        box(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def cut(self, layer, x, y, size):
-        cut(layer, x, self.y(y), size)
-
-    def y(self, y):
-        return self.origin + self.sign * y
-
-
-# netlists
-def read_subckt(path, name):
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    body = text.split(f".subckt {name}")[1].split(".ends")[0].splitlines()
-    ports = body[0].split()
-    devices = []
-    for line in body[1:]:
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            params = dict(word.split("=") for word in words if "=" in word)
-            nodes = [word for word in words[1:] if "=" not in word]
-            devices.append(dict(name=words[0][1:], nodes=nodes[:-1], model=nodes[-1],
-                                w=float(params.get("w", 0)), l=float(params.get("l", 0))))
-    return ports, devices
-
+sheet = Sheet("navmdac_core")
+box, cut, stub = sheet.box, sheet.cut, sheet.stub
 
 ota_ports, ota_devices = read_subckt(ROOT / "netlist/navmdac_ota.spice", "navmdac_ota")
 core_ports, core_devices = read_subckt(ROOT / "netlist/navmdac_core.spice", "navmdac_core")
@@ -82,17 +21,7 @@ for device in core_devices:
     else:
         mos[device["name"]] = device
 
-# parallel devices are drawn as one
-groups = {}
-for name, device in mos.items():
-    drain, gate, source, _ = device["nodes"]
-    key = (tuple(sorted((drain, source))), gate, device["model"], device["l"])
-    groups.setdefault(key, []).append(name)
-merged = {}
-for names in groups.values():
-    first = dict(mos[names[0]], w=sum(mos[n]["w"] for n in names), unit=mos[names[0]]["w"], parallel=len(names))
-    for name in names:
-        merged[name] = (names[0], first)
+merged = merge_parallel(mos)
 
 # floorplan: switches at the left, then bias, the amplifier with its inputs last, next to the capacitors
 NROW = [["nrop1", "nron1"], ["nrcp1", "nrcn1"], ["nrop2", "nron2"], ["nrcp2", "nrcn2"], ["ntinp", "ntinn"],
@@ -109,177 +38,157 @@ if missing:
     sys.exit(f"devices with no place in the floorplan: {sorted(missing)}")
 
 
-def fingers_of(strip):
-    devices = [merged[name][1] for name in strip]
-    if len({(device["unit"], device["w"], device["l"], device["model"]) for device in devices}) > 1:
-        sys.exit(f"a strip holds devices of one size and kind only: {strip}")
-    kind = "p" if "pfet" in devices[0]["model"] else "n"
-    # Fingers keep the schematic's unit width where they can, so mirrors and replicas see one model bin.
-    folds = math.ceil(devices[0]["unit"] / WIDEST[kind] - 1e-9)
-    width = math.floor(devices[0]["unit"] / folds * 200 + 1e-6) / 200
-    count = folds * devices[0]["parallel"]
-    if len(devices) == 1:
-        order = [0] * count
-    else:
-        pattern = [0, 1, 1, 0] if count == 2 else [0, 0, 1, 1, 1, 1, 0, 0] if count % 2 == 0 else [0, 1]
-        order = []
-        while len(order) < 2 * count:
-            order += pattern
-        order = order[:2 * count]
-    return devices, kind, width, [devices[i] for i in order]
+# the channel's quiet layers, from the nfet row up, each between vss shields
+QUIET = [["bottomp", "bottomn"], ["refreshcp", "refreshcn"], ["refreshop", "refreshon"], ["cmc", "cmref"],
+         ["sensep", "sensen"], ["topn"], ["topp"]]
+PAIRS = {"topp": "topn", "sensep": "sensen", "refreshop": "refreshon", "refreshcp": "refreshcn",
+         "bottomp": "bottomn"}
+MIRROR = dict(PAIRS, vinp="vinn", calp="caln", dach="dacl", voutp="voutn", sp="sn", xp="xn", dp="dn", up="un",
+              wp="wn", ep="en", dcp="dcn", ddp="ddn", dep="den")
+MIRROR.update({second: first for first, second in MIRROR.items()})
+CLOCKS = {"ph1", "ph1_b", "ph1e", "ph1e_b", "ph2", "ph2_b", "ph2e", "ph2e_b", "track_in", "track_in_b", "track_cal",
+          "track_cal_b", "xs", "xs_b", "xc", "xc_b"}
+quiet_layer = {net: 1 + index for index, group in enumerate(QUIET) for net in group}
 
 
-def columns(fingers, pitch):
-    """Columns (x, net) and fingers (x, gate) in order; diffusion breaks where no net is shared."""
-    cols, gates, islands = [], [], []
-    x, last = 0.0, None
-    for device in fingers:
-        drain, gate, source, _ = device["nodes"]
-        if last == source:
-            left, right = source, drain
-        elif last == drain:
-            left, right = drain, source
-        else:
-            if last is not None:
-                islands.append((start, x))
-                x += 0.7
-            left, right, start = source, drain, x
-            cols.append((x, left))
-        gates.append((x + pitch / 2, gate))
-        x += pitch
-        cols.append((x, right))
-        last = right
-    islands.append((start, x))
-    return cols, gates, islands
+def depth(net, kind, reach):
+    """How far into the channel a stub from this row runs, in layers."""
+    layer = quiet_layer.get(net, 0 if reach.get(net) == {kind} else len(QUIET) + 1)
+    return layer if kind == "n" else len(QUIET) + 2 - layer if layer else 0
 
 
-def plan_row(strips, parity):
-    """Strip geometry along x, before the row's height is known."""
-    plans, cursor = [], 2.0
+def stub_order(plan, kind, reach, clock_right):
+    """Stubs of a strip that holds a quiet pair, in mirror order, or None to leave the strip as planned.
+
+    Shared nets go in the middle, then the quiet pairs, then the other pairs by stub length. A switch pair
+    with a shared source and clock gets the source's stub on both sides and the clock outside, so each half
+    sees the same two neighbours.
+    """
+    nets = plan["sd"] + plan["gate"]
+    first_half = set(plan["devices"][0]["nodes"])
+    pairs = sorted({(net, MIRROR[net]) for net in nets if MIRROR.get(net) in nets and net in first_half},
+                   key=lambda pair: (pair[0] not in quiet_layer, depth(pair[0], kind, reach)))
+    own = sorted((net for net in nets if MIRROR.get(net) not in nets), key=lambda net: -depth(net, kind, reach))
+    if not any(first in quiet_layer for first, _ in pairs) or len(own) > 2 or len(set(nets)) < len(nets):
+        return None
+    left = [first for first, _ in reversed(pairs)]
+    right = [second for _, second in pairs]
+    if len(own) < 2:
+        return left + own + right
+    shared, clock = own
+    order = [shared] + left + right + [shared]
+    return order + [clock] if clock_right else [clock] + order
+
+
+def mirror_islands(plan):
+    """Turns the single-finger islands of the right half round, so the strip is its own mirror image."""
+    columns, count = plan["cols"], len(plan["islands"])
+    if len(columns) == 2 * count:
+        for index in range(count - count // 2, count):
+            (x0, left), (x1, right) = columns[2 * index], columns[2 * index + 1]
+            columns[2 * index], columns[2 * index + 1] = (x0, right), (x1, left)
+
+
+def reorder_bars(plan, sd):
+    slot_of = dict(zip(plan["sd"] + plan["gate"], plan["slots"]))
+    plan["sd"] = sd
+    plan["slots"] = [slot_of[net] for net in plan["sd"] + plan["gate"]]
+
+
+def balance_bars(plans):
+    """Shares the bar places next to the diffusion, which pick up most of the well and substrate, between
+    the halves of each quiet pair along a row."""
+    mirrored = [plan for plan in plans if plan["mirrored"]]
+
+    # A strip whose outer pair is not quiet puts its quiet pair's halves next to the diffusion in turn.
+    second = []
+    for plan in mirrored:
+        sd = plan["sd"]
+        if len(sd) == 4 and sd[0] not in quiet_layer and sd[1] in quiet_layer:
+            if second.count(sd[1]) > second.count(MIRROR[sd[1]]):
+                reorder_bars(plan, [MIRROR[net] for net in sd])
+            second.append(plan["sd"][1])
+
+    # A strip whose first bar is a shared net gives that place to the half that has had it less often.
+    first = [plan["sd"][0] for plan in mirrored]
+    for plan in mirrored:
+        sd = plan["sd"]
+        if len(sd) == 3 and MIRROR.get(sd[1]) == sd[2] and first.count(sd[1]) != first.count(sd[2]):
+            low = min(sd[1:], key=first.count)
+            reorder_bars(plan, [low, sd[0], MIRROR[low]])
+            first.append(low)
+
+
+def plan_strips(strips, parity, kind, reach):
+    plans, cursor, last, last_gate = [], 2.0, None, None
     for strip in strips:
-        devices, kind, width, fingers = fingers_of(strip)
-        length = devices[0]["l"]
-        pitch = max(length + 0.30, 0.50)
-        cols, gates, islands = columns(fingers, pitch)
-        sd_nets = list(dict.fromkeys(net for _, net in cols))
-        gate_nets = list(dict.fromkeys(net for _, net in gates))
-        left = cursor + 0.5
-        bars = len(sd_nets) + len(gate_nets)
-        first = math.ceil((cursor + 0.35) / SLOT)
-        first += (first - parity) % 2
-        slots = [(first + 2 * i) * SLOT for i in range(bars)]
-        end = max(left + islands[-1][1] + 0.5, slots[-1] + 0.35)
-        plans.append(dict(devices=devices, kind=kind, width=width, length=length, pitch=pitch, left=left,
-                          cols=cols, gates=gates, islands=islands, sd=sd_nets, gate=gate_nets, slots=slots,
-                          x0=cursor, x1=end))
-        cursor = end + 0.7
+        (plan,), _ = plan_row([strip], parity, cursor)
+        order = stub_order(plan, kind, reach, last in MIRROR)
+        plan["extra"], plan["mirrored"] = [], order is not None
+        plans.append(plan)
+        if order is None:
+            cursor, last = plan["x1"] + 0.7, None
+            continue
+        mirror_islands(plan)
+
+        # stubs in the new order; a net's second stub is an extra one
+        where = [(net, plan["slots"][0] + 2 * SLOT * index) for index, net in enumerate(order)]
+        slot_of = {}
+        for net, x in where:
+            slot_of.setdefault(net, x)
+        plan["sd"] = [net for net in slot_of if net in plan["sd"]]
+        plan["gate"] = [net for net in slot_of if net in plan["gate"]]
+        plan["extra"] = [(net, x) for net, x in where if slot_of[net] != x]
+        plan["x1"] = max(plan["x1"], where[-1][1] + 0.35)
+        cursor, last = plan["x1"] + 0.7, order[-1]
+
+        # Two gate bars of a pair take turns next to the diffusion, strip by strip, starting with the gate of
+        # the strip's second device. That order leaves the amplifier's inputs evenly coupled to dp and dn.
+        if len(plan["gate"]) == 2:
+            if last_gate and set(last_gate) == set(plan["gate"]):
+                plan["gate"] = last_gate[::-1]
+            else:
+                plan["gate"] = [plan["devices"][1]["nodes"][1], plan["devices"][0]["nodes"][1]]
+            last_gate = plan["gate"]
+        plan["slots"] = [slot_of[net] for net in plan["sd"] + plan["gate"]]
+    balance_bars(plans)
     return plans, cursor
 
 
-def draw_row(plans, frame, height, kind, sd_base, gate_base, tap_y, x_end):
-    """Draws the devices of one row; returns the bars as (net, y, x) for the stubs."""
-    bars = []
-    implant = "nsdm" if kind == "n" else "psdm"
-    for plan in plans:
-        width, length, pitch, left = plan["width"], plan["length"], plan["pitch"], plan["left"]
-        sd_y = {net: sd_base + i * BAR for i, net in enumerate(plan["sd"])}
-        gate_y = {net: gate_base - i * BAR for i, net in enumerate(plan["gate"])}
+# rows each net reaches, from a first plan
+reach = {}
+for kind, parity, strips in (("n", 0, NROW), ("p", 1, PROW)):
+    for plan in plan_row([[merged[name][1] for name in strip] for strip in strips], parity)[0]:
+        for net in plan["sd"] + plan["gate"]:
+            reach.setdefault(net, set()).add(kind)
 
-        # diffusion, implant and threshold
-        for start, stop in plan["islands"]:
-            frame.box("diff", left + start - 0.145, 0, left + stop + 0.145, width)
-        x0, x1 = left - 0.145, left + plan["islands"][-1][1] + 0.145
-        frame.box(implant, x0 - 0.125, -0.125, x1 + 0.125, width + 0.125)
-        if "lvt" in plan["devices"][0]["model"]:
-            frame.box("lvtn", x0 - 0.18, -0.18, x1 + 0.18, width + 0.18)
-
-        # source and drain columns up to their bars
-        count = max(1, int((width - 0.16 - 0.17) / 0.34) + 1)
-        span = (count - 1) * 0.34
-        first = snap(width / 2 - span / 2)
-        mcons = max(1, int((width - 0.16 - 0.17) / 0.36) + 1)
-        lowest = snap(width / 2 - (mcons - 1) * 0.18)
-        for x, net in plan["cols"]:
-            x += left
-            for i in range(count):
-                frame.cut("licon", x, first + i * 0.34, 0.17)
-            frame.box("li", x - 0.085, min(0.0, first - 0.165), x + 0.085, max(width, first + span + 0.165))
-            for i in range(mcons):
-                frame.cut("mcon", x, lowest + i * 0.36, 0.17)
-            frame.box("met1", x - 0.13, min(0.0, lowest - 0.145), x + 0.13,
-                      sd_y[net] + 0.16)
-            frame.cut("via1", x, sd_y[net], 0.15)
-
-        # gates, each finger contacted below the diffusion
-        half = max(length / 2, 0.135)
-        for x, net in plan["gates"]:
-            x += left
-            frame.box("poly", x - length / 2, -0.185, x + length / 2, width + 0.13)
-            frame.box("poly", x - half, -0.515, x + half, -0.185)
-            frame.cut("licon", x, -0.35, 0.17)
-            frame.box("li", x - 0.085, -0.515, x + 0.085, -0.185)
-            frame.cut("mcon", x, -0.35, 0.17)
-            frame.box("met1", x - 0.13, gate_y[net] - 0.16, x + 0.13, -0.205)
-            frame.cut("via1", x, gate_y[net], 0.15)
-        gx = [x + left for x, _ in plan["gates"]]
-        frame.box("npc", min(gx) - half - 0.1, -0.615, max(gx) + half + 0.1, -0.085)
-
-        # bars, each with a slot for its stub
-        for (net, y), slot in zip(list(sd_y.items()) + list(gate_y.items()), plan["slots"]):
-            frame.box("met2", plan["x0"], y - 0.16, plan["x1"], y + 0.16)
-            bars.append((net, frame.y(y), slot))
-
-    # substrate or well taps
-    tap_implant = "psdm" if kind == "n" else "nsdm"
-    frame.box("tap", 0.3, tap_y - 0.25, x_end - 0.3, tap_y + 0.25)
-    frame.box(tap_implant, 0.175, tap_y - 0.375, x_end - 0.175, tap_y + 0.375)
-    frame.box("li", 0.3, tap_y - 0.085, x_end - 0.3, tap_y + 0.085)
-    frame.box("met1", 0.3, tap_y - 0.2, x_end - 0.3, tap_y + 0.2)
-    x = 0.6
-    while x < x_end - 0.6:
-        frame.cut("licon", x, tap_y, 0.17)
-        frame.cut("mcon", x, tap_y, 0.17)
-        x += 0.5
-    return bars
-
-
-nplans, nend = plan_row(NROW, 0)
-pplans, pend = plan_row(PROW, 1)
+nplans, nend = plan_strips([[merged[name][1] for name in strip] for strip in NROW], 0, "n", reach)
+pplans, pend = plan_strips([[merged[name][1] for name in strip] for strip in PROW], 1, "p", reach)
 row_end = max(nend, pend) + 2.0
-
-
-def row_sizes(plans):
-    height = max(plan["width"] for plan in plans)
-    sd = max(len(plan["sd"]) for plan in plans)
-    gates = max(len(plan["gate"]) for plan in plans)
-    sd_base = height + 0.6
-    gate_base = -1.0
-    tap_y = gate_base - (gates - 1) * BAR - 1.0
-    return height, sd_base, gate_base, tap_y, sd_base + (sd - 1) * BAR + 0.16
-
-
 nsize, psize = row_sizes(nplans), row_sizes(pplans)
 
 # supply taps reach their tracks at both row ends
 tap_slots = {"vss": [0.7, row_end - 1.4], "vdd": [1.4, row_end - 0.7]}
 
 # the channel: one met2 track per net, nets with disjoint spans share a track
-nframe = Frame(-nsize[3] + 1.0, 1)
+nframe = Frame(sheet, -nsize[3] + 1.0, 1)
 channel = nframe.y(nsize[4]) + 0.6
 pending = []
 for plans in (nplans, pplans):
     for plan in plans:
         for net, slot in zip(plan["sd"] + plan["gate"], plan["slots"]):
             pending.append((net, slot))
+        pending += plan["extra"]
 for net, xs in tap_slots.items():
     for x in xs:
         pending.append((net, x))
 
-# capacitor nets leave the channel at the right, one vertical met3 line each
+# capacitor nets leave the channel at the right, one vertical met3 line each, vss lines between the pairs
 # The small caps' met3 top wires run right under the lines of later nets, so the lowest wire comes first.
-CAP_NETS = ["vss", "topp", "bottomp", "bottomn", "sensep", "sensen", "topn", "refreshop", "refreshon", "refreshcn",
-            "refreshcp", "cmc"]
-line_x = {net: row_end + 0.5 + i * SLOT for i, net in enumerate(CAP_NETS)}
+LINES = ["vss", "refreshcn", "vss", "cmc", "vss", "refreshcp", "vss", "refreshop", "refreshon", "vss", "sensep",
+         "sensen", "vss", "bottomp", "bottomn", "vss", "topp", "vss", "topn", "vss"]
+line_x = {net: row_end + 0.5 + i * SLOT for i, net in enumerate(LINES) if net != "vss"}
+vss_lines = [row_end + 0.5 + i * SLOT for i, net in enumerate(LINES) if net == "vss"]
 for net, x in line_x.items():
     pending.append((net, x))
 
@@ -289,51 +198,66 @@ idle = [net for net in core_ports if net not in used]
 idle_x = {net: -1.0 - i * SLOT for i, net in enumerate(idle)}
 for net, x in idle_x.items():
     pending.append((net, x))
-spans = {}
-for net, x in pending:
-    low, high = spans.get(net, (x, x))
-    spans[net] = (min(low, x), max(high, x))
-# The summing nodes take the outer tracks, so no channel wire of one runs beside the other.
-tracks, track_of = [], {}
-for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-    if net in ("topp", "topn"):
+spans = spans_of(pending)
+
+# The channel is stacked by the rows a net reaches: nets of the nfet row only at the bottom, clocks
+# nearest the row, then the quiet nets between vss shields, then the nets of both rows, and the pfet
+# row's nets at the top. Clock stubs then never cross a quiet track, and the halves of every pair see
+# the same neighbours over the same length. A vss track at each edge keeps the rows' bars off the clocks.
+for first, second in PAIRS.items():
+    low, high = min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1])
+    spans[first] = spans[second] = (low, high)
+spans.pop("vss")
+shield_span = (tap_slots["vss"][0], vss_lines[-1])
+quiet = set(quiet_layer)
+nfet_only = {net for net in spans if reach.get(net, {"n"}) == {"n"}} - quiet
+pfet_only = {net for net in spans if reach.get(net) == {"p"}} - quiet
+both_rows = set(spans) - quiet - nfet_only - pfet_only
+
+layers = ["vss", nfet_only & CLOCKS, nfet_only - CLOCKS]
+for group in QUIET:
+    layers += ["vss"] + [[net] for net in group]
+layers += ["vss", both_rows, pfet_only - CLOCKS, pfet_only & CLOCKS, "vss"]
+track_of, shields, count = {}, [], 0
+for layer in layers:
+    if layer == "vss":
+        shields.append(count)
+        count += 1
         continue
-    for index, end in enumerate(tracks):
-        if end + 1.0 < low:
-            tracks[index] = high
-            track_of[net] = index
-            break
-    else:
-        track_of[net] = len(tracks)
-        tracks.append(high)
-track_of = {net: index + 1 for net, index in track_of.items()}
-track_of["topp"], track_of["topn"] = 0, len(tracks) + 1
-tracks += [0, 0]
+    packed, used = pack_tracks({net: spans[net] for net in layer})
+    track_of.update({net: count + index for net, index in packed.items()})
+    count += used
+
 track_y = {net: channel + 0.16 + index * TRACK for net, index in track_of.items()}
+shield_y = [channel + 0.16 + index * TRACK for index in shields]
+track_y["vss"] = shield_y[0]
 for net, (low, high) in spans.items():
     box("met2", low - 0.3, track_y[net] - 0.16, high + 0.3, track_y[net] + 0.16)
-channel_top = channel + len(tracks) * TRACK + 0.6
+for y in shield_y:
+    box("met2", shield_span[0] - 0.3, y - 0.16, shield_span[1] + 0.3, y + 0.16)
+spans["vss"] = shield_span
+channel_top = channel + count * TRACK + 0.6
 for net, x in idle_x.items():
     cut("via2", x, track_y[net], 0.2)
     box("met3", x - 0.185, track_y[net] - 0.35, x + 0.185, track_y[net] + 0.35)
-pframe = Frame(channel_top + psize[4], -1)
-
-
-def stub(x, y0, y1):
-    box("met3", x - 0.185, min(y0, y1) - 0.165, x + 0.185, max(y0, y1) + 0.165)
-    cut("via2", x, y0, 0.2)
-    cut("via2", x, y1, 0.2)
+pframe = Frame(sheet, channel_top + psize[4], -1)
 
 
 for plans, frame, size, kind in ((nplans, nframe, nsize, "n"), (pplans, pframe, psize, "p")):
     for net, y, x in draw_row(plans, frame, size[0], kind, size[1], size[2], size[3], row_end):
         stub(x, y, track_y[net])
+    for plan in plans:
+        for net, x in plan["extra"]:
+            if net in plan["sd"]:
+                y = size[1] + plan["sd"].index(net) * BAR
+            else:
+                y = size[2] - plan["gate"].index(net) * BAR
+            stub(x, frame.y(y), track_y[net])
     net = "vss" if kind == "n" else "vdd"
-    for x in tap_slots[net]:
-        y = frame.y(size[3])
-        cut("via1", x, y, 0.15)
-        box("met2", x - 0.185, y - 0.165, x + 0.185, y + 0.165)
-        stub(x, y, track_y[net])
+    tap_stubs(sheet, frame, size, tap_slots[net], shield_y[-1] if kind == "n" else track_y[net])
+for x in tap_slots["vss"]:
+    for y in shield_y[:-1]:
+        cut("via2", x, y, 0.2)
 
 # the pfet well
 low, high = pframe.y(psize[3] - 0.6), pframe.y(psize[0] + 0.5)
@@ -344,10 +268,10 @@ UNIT = caps["cinp1"]["w"]
 PITCH_X, PITCH_Y = 12.5, 14.5
 ARRAY = ["ABGAB", "BAFBA"]
 ROLE = {"A": ("topp", "bottomp"), "B": ("topn", "bottomn"), "F": ("topp", "sensep"), "G": ("topn", "sensen")}
-array_x = line_x[CAP_NETS[-1]] + 2.0
-# The middle gap's met2 wires must pass over the channel's tracks, and the ring's vss wire under them.
+array_x = row_end + 0.5 + (len(LINES) - 1) * SLOT + 2.0
+# The middle gap's met2 wires must pass over the channel's tracks.
 array_y = channel_top - 27.5
-assert array_y + 0.5 * PITCH_Y + 0.7 < channel
+gap_y = array_y + 2 * PITCH_Y
 met2_wires, met3_wires, met4_wires = {}, {}, {}
 
 
@@ -382,24 +306,26 @@ for row in range(4):
                 cut("via3", cx + plate + 0.3, cy + y, 0.2)
             if column in (0, 6) and row < 3:
                 box("met3", cx - 1.0, cy + plate, cx + 1.0, cy + PITCH_Y - plate)
-            if row == 0 and column == 0:
+            if row == 3 and column == 0:
                 cut("via2", cx + plate + 1.2, cy, 0.2)
                 wire(met2_wires, "vss", cy, cx + plate + 1.2)
             continue
         letter = ARRAY[row - 1][column - 1]
         top, bottom = ROLE[letter]
 
-        # bottom plates to met2 wires in the middle gap, both rows on the same wires
+        # bottom plates to met2 wires in the middle gap, both rows on the same wires, mirrored about its middle
         # Magic keeps another plate's met3 1.34 um from a capm, which sets the gap.
-        slot = ["bottomp", "bottomn", "sensep", "sensen"].index(bottom)
-        y = array_y + 1.5 * PITCH_Y + UNIT / 2 + 1.55 + slot * BAR
+        slot = ["bottomp", "sensep", "sensen", "bottomn"].index(bottom)
+        y = gap_y + (slot - 1.5) * BAR
         edge, x = (cy + plate, cx - 3.5) if row == 1 else (cy - plate, cx - 2.5)
         box("met3", x - 0.185, edge, x + 0.185, y + (0.165 if row == 1 else -0.165))
         cut("via2", x, y, 0.2)
         wire(met2_wires, bottom, y, x)
 
-        # top plates to met4 wires just outside the pair of rows (topp) or just inside it (topn)
-        up = (row == 1) == (top == "topn")
+        # top plates to met4 wires, topn inside the gap in the lower row and outside in the upper one, topp the
+        # other way round, so each sees the same plates and wires
+        inner = top == ("topn" if row == 1 else "topp")
+        up = inner == (row == 1)
         edge = cy + (UNIT / 2 if up else -UNIT / 2)
         y = edge + (1.0 if up else -1.0)
         box("met4", cx + 2.0, edge, cx + 3.0, y + (0.25 if up else -0.25))
@@ -409,50 +335,77 @@ for row in range(4):
 SMALL = [("ccmp", "cmc", "sensep"), ("ccmn", "cmc", "sensen"), ("crp", "refreshcp", "refreshop"),
          ("crn", "refreshcn", "refreshon")]
 small_y = array_y - 5.0
+SMALL_BOTTOMS = ["vss", "sensep", "sensen", "vss", "refreshop", "refreshon", "vss"]
 small_bottom = small_y - max(caps[name]["w"] for name, _, _ in SMALL) - 0.28
 x = array_x + 1.0
 for name, top, bottom in SMALL:
     size = caps[name]["w"]
     cx, cy = x + size / 2 + 0.14, small_y - size / 2 - 0.14
     capacitor(cx, cy, size)
-    slot = ["sensep", "sensen", "refreshop", "refreshon"].index(bottom)
+    slot = SMALL_BOTTOMS.index(bottom)
     y = small_y + 0.8 + slot * BAR
     box("met3", cx - 0.185, small_y, cx + 0.185, y + 0.165)
     cut("via2", cx, y, 0.2)
     wire(met2_wires, bottom, y, cx)
-    slot = ["cmc", "refreshcp", "refreshcn"].index(top)
+    slot = ["refreshcp", "cmc", "refreshcn"].index(top)
     y = small_bottom - 1.6 - slot * 0.8
     box("met4", cx + 0.6, cy - size / 2, cx + 1.1, y - 0.25)
     box("met3", cx + 0.6, y - 0.25, cx + 1.1, y + 0.25)
     cut("via3", cx + 0.85, y, 0.2)
     wire(met3_wires, top, y, cx + 0.85)
     x += size + 2.0
+for slot, net in enumerate(SMALL_BOTTOMS):
+    if net == "vss":
+        wire(met2_wires, "vss", small_y + 0.8 + slot * BAR, x - 2.0)
 
 # wires to the lines, the lines to the channel
+def line_of(net):
+    return vss_lines[0] if net == "vss" else line_x[net]
+
+
 extent = {}
 for layer, wires, height in (("met2", met2_wires, 0.32), ("met3", met3_wires, 0.5), ("met4", met4_wires, 0.5)):
     for (net, y), xs in wires.items():
-        box(layer, line_x[net] - 0.2, y - height / 2, max(xs) + 0.3, y + height / 2)
+        x = line_of(net)
+        box(layer, x - 0.2, y - height / 2, max(xs) + 0.3, y + height / 2)
         if layer == "met2":
-            cut("via2", line_x[net], y, 0.2)
+            cut("via2", x, y, 0.2)
         elif layer == "met4":
-            cut("via3", line_x[net], y, 0.2)
+            cut("via3", x, y, 0.2)
         low, high = extent.get(net, (track_y[net], track_y[net]))
         extent[net] = (min(low, y), max(high, y))
-for net, (low, high) in extent.items():
+
+# both lines of a pair span the same height, except where a small cap's met3 top wire passes under the later one
+for first, second in PAIRS.items():
+    low, high = min(extent[first][0], extent[second][0]), max(extent[first][1], extent[second][1])
+    if first == "refreshcp":
+        extent[first], extent[second] = (extent[first][0], high), (extent[second][0], high)
+    else:
+        extent[first] = extent[second] = (low, high)
+for net in line_x:
+    low, high = extent[net]
     box("met3", line_x[net] - 0.165, low - 0.25, line_x[net] + 0.165, high + 0.25)
     cut("via2", line_x[net], track_y[net], 0.2)
+
+# vss lines cover their neighbours and the shields, and stop above the met3 wires that run under them
+low_wires = [(line_x[net], y) for net, y in met3_wires]
+for index, net in enumerate(LINES):
+    if net != "vss":
+        continue
+    x = row_end + 0.5 + index * SLOT
+    ends = [shield_y[0], shield_y[-1]]
+    for neighbour in LINES[max(index - 1, 0):index + 2]:
+        ends += list(extent.get(neighbour, ()))
+    floor = max([y + 0.8 for left, y in low_wires if left < x], default=-1e9)
+    low, high = max(min(ends), floor), max(ends)
+    box("met3", x - 0.165, low - 0.25, x + 0.165, high + 0.25)
+    for y in shield_y:
+        cut("via2", x, y, 0.2)
 
 # labels: every port and the nets that benches probe
 for net in core_ports + ["topp", "topn", "cmc", "cmref", "refreshcp", "refreshcn", "refreshop", "refreshon",
                          "bottomp", "bottomn"]:
     low, _ = spans[net]
-    cell.add(gdstk.Label(net, (snap(low), snap(track_y[net])), layer=LABEL[0], texttype=LABEL[1]))
+    sheet.label(net, low, track_y[net])
 
-library = gdstk.Library("navmdac", unit=1e-6, precision=1e-9)
-library.add(cell)
-output = ROOT / "build/layout/navmdac_core.gds"
-output.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(output)
-print(f"{output}: {cell.bounding_box()[1][0] - cell.bounding_box()[0][0]:.1f} x "
-      f"{cell.bounding_box()[1][1] - cell.bounding_box()[0][1]:.1f} um, {len(tracks)} tracks")
+sheet.write(f", {count} tracks")

@@ -17,7 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RESET_CYCLES = 2
 SEARCH_CYCLES = 40
 TEMPERATURE_ENDS = (-40.0, 85.0)
-MAX_STEP = 0.2e-9
+BASE_CLOCK = 10e6
+
+# At 0.5 ns the residues of one fixed-code run at tt moved by 40 uV at most from those at 0.2 ns, for
+# a fifth less CPU time.
+MAX_STEP = 0.5e-9
 
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and two cycles at zero come ahead
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
@@ -62,7 +66,7 @@ def setting_from_environment():
         temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError(f"the bench runs under signoff, which sets {missing}") from None
-    frequency = float(os.environ.get("SIGNOFF_FCLK", "10e6"))
+    frequency = float(os.environ.get("SIGNOFF_FCLK", BASE_CLOCK))
 
     # review runs only, outside CI: see review() below
     offset_mv = float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
@@ -426,12 +430,15 @@ def run(setting):
         return
 
     # Both searches run side by side. As each ends, the conversions at its code follow in runs of a few
-    # conversions, each run on its own; a code found at both temperatures is converted once.
+    # conversions, each run on its own; a code found at both temperatures is converted once. The case
+    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search.
     groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
+    crossed = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12
     pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
-        searches = {pool.submit(search, setting, setting.temp, "search"): "own",
-                    pool.submit(search, setting, cross_temp, "cross_search"): "cross"}
+        searches = {pool.submit(search, setting, setting.temp, "search"): "own"}
+        if crossed:
+            searches[pool.submit(search, setting, cross_temp, "cross_search")] = "cross"
         found, runs = {}, {}
         for future in concurrent.futures.as_completed(searches):
             result = found[searches[future]] = future.result()
@@ -441,7 +448,7 @@ def run(setting):
                                      for index, group in enumerate(groups)]
         bias = pool.submit(bias_current_ua, setting, setting.temp, found["own"].code)
         results, power = gather(runs[found["own"].code])
-        results_cross, _ = gather(runs[found["cross"].code])
+        results_cross = gather(runs[found["cross"].code])[0] if crossed else None
         bias = bias.result()
     finally:
         pool.shutdown(cancel_futures=True)
@@ -449,21 +456,25 @@ def run(setting):
     error_mv, errors = conversions.judge(results)
     print(f"conversions at the corner with its own code {found['own'].code}")
     conversions.report(results, errors)
-    error_cross_mv, errors_cross = conversions.judge(results_cross)
-    print(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C")
-    conversions.report(results_cross, errors_cross)
+    if crossed:
+        error_cross_mv, errors_cross = conversions.judge(results_cross)
+        print(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C")
+        conversions.report(results_cross, errors_cross)
 
-    own, cross = found["own"], found["cross"]
+    own = found["own"]
     print(f"cycles = {own.cycles}")
     print(f"flag = {own.flag}")
     print(f"code = {own.code}")
-    print(f"cross_cycles = {cross.cycles}")
-    print(f"cross_flag = {cross.flag}")
-    print(f"cross_code = {cross.code}")
+    if crossed:
+        cross = found["cross"]
+        print(f"cross_cycles = {cross.cycles}")
+        print(f"cross_flag = {cross.flag}")
+        print(f"cross_code = {cross.code}")
     print(f"bias_ua = {bias:.3f}")
     print(f"power_mw = {power:.4f}")
     print(f"residue_error_mv = {error_mv:.4f}")
-    print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
+    if crossed:
+        print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
 
 
 def offset_review(setting, points):

@@ -11,8 +11,6 @@ xmn2d vbp vbn src vss sky130_fd_pr__nfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.
 xrs src vss vss sky130_fd_pr__res_high_po w=1.41 l=25.2
 xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 $ gm/ID 10, 10 uA as 15 units of 0.67 uA
 xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 $ gm/ID 10, 10 uA
-cvbp vbp vdd 5f $ wire
-cvbn vbn vss 5f $ wire
 
 * start-up
 xms1 vbp kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off once vbn is up
@@ -30,7 +28,6 @@ xmr1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 xmr2 nref vcasp rp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=30 $ cascode, gm/ID 12, 20 uA
 xmr3 nref vcasn rn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 $ cascode, gm/ID 15, 20 uA
 xmr4 rn nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 $ gm/ID 12, 20 uA
-cnref nref vss 5f $ wire
 
 * trim switches, per bit
 xti0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
@@ -76,7 +73,6 @@ xpa2 leg_p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1
 xpc2 ibn cgp2 leg_p2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 $ cascode and switch, gm/ID 12, 10.7 uA
 xpa3 leg_p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 $ gm/ID 10, 21.3 uA
 xpc3 ibn cgp3 leg_p3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 $ cascode and switch, gm/ID 12, 21.3 uA
-cibn ibn vss 10f $ wire
 
 * ibp sink, 15 units plus 2, 4, 8, 16
 xna base_n nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 $ gm/ID 12, 20 uA
@@ -89,11 +85,9 @@ xna2 leg_n2 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=
 xnc2 ibp cgn2 leg_n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 $ cascode and switch, gm/ID 15, 10.7 uA
 xna3 leg_n3 nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 $ gm/ID 12, 21.3 uA
 xnc3 ibp cgn3 leg_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 $ cascode and switch, gm/ID 15, 21.3 uA
-cibp ibp vss 10f $ wire
 
 * comparator tail reference, 10 uA
 xcp icomp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 $ gm/ID 10, 10 uA
 xcn icomp icomp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode the comparator tails mirror, 10 uA
-cicomp icomp vss 20f $ wire
 
 .ends navmdac_bias
