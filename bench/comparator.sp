@@ -56,6 +56,7 @@ xcomp inp inn t14 t2 inp inn 0 vdd ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b 0
 coutp outp 0 6f
 coutn outn 0 6f
 
+.option klu
 .control
 set num_threads=1
 save v(outp) v(outn) v(t14) v(t2)

@@ -48,6 +48,7 @@ cwdacl dacl 0 8f
 
 .tran 5p 40n 0 20p
 
+.option klu
 .control
 set num_threads=1
 save v(bottomp) v(bottomn) v(dach) v(dacl)

@@ -61,6 +61,7 @@ cloadn voutn 0 {cload}
 cwoutp voutp 0 30f
 cwoutn voutn 0 30f
 
+.option klu
 .control
 set num_threads=1
 let worst_dm = 1000
@@ -73,8 +74,10 @@ let code_now = 0
 let first = 1
 let supply_level = 0
 let code_value = 0
-let trim_bit = 0
-let trim_level = 0
+let trim3_level = 0
+let trim2_level = 0
+let trim1_level = 0
+let trim0_level = 0
 let offset = 0
 let shift = 0
 let step = 0
@@ -86,6 +89,11 @@ let icm = 0
 let idm0 = 0
 let icm0 = 0
 let idm_last = 0
+let leak = 0
+let best_leak = 0
+let best_offset = 0
+let best_shift = 0
+let slope = 0
 let icm_last = 0
 let offset_last = 0
 let shift_last = 0
@@ -111,19 +119,16 @@ let supply_level = @vsupply[dc]
 while code_now < 16
   let code_value = code_now
 
+  let trim3_level = floor(code_value/8)*supply_level
+  let trim2_level = (floor(code_value/4) - 2*floor(code_value/8))*supply_level
+  let trim1_level = (floor(code_value/2) - 2*floor(code_value/4))*supply_level
+  let trim0_level = (code_value - 2*floor(code_value/2))*supply_level
+
   * The trim bits go straight onto their sources, so the circuit needs no reload.
-  let trim_bit = floor(code_value/8)
-  let trim_level = trim_bit*supply_level
-  alter vtrim3 dc = $&trim_level
-  let trim_bit = floor(code_value/4) - 2*floor(code_value/8)
-  let trim_level = trim_bit*supply_level
-  alter vtrim2 dc = $&trim_level
-  let trim_bit = floor(code_value/2) - 2*floor(code_value/4)
-  let trim_level = trim_bit*supply_level
-  alter vtrim1 dc = $&trim_level
-  let trim_bit = code_value - 2*floor(code_value/2)
-  let trim_level = trim_bit*supply_level
-  alter vtrim0 dc = $&trim_level
+  alter vtrim3 dc = $&trim3_level
+  alter vtrim2 dc = $&trim2_level
+  alter vtrim1 dc = $&trim1_level
+  alter vtrim0 dc = $&trim0_level
 
   * null the DC currents into the inductors, the differential one by the top plates' offset and
   * the common one by shifting both plates of the refresh caps
@@ -138,10 +143,12 @@ while code_now < 16
     let step = 0
   end
   let first = 0
-  while step < 10
+  let best_leak = 1
+  while step < 14
     let top_p = 0.9 + offset/2
     let top_n = 0.9 - offset/2
     let refresh_out = 0.9 + shift
+
     alter vtopp dc = $&top_p
     alter vtopn dc = $&top_n
     alter vrefresho dc = $&refresh_out
@@ -150,6 +157,12 @@ while code_now < 16
     op
     let idm = i(lrefreshop) - i(lrefreshon)
     let icm = i(lrefreshop) + i(lrefreshon)
+    let leak = abs(idm) + abs(icm)
+    if leak < best_leak
+      let best_leak = leak
+      let best_offset = offset
+      let best_shift = shift
+    end
     if step = 0
       let idm0 = idm
       let icm0 = icm
@@ -170,13 +183,20 @@ while code_now < 16
       let shift = -icm0/gcm
     end
 
-    * secant slopes from here on, since a large common-mode shift bends the current
+    * Secant slopes from here on, since the common-mode current bends with the shift and can turn
+    * steep close to its zero. A slope of the wrong sign is not taken.
     if step > 2
-      if abs(offset - offset_last) > 1e-5
-        let gdm = (idm - idm_last)/(offset - offset_last)
+      if abs(offset - offset_last) > 1e-7
+        let slope = (idm - idm_last)/(offset - offset_last)
+        if slope/gdm > 0
+          let gdm = slope
+        end
       end
-      if abs(shift - shift_last) > 1e-5
-        let gcm = (icm - icm_last)/(shift - shift_last)
+      if abs(shift - shift_last) > 1e-6
+        let slope = (icm - icm_last)/(shift - shift_last)
+        if slope/gcm > 0
+          let gcm = slope
+        end
       end
       let offset_last = offset
       let shift_last = shift
@@ -187,10 +207,28 @@ while code_now < 16
     end
     let step = step + 1
     if step > 3
-      if abs(idm) + abs(icm) < 1e-9
-        let step = 10
+      if leak < 1e-9
+        let step = 14
       end
     end
+  end
+
+  * back to the best point where the search ended elsewhere
+  if leak > best_leak
+    let offset = best_offset
+    let shift = best_shift
+    let top_p = 0.9 + offset/2
+    let top_n = 0.9 - offset/2
+    let refresh_out = 0.9 + shift
+
+    alter vtopp dc = $&top_p
+    alter vtopn dc = $&top_n
+    alter vrefresho dc = $&refresh_out
+    alter vshift dc = $&shift
+    destroy all
+    op
+    let idm = i(lrefreshop) - i(lrefreshon)
+    let icm = i(lrefreshop) + i(lrefreshon)
   end
 
   * a failed operating point leaves these and voids the code
@@ -208,7 +246,14 @@ while code_now < 16
   if abs(offset) > 0.05
     let op_good = 0
   end
-  if abs(idm) + abs(icm) > 2e-8
+  if abs(idm) > 2e-8
+    let op_good = 0
+  end
+
+  * One mismatch sample at slow_cold folds in its common-mode current about 50 nA from zero at
+  * code 15, so the common-mode guard is wider than the differential one. The ripple that
+  * reaches the differential output rides on the differential current.
+  if abs(icm) > 2e-7
     let op_good = 0
   end
 

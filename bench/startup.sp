@@ -55,7 +55,7 @@ cw_ibp ibp 0 8f
 vnext_cm next_cm 0 {(vrefp + vrefn) / 2}
 xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
 
-.option method=gear
+.option method=gear klu
 .tran 0.1n {stop} 0 0.5n
 
 .control

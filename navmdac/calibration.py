@@ -19,8 +19,9 @@ SEARCH_CYCLES = 40
 TEMPERATURE_ENDS = (-40.0, 85.0)
 BASE_CLOCK = 10e6
 
-# At 0.5 ns the residues of one fixed-code run at tt moved by 40 uV at most from those at 0.2 ns, for
-# a fifth less CPU time.
+# At 0.5 ns the residues of a fixed-code run moved by 40 uV at most from those at 0.2 ns (tt and
+# slow_cold), for a fifth less CPU time. Every deck asks for KLU, which ngspice does not take by
+# default here: a third less CPU on the stage, with the same residues to the microvolt.
 MAX_STEP = 0.5e-9
 
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and two cycles at zero come ahead
@@ -219,7 +220,7 @@ def logic_text(folder):
 
 
 def control(stop, name):
-    return f""".option method=gear
+    return f""".option method=gear klu
 .tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1
@@ -234,7 +235,7 @@ write {name}.raw {SAVED}
 def search_control(stop, name, setting):
     """The run halts where done rises, goes on for one more cycle, and is written. Without done it runs to stop."""
     period = setting.clock.period
-    return f""".option method=gear
+    return f""".option method=gear klu
 .tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1
@@ -257,7 +258,8 @@ write {name}.raw {SEARCH_SAVED}
 def levels_at(setting, temp, code, name):
     """(cmref, ladder midpoint) at the code, from an operating point with calibration off. The search decks
     can't take it themselves: the co-simulated logic runs once a process, and an op would use it up."""
-    ending = f""".control
+    ending = f""".option klu
+.control
 set num_threads=1
 op
 let cmfb_level = v(xstage.xcore.cmref)
@@ -354,6 +356,7 @@ vsupply vdd 0 pwl(0 0 1u {{vdd}})
 xbias trim3 trim2 trim1 trim0 ibn ibp icomp vdd 0 navmdac_bias
 vload_n ibn 0 0.6
 vload_p vdd ibp 0.6
+.option klu
 .tran 10n 4u
 .control
 set num_threads=1
