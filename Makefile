@@ -41,9 +41,15 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
+# The configurations run side by side, since the stage's long tail leaves cores idle; each log is
+# printed whole once both have ended.
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	mkdir -p build/logs
+	status=0; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/logs/*.log; exit $$status
 
 # range crossings and mismatch samples beyond the locked rows, outside CI; each writes a table under build/
 crossings: build

@@ -15,6 +15,9 @@ Top plates left off VCM at slow_cold
 Output reset loaded the ladder midpoint
    At slow_cold the stage bench missed by 35.3 mV (trim 15, schematic) while tt gave 0.41 mV. A trace of the first ten cycles showed the ladder's midpoint t8, which is the stage's VCM, at 0.77 to 0.85 V through every p1 and back at 0.90 V in p2. The output reset switches tied both outputs to VCM, so in p1 the class-AB output stage drove its common-mode error into the 500 ohm midpoint of the ladder. The top plates were then sampled up to 0.13 V low, and the amplifier's input common mode in p2 fell with them. The reset is now a single gate between the two outputs, and the common-mode loop holds the outputs in p1 as it does in p2. The stage bench then gave 12.9 mV at slow_cold and 0.41 mV at tt (``signoff sim``, schematic). This is the first recorded attempt at the function row at slow_cold, see below.
 
+Summing nodes with unequal neighbours in the drawn core
+   On the first drawn core, the psrr bench with mismatch off gave 39.2 dB at tt (code 0) against 66.9 dB on the schematic, and the startup bench at fast_hot ended with the output common mode 96 and 105 mV low and a 19.4 mV residue (schematic: -5 mV and 9.1 mV). The channel's tracks had been packed by their left ends, with topp on the lowest track and topn on the highest, so the two summing nodes had different neighbours. The extraction showed topn 1.87 fF to ph1e_b against 0.88 fF for topp, 1.27 against 0.63 fF to the mirror node dn, and 0.80 against 0.06 fF to the follower nodes. ph1 ran beside refreshon for 11.6 fF (0.28 fF to refreshop), and refreshcn coupled 17.2 fF to sensep. Deleting every extracted capacitor on topp and topn from the deck gave 82 dB, which put the cause on the summing nodes. Only the top plates' capacitors to clocks and supply gave 43 dB, and only those to the amplifier's inner nets gave 45 dB (ngspice on the psrr deck, tt, mismatch off, one code). The channel is now stacked by kind, from the nfet row up: a vss shield, the nfet clocks, the quiet pairs each between vss shields (bottom plates, refresh caps, cmc and cmref, sense, topn, topp), the nets of both rows, the pfet clocks and a vss shield. Every clock serves one row only, so no clock stub crosses a quiet track. The stubs of a strip that holds a quiet pair are placed in mirror order, and the top-plate wires in the capacitor array are mirrored between the two rows. The two halves of every quiet pair now see the same clock and supply coupling within 0.05 fF (topp 1.38 fF, topn 1.35 fF), and refreshon sees 0.21 fF of ph1. The psrr bench with mismatch off gave 67.9 dB at tt, and the startup bench at fast_hot 2.30 and 2.10 us with the common mode 0.3 mV low and 3.2 mV high and a 9.2 and 9.0 mV residue (``signoff sim`` on the extracted core in a copy of the tree, 2026-12-23). The shields put about 28.5 fF of vss on each top plate and the core grew from 18,748 to 19,622 um2. The top plates keep 0.55 fF to ph1e_b inside the top-plate switches themselves, equal on both sides.
+
 Trim legs of uneven widths
    The first trim legs were single devices of different widths, so the binary weights missed by the narrow-width effect. Every leg is now made of unit devices of one size.
 
@@ -55,6 +58,12 @@ Next-stage network heavier than a real stage
 
    With the present core the network is within 1 mV of the real load and never lighter. With the earlier core it was 0.48 mV lighter, because the real stage's own slow top plates added to the load. The second stage costs about four times the CPU of the network, so CI keeps the network.
 
+Operating-point search of the psrr bench gave up
+   With the first drawn core, 22 of 30 psrr samples read -999 dB in the pre-landing CI run, the bench's guard for an operating point with current left in the floating plates. In tt sample 2 at code 0 the refresh caps needed a common-mode shift of -65 mV, and the search, whose slope came from a 1 mV probe, still left 44 nA after its ten operating points. The slopes are now updated by the secant of the last two points, and a later code starts from the levels and slopes of the code before, so it needs about two operating points instead of eleven. Servo sources in place of the search (B-sources of 1e7 and 1e8 V/A driven by the inductor currents) were tried first. They gave one operating point a code with mismatch off, but some mismatch samples then had no operating point at all, and they were dropped. A failed operating point now leaves the guard's inputs at values that void the code, where it had left the last code's values. The trim code goes straight onto the bench's trim sources, so the circuit is no longer reloaded for each code, and the psrr bench judges codes 0, 7 and 15. Over all sixteen codes the rejection of a sample moved by up to 1.3 dB, but the worst of codes 0, 7 and 15 was within 0.11 dB of the worst of all sixteen in each of the ten tt samples (first drawn core, ``signoff sim`` before this change, 2026-12-23). A psrr sample now takes about 20 s and a loop run about two minutes, against two and four minutes before.
+
+ngspice used its older sparse solver
+   This ngspice is built with KLU but took SPARSE 1.3 for every run (its log says which). With ``.option klu`` a fixed-code stage run at slow_cold took 168 CPU-seconds against 270, with the same residues to the microvolt, and the loop bench a fifth less. Every deck asks for KLU now.
+
 Benches ran the machine out of memory
    Each ngspice run of the stage with the extracted core holds about 0.8 GB. With signoff running eight benches at once and the stage and calibration benches each running four simulations side by side, a CI run on a fresh clone reached 24 GB, and the kernel killed the calibration search at tt, which failed the bench. The two benches now run two simulations at a time (``CALIBRATION_WORKERS``, default 2), at most 16 runs and about 13 GB in all.
 
@@ -86,10 +95,17 @@ residue_error and residue_error_cross at slow_cold (calibration bench)
    Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
 
 supply_rejection (psrr bench, ten mismatch samples)
-   Worst of ten before: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. The bench held the floating top plates and the refresh caps at the levels that p1 leaves there (top plates at 0.9 V) through 1 GH inductors. A floating plate carries no DC current in p2, but a pinned one does: the amplifier's input offset then drove its offset current (about 8.6 uA a side in tt sample 3) through the refresh switches into the inductors, and the supply modulated that current into the output. The bench with the amplifier on the core still gave 29.5 dB at tt (sample 3). A sensitivity run on that sample (1 mV shifted into each of the 163 devices' thresholds in turn, 1 MHz output summed over them, 3.20e-2 against 3.38e-2 simulated) put almost all of it on the input quad (xmip, xmin, xmfp, xmfn), which is the input offset. With the top plates moved apart until no differential current flows (15.3 mV in that sample), the same sample gave 60.5 dB. The bench now finds those levels for every code with a short Newton search of operating points (differential current on the top plates, common-mode current on the refresh caps, under 1 nA left). No circuit was changed. Worst of ten after: 53.5 dB at tt, 49.0 dB at slow_cold, 55.7 dB at fast_hot (``signoff sim signoff/navmdac.toml psrr --corner tt,slow_cold,fast_hot``, schematic core, 2026-12-22). What is left at slow_cold is spread over the output stage (xpcn, xncp, xncn, xnon1, xpop1, xpdp). Met.
+   Worst of ten before: 29.5 dB at tt, 26.2 dB at slow_cold, 31.8 dB at fast_hot, against 40 dB. The bench held the floating top plates and the refresh caps at the levels that p1 leaves there (top plates at 0.9 V) through 1 GH inductors. A floating plate carries no DC current in p2, but a pinned one does: the amplifier's input offset then drove its offset current (about 8.6 uA a side in tt sample 3) through the refresh switches into the inductors, and the supply modulated that current into the output. The bench with the amplifier on the core still gave 29.5 dB at tt (sample 3). A sensitivity run on that sample (1 mV shifted into each of the 163 devices' thresholds in turn, 1 MHz output summed over them, 3.20e-2 against 3.38e-2 simulated) put almost all of it on the input quad (xmip, xmin, xmfp, xmfn), which is the input offset. With the top plates moved apart until no differential current flows (15.3 mV in that sample), the same sample gave 60.5 dB. The bench now finds those levels for every code with a short Newton search of operating points (differential current on the top plates, common-mode current on the refresh caps, under 1 nA left). No circuit was changed. Worst of ten after: 53.5 dB at tt, 49.0 dB at slow_cold, 55.7 dB at fast_hot (``signoff sim signoff/navmdac.toml psrr --corner tt,slow_cold,fast_hot``, schematic core, 2026-12-22). What is left at slow_cold is spread over the output stage (xpcn, xncp, xncn, xnon1, xpop1, xpdp). Met on the schematic core.
+
+   On the extracted core the row missed. The pre-landing CI run read -999 dB in 22 of 30 samples, which was the bench's search (below, bench failures). With the search mended, the first drawn core gave 37.6 dB at tt, 37.2 dB at slow_cold and 37.1 dB at fast_hot, worst of ten (``signoff sim signoff/navmdac.toml psrr --corner tt,slow_cold,fast_hot`` with the core's layout key, 2026-12-23). The cause was the layout's unequal neighbours on the summing nodes (above, circuit failures). After the channel was restacked with shields, the same run gave 49.3 dB at tt, 44.4 dB at slow_cold (sample 2) and 51.3 dB at fast_hot, with the drawn bias block extracted too (2026-12-23). Met on the extracted core.
+
+startup_time at fast_hot on the extracted core
+   The first drawn core read 999 us at 85 C in the pre-landing CI run, where the output common mode ended 105 mV low (96 mV low at -40 C, which still counted as settled) and the residue 19.4 mV off zero. The ph1 line beside refreshon and the top plates' unequal clock coupling were the cause (circuit failures, above). After the channel was restacked, ``signoff sim signoff/navmdac.toml startup --corner tt,slow_cold,fast_hot`` on the extracted core and bias gave 2.2 to 2.8 us at every corner and both temperature ends (worst 2.80 us at slow_cold and -40 C), with the common mode within 10 mV, residues of 6.8 to 9.2 mV and at least 54.5 uA of bias current (2026-12-23). Met.
 
 Phase margin of the drawn core
    The loop bench on the extracted core, every code, 0.5 pF and 2 pF, with the bias block from its schematic (``signoff sim signoff/navmdac_core.toml loop``, 2026-12-22). The schematic gave 79.6 and 86.3 degrees at tt (unity 99 MHz). The first clean layout left the dummy capacitors floating, and the loop's matrix was singular. With the dummies tied to vss the margin was 70.1 and 82.0 degrees at tt, and codes 0 and 1 failed at slow_cold. Keeping the amplifier's nets local (mirror-node wiring from 57 to 28 fF) and routing the top plates symmetrically gave 77.4 and 84.7 degrees at tt. Forcing every matched pair to at least two fingers broke the common-mode loop at slow_cold, because the common-mode devices then took other finger widths than their replica (xnref) and fell in another model bin. Fingers now keep the schematic device's own width: 77.0 and 84.6 degrees at tt (unity 73 MHz), 78.6 and 84.9 at slow_cold, 76.4 and 84.5 at fast_hot. The extraction puts 93 and 89 fF of wiring on topp and topn, 13 fF between them, and about 190 fF on each bottom-plate net.
+
+   The bias block is drawn now as well (``layout/navmdac_bias.py``, 387 by 36 um, every mirror and trim leg an array of one unit device, the res_high_po resistor drawn with the kit's layers), because the core's configuration refused the row while a kit device in its deck had no layout. Its estimated wire loads left its schematic, and both configurations simulate its extraction. With the drawn bias the margins were 77.1 and 84.6 degrees at tt, 78.7 and 85.0 at slow_cold and 76.5 and 84.5 at fast_hot, and ``signoff run signoff/navmdac_core.toml`` ended SIGNOFF PASS (2026-12-23). After the core's channel was restacked (circuit failures, above) they were 76.9 and 84.5 degrees at tt, 78.6 and 84.8 at slow_cold and 76.3 and 84.4 at fast_hot, with the common-mode loop at 89.9 to 91.0 degrees (``signoff run`` in a copy of the tree, 2026-12-23).
 
 Design review runs
 ------------------
@@ -137,7 +153,7 @@ Second review, case 3: calibration from a supply ramp
 D6: CI wall time
    ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22, before this work: ``make test`` took 3420 s and ended SIGNOFF OPEN. Its longest path was the calibration bench at slow_cold, whose search and 32 conversions were one 74-cycle run at about 30 s a cycle with eleven ngspice runs on 8 cores. The planted fault then reran the 46-cycle stage bench (703 s).
 
-   The benches were cut as follows. The search stops one cycle after done rises (ngspice ``stop when`` and ``resume`` under d_cosim), and a search that has not ended after 40 cycles fails the bench. The conversions of each code kept run as four fixed-code runs of four conversions side by side, and the stage bench spreads its 22 conversions over four runs the same way. Each such run starts with the common-mode loop settled, by an ``.ic`` on the core's labelled nets (cmc and the refresh caps at cmref, the outputs at the ladder midpoint) taken from an operating point of the same deck. From a cold start the loop closes by about a third a cycle, and the output common mode was still 0.69 V at cycle 3 and 0.87 V at cycle 9 (tt and slow_cold alike, against about 0.89 V), where the chip holds rst_n for 50 cycles. Two zero cycles come ahead of the first full-scale step. Without them the first conversion read 2.17 mV off the same conversion later in a run, and with them the later ones agree within 5 uV (slow_cold). The planted crossing fault now runs a 10-cycle stage bench (``stage_short``, four conversions, its own row ``function_short`` at tt), which read 2015 mV with the fault against 0.745 mV without (schematic core). A 1 ns maximum step was tried against 0.2 ns on that bench: the residues agreed within 0.3 uV at tt but moved by 138 to 180 uV at slow_cold, and it saved no CPU under load (137 against 148 s at tt), so every transient bench keeps 0.2 ns.
+   The benches were cut as follows. The search stops one cycle after done rises (ngspice ``stop when`` and ``resume`` under d_cosim), and a search that has not ended after 40 cycles fails the bench. The conversions of each code kept run as four fixed-code runs of four conversions side by side, and the stage bench spreads its 22 conversions over four runs the same way. Each such run starts with the common-mode loop settled, by an ``.ic`` on the core's labelled nets (cmc and the refresh caps at cmref, the outputs at the ladder midpoint) taken from an operating point of the same deck. From a cold start the loop closes by about a third a cycle, and the output common mode was still 0.69 V at cycle 3 and 0.87 V at cycle 9 (tt and slow_cold alike, against about 0.89 V), where the chip holds rst_n for 50 cycles. Two zero cycles come ahead of the first full-scale step. Without them the first conversion read 2.17 mV off the same conversion later in a run, and with them the later ones agree within 5 uV (slow_cold). The planted crossing fault now runs a 10-cycle stage bench (``stage_short``, four conversions, its own row ``function_short`` at tt), which read 2015 mV with the fault against 0.745 mV without (schematic core). A 1 ns maximum step was tried against 0.2 ns on that bench: the residues agreed within 0.3 uV at tt but moved by 138 to 180 uV at slow_cold, and it saved no CPU under load (137 against 148 s at tt), so every transient bench keeps 0.2 ns. A 0.5 ns step was tried later on single fixed-code runs of the extracted core: the residues moved by 40 uV at most at tt and 17 uV at slow_cold, and the runs took a fifth less CPU (136 against 173 CPU-seconds at tt), so the stage and calibration benches now take 0.5 ns.
 
 Pre-landing CI run with the extracted core
    ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22, with the core's layout key in the models configuration, so that every bench that instantiates navmdac_core simulated its extraction: ``make test`` took 46.9 min and 331.5 CPU-minutes (printed by ``.ci/run``) and ended SIGNOFF FAIL. The planted crossing fault was caught (164 s). Met on the extracted core: function 0.94, 0.94 and 1.39 mV (tt, slow_cold, fast_hot), residue_error and residue_error_cross 1.32, 1.38 and 1.75 mV with codes 1, 6 and 1 (the same code at both temperature ends, 3, 13 and 3 cycles), power 1.07 mW at tt. Two rows failed there. supply_rejection read -999 dB in 22 of 30 samples, which is the psrr bench's operating-point guard, so its level search did not settle on the extraction. startup_time read 999 us at fast_hot and 85 C, where the output common mode ended 105 mV low and the residue 19 mV off. Neither cause was found in this session. The stage benches went back to the schematic core, and both misses, the CI time over its aim and the extracted-core judgement of the residue rows are on the pending list. On the schematic core the startup bench then met its rows at every corner and both temperature ends, 1.90 to 2.30 us and at least 52.5 uA (``signoff sim signoff/navmdac.toml startup --corner tt,slow_cold,fast_hot``, 2026-12-22). The calibration bench at fast_hot on the schematic core kept code 1 in 3 cycles at both temperature ends, with 1.62 mV of residue error and 1.46 mW (``signoff sim signoff/navmdac.toml calibration --corner fast_hot``). The whole configuration was not run again through ``.ci/run`` before the end of the session. The 46.9 minutes came mostly from the calibration bench at slow_cold and at 20 MS/s, whose searches took 20 to 30 minutes of wall time with 16 simulations sharing 8 cores.

@@ -27,15 +27,16 @@ MAX_STEP = 0.5e-9
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and two cycles at zero come ahead
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
 # 2.2 mV off the same conversion later in a run, and one with three cycles ahead of it 32 uV off.
-# Four runs hold the 16 conversions of a code, two at a time: each ngspice run of the extracted stage takes
+# Two runs hold the 16 conversions of a code, side by side: each ngspice run of the extracted stage takes
 # 0.8 GB, and signoff already runs eight benches at once, so four a bench ran 24 GB out of memory in CI.
+# Fewer, longer runs spend fewer lead cycles, and the slow_cold search is the longest path anyway.
 LEAD_CYCLES = 2
-CONVERSIONS_PER_RUN = 4
+CONVERSIONS_PER_RUN = 8
 WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "2"))
 
-# The stage bench holds trim 15 and spreads its 22 conversions over four runs.
+# The stage bench holds trim 15 and spreads its 22 conversions over two runs.
 STAGE_CODE = 15
-STAGE_RUNS = 4
+STAGE_RUNS = 2
 
 SEARCH_SAVED = "v(done) v(flag) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(rst_n) v(p1)"
 SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
