@@ -158,6 +158,14 @@ D6: CI wall time
 Pre-landing CI run with the extracted core
    ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, 2026-12-22, with the core's layout key in the models configuration, so that every bench that instantiates navmdac_core simulated its extraction: ``make test`` took 46.9 min and 331.5 CPU-minutes (printed by ``.ci/run``) and ended SIGNOFF FAIL. The planted crossing fault was caught (164 s). Met on the extracted core: function 0.94, 0.94 and 1.39 mV (tt, slow_cold, fast_hot), residue_error and residue_error_cross 1.32, 1.38 and 1.75 mV with codes 1, 6 and 1 (the same code at both temperature ends, 3, 13 and 3 cycles), power 1.07 mW at tt. Two rows failed there. supply_rejection read -999 dB in 22 of 30 samples, which is the psrr bench's operating-point guard, so its level search did not settle on the extraction. startup_time read 999 us at fast_hot and 85 C, where the output common mode ended 105 mV low and the residue 19 mV off. Neither cause was found in this session. The stage benches went back to the schematic core, and both misses, the CI time over its aim and the extracted-core judgement of the residue rows are on the pending list. On the schematic core the startup bench then met its rows at every corner and both temperature ends, 1.90 to 2.30 us and at least 52.5 uA (``signoff sim signoff/navmdac.toml startup --corner tt,slow_cold,fast_hot``, 2026-12-22). The calibration bench at fast_hot on the schematic core kept code 1 in 3 cycles at both temperature ends, with 1.62 mV of residue error and 1.46 mW (``signoff sim signoff/navmdac.toml calibration --corner fast_hot``). The whole configuration was not run again through ``.ci/run`` before the end of the session. The 46.9 minutes came mostly from the calibration bench at slow_cold and at 20 MS/s, whose searches took 20 to 30 minutes of wall time with 16 simulations sharing 8 cores.
 
+Landing CI run of 2026-12-22
+   The CI of that submission took 50.0 min and 339.2 CPU-minutes and failed, so it did not land. signoff/navmdac.toml ended SIGNOFF OPEN, with the stage benches on the schematic core. signoff/navmdac_core.toml ended SIGNOFF FAIL on its one row, because the loop bench biased the drawn core from navmdac_bias, which had no layout ("navmdac_bias has no layout yet; met on the schematic"). That is why the bias block is drawn now.
+
+CI runs of 2026-12-23
+   ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, with the drawn core and bias in every bench that instantiates them, the restacked channel, the mended psrr search and KLU: ``make test`` took 35.2 min and 239.8 CPU-minutes (printed by ``.ci/run``) and passed. signoff/navmdac.toml ended SIGNOFF OPEN, with only the model, logic and flow rows open, and signoff/navmdac_core.toml SIGNOFF PASS. Summed over the runs of each bench, the calibration bench took about 43 % of the time, the stage bench 23 %, start-up 11 %, the comparator 7 %, supply rejection 5 % and the two loop benches 9 %. The longest path was the calibration bench at slow_cold, which kept code 8 (17 cycles) and code 7 at 85 C (15 cycles), so its two searches (15 and 13 minutes under load) were followed by eight conversion runs. A search cycle cost about 1.5 times a conversion cycle under the same load, which points at the co-simulation.
+
+   The conversions of a code were then put in two runs instead of four, the stage bench's in two as well, and the two configurations were signed off side by side. The second run took 36.8 min and 244.2 CPU-minutes and passed the same way, so the longer runs saved nothing under load. Met there: function 0.62, 0.55 and 0.95 mV (tt, slow_cold, fast_hot), residue_error 0.88, 0.82 and 1.21 mV with codes 1, 8 and 1, residue_error_cross 0.88, 0.87 and 1.21 mV with codes 1, 7 and 1, calibration in 3, 17 and 3 cycles, power 1.09 mW at tt, the stretch row 2.12 mV at 20 MS/s (trim 15, flag high), supply rejection 49.3, 44.4 and 51.3 dB, phase margin 76.3 degrees at worst, start-up within 2.80 us, and the comparator within 20.5 mV (schematic). Both planted faults were caught. CI stays over its aim of 30 minutes and 180 CPU-minutes, and that is on the pending list. The next cuts to try are the co-simulated search and the start-up bench, whose six runs cost about 4.5 CPU-minutes each on the extracted core and bias.
+
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. Four of the nine crossings were run on the schematic core (before the core's layout key) with every mismatch sample of the locked rows (30 for the comparator, 10 for supply rejection), ``python3 crossings/crossings.py`` on 2026-12-22. Every row was met there:
 

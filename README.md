@@ -16,36 +16,42 @@ navmdac is a self-calibrating 3-bit residue stage for a 9-bit pipelined ADC on S
             navmdac_cal (SystemVerilog) -- trim[3:0] --> bias (constant-gm, start-up, trim)
 ```
 
-Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. The amplifier core (`navmdac_core`: amplifier, capacitor network, switches and common-mode feedback) is drawn by `layout/navmdac_core.py`, and its extraction (capacitance only) is judged in `signoff/navmdac_core.toml`.
+Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. The amplifier core (`navmdac_core`: amplifier, capacitor network, switches and common-mode feedback) is drawn by `layout/navmdac_core.py` and the bias block by `layout/navmdac_bias.py`, both on the shared code in `layout/drawing.py`. Their extraction (capacitance only) stands in every bench that instantiates them, and the drawn cells are judged on their own in `signoff/navmdac_core.toml`.
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
-The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows with their matched pairs interdigitated, and the wiring of the two sides is mirrored (left).
+The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows with their matched pairs interdigitated (left). The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
 
 ## Results
 
-The figures below come from the pre-landing CI run (`.ci/run` on a fresh clone, 2026-12-22, rows read from its bench logs) or from single-bench runs made while the design was closed on the same day (`signoff sim CONFIG BENCH --corner CORNER`), and each names its source. "Extracted core" means navmdac_core as drawn and extracted (capacitance only) with every other block as schematic. In that pre-landing run supply_rejection and startup_time failed on the extracted core, so the stage benches in `signoff/navmdac.toml` simulate the schematic core for now, and the drawn core is judged on its own in `signoff/navmdac_core.toml` (see `signoff/pending` and the design notes). The run of record is the CI run, whose table is `build/signoff/navmdac/spec/table.md` (and `build/signoff/navmdac_core/` for the drawn core). The rows and parts not met or not built are listed in `signoff/pending` with their reasons.
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, the run of record for this version), read from `build/signoff/navmdac/spec/values.csv` and `build/signoff/navmdac_core/spec/values.csv`. "Extracted" means that navmdac_core and navmdac_bias were simulated as drawn and extracted (capacitance only), with the ladder, comparators, decode and clock buffers from their schematics. The comparator row is judged on the schematic, as the specification asks.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 0.94 mV | 0.94 mV | 1.39 mV | extracted core, pre-landing CI run |
-| function_short (own row, 4 conversions) | at most 6.4 mV | 0.91 mV | | | extracted core |
-| residue_error after calibration | at most 6.4 mV | 1.32 mV | 1.38 mV | 1.75 mV | extracted core, pre-landing CI run |
-| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 1.32 mV (−40 °C) | 1.38 mV (85 °C) | 1.75 mV (−40 °C) | extracted core, pre-landing CI run |
-| calibration_time | at most 40 cycles | 3 | 13 | 3 | extracted core, logic co-simulated, pre-landing CI run |
-| code kept (both temperature ends), and its amplifier bias current | | 1, 22.6 µA | 6, 25.3 µA | 1, 31.3 µA | pre-landing CI run |
-| power with the calibrated code | at most 4.4 mW | 1.07 mW | 0.92 mW | 1.46 mW | extracted core, pre-landing CI run |
-| supply_rejection at 1 MHz, worst of 10 samples | at least 40 dB | 53.5 dB | 49.0 dB | 55.7 dB | schematic core |
-| phase_margin, every code, 0.5 pF and 2 pF | at least 55° | 77.0°, 84.6° | 78.6°, 84.9° | 76.4°, 84.5° | extracted core |
-| cm_phase_margin (own row), 0.5 pF and 2 pF | at least 55° | 89.9°, 90.2° | 89.7°, 90.0° | 90.0°, 90.3° | schematic core |
+| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 0.62 mV | 0.55 mV | 0.95 mV | extracted |
+| function_short (own row, 4 conversions) | at most 6.4 mV | 0.62 mV | | | extracted |
+| residue_error after calibration | at most 6.4 mV | 0.88 mV | 0.82 mV | 1.21 mV | extracted |
+| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 0.88 mV (−40 °C) | 0.87 mV (85 °C) | 1.21 mV (−40 °C) | extracted |
+| residue_20msps (stretch, recalibrated) | at most 6.4 mV | 2.12 mV | | | extracted |
+| calibration_time | at most 40 cycles | 3 | 17 | 3 | extracted, logic co-simulated |
+| calibration_found (flag) | 0 | 0 | 0 | 0 | extracted, logic co-simulated |
+| code kept, and its amplifier bias current | | 1, 23.3 µA | 8, 30.2 µA | 1, 32.2 µA | extracted |
+| code kept when calibrated at the far temperature end | | 1 | 7 | 1 | extracted |
+| power with the calibrated code | at most 4.4 mW | 1.09 mW | 0.98 mW | 1.48 mW | extracted |
+| comparator_threshold, worst of 30 samples | within 60 mV | 8.5 mV | 5.5 mV | 20.5 mV | schematic |
+| supply_rejection at 1 MHz, worst of 10 samples | at least 40 dB | 49.3 dB | 44.4 dB | 51.3 dB | extracted |
+| phase_margin, every code, 0.5 pF and 2 pF | at least 55° | 76.9°, 84.5° | 78.6°, 84.8° | 76.3°, 84.4° | extracted (both configurations) |
+| cm_phase_margin (own row), 0.5 pF and 2 pF | at least 55° | 90.6°, 90.7° | 89.9°, 90.3° | 90.9°, 91.0° | extracted |
+| startup_time, −40 °C and 85 °C | at most 5 µs | 2.60, 2.20 µs | 2.80, 2.30 µs | 2.40, 2.30 µs | extracted |
+| startup_bias, −40 °C and 85 °C | at least 1 µA | 64.5, 86.4 µA | 54.5, 73.1 µA | 79.2, 106.2 µA | extracted |
 
-The comparator and start-up rows were not touched by this work, and their last figures are those of the CI run of 2026-12-22 before it (schematic): comparator threshold error within 20.5 mV worst of 30 at every corner, start-up within 2.3 µs, and at least 52 µA of bias current after start-up. The calibration bench at fast_hot and at 20 MS/s (stretch) was not run on its own after the changes, and its figures are only in the CI run's table.
+At 20 MS/s no code passes the calibration test, so the flag rises and trim 15 is kept; the residue error at that code still meets the stretch row. signoff/navmdac.toml ends SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and signoff/navmdac_core.toml ends SIGNOFF PASS (DRC zero, LVS matched on both drawn cells). Both planted faults were caught: the crossing fault by function_short and the layout fault by LVS. The run took 36.8 minutes and 244.2 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, which is listed in `signoff/pending`. The rows and parts not met or not built are listed there with their reasons.
 
 ## Use
 
 ```
 make sim        # the stage bench at typical; prints codes and residues
-make layout     # draws the core into build/layout/navmdac_core.gds
+make layout     # draws the core and the bias block into build/layout/
 make test       # builds from source, runs pytest, the logic test and signoff on every configuration
 make crossings  # each block's shortest bench at the range crossings, outside CI (build/crossings/table.md)
 make mismatch   # the calibration bench over five mismatch samples at slow_cold and fast_hot, outside CI
@@ -86,7 +92,7 @@ The timing that a user of the stage must keep:
 | `rtl/`, `tb/` | calibration search, its d_cosim wrapper, and its directed Icarus test |
 | `bench/` | ngspice decks and included harness; generated inputs say so in their first line |
 | `navmdac/` | Python: gm/ID sweeps, conversion schedules, measurement, stage and calibration benches |
-| `layout/` | the gdstk script of the core and the script that plots it |
+| `layout/` | the gdstk scripts of the core and the bias block, their shared drawing code, and the script that plots the core |
 | `crossings/` | configurations and scripts of the runs outside CI (range crossings, mismatch) |
 | `tests/` | pytest cases, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (stage, drawn core), the locked limits copies and `pending` |
