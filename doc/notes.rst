@@ -144,6 +144,48 @@ D1: calibration with the top comparator's offset forced
 
    The offset now moves the code at slow_cold, and at fast_hot code 0 passes even the strictest test. The flag stayed low in every case. These runs were made before the output reset was changed (above). The residue row misses at slow_cold whatever the code (see below), so D1 stays open there.
 
+   Rerun on the present design (extracted core and bias, restacked channel), ``signoff sim signoff/navmdac.toml calibration --corner slow_cold,fast_hot --at offset_mv=60,-60 --at fclk=10e6``, 2026-12-23: at fast_hot both offsets kept code 1 in 3 cycles with 1.21 mV of residue error, as without an offset. At slow_cold -60 mV kept code 4 in 9 cycles with 1.21 mV, against code 8 without an offset. The +60 mV run at slow_cold had not ended when this session closed and stays on the pending list. The flag stayed low in the three runs that ended.
+
+Mismatch beyond the locked samples
+   ``CALIBRATION_WORKERS=1 signoff sim crossings/navmdac_mismatch.toml calibration --corner fast_hot -j 5`` (extracted core and bias, five fixed-seed samples, 2026-12-23). slow_cold was not run in this session.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Code kept
+        - Cycles
+        - Code at -40 C
+        - Residue error
+      * - 1
+        - 1
+        - 3
+        - 1
+        - 11.06 mV
+      * - 2
+        - 1
+        - 3
+        - 1
+        - 10.63 mV
+      * - 3
+        - 1
+        - 3
+        - 1
+        - 6.69 mV
+      * - 4
+        - 1
+        - 3
+        - 1
+        - 8.44 mV
+      * - 5
+        - no value
+        -
+        -
+        - the operating point of the -40 C search (cross_search_levels) did not converge
+
+   Every sample that ran missed the residue row's 6.4 mV at fast_hot, while the same bench without mismatch gives 1.21 mV. The calibration kept code 1 in each of them, so the test passes at a bias where mismatch leaves the residue outside the limit. The cause has not been traced yet. The next step is to split the error into gain, offset and settling per sample, and to check whether a stricter test or a margin code above the first pass (the kept code is already one above it) covers it. This is on the pending list.
+
+
 D7: DAC path step at slow_cold
    ``bench/dac_path.sp`` steps the 4C bottom plates of both sides from the opposite reference to taps 15 and 1 through the select gates and the straight crossing gates, with the open gates and input switches hanging on the plates. At slow_cold the tail time constant is 0.55 ns on the dach side and 0.30 ns on the dacl side, and both plates are within 1 mV of their level 3.7 ns after the select edge (``signoff sim signoff/navmdac.toml dac_path --corner slow_cold``, schematic, ideal 0.3 ns select edges). The budget was 1 ns.
 

@@ -47,6 +47,8 @@ Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a fresh clo
 
 At 20 MS/s no code passes the calibration test, so the flag rises and trim 15 is kept; the residue error at that code still meets the stretch row. signoff/navmdac.toml ends SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and signoff/navmdac_core.toml ends SIGNOFF PASS (DRC zero, LVS matched on both drawn cells). Both planted faults were caught: the crossing fault by function_short and the layout fault by LVS. The run took 36.8 minutes and 244.2 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, which is listed in `signoff/pending`. The rows and parts not met or not built are listed there with their reasons.
 
+Outside CI, the calibration bench over five fixed-seed mismatch samples at fast_hot gave 6.7 to 11.1 mV of residue error with code 1 kept, above the 6.4 mV limit (design notes). That miss is open and listed in `signoff/pending`.
+
 ## Use
 
 ```
