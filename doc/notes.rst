@@ -144,7 +144,7 @@ D1: calibration with the top comparator's offset forced
 
    The offset now moves the code at slow_cold, and at fast_hot code 0 passes even the strictest test. The flag stayed low in every case. These runs were made before the output reset was changed (above). The residue row misses at slow_cold whatever the code (see below), so D1 stays open there.
 
-   Rerun on the present design (extracted core and bias, restacked channel), ``signoff sim signoff/navmdac.toml calibration --corner slow_cold,fast_hot --at offset_mv=60,-60 --at fclk=10e6``, 2026-12-23: at fast_hot both offsets kept code 1 in 3 cycles with 1.21 mV of residue error, as without an offset. At slow_cold -60 mV kept code 4 in 9 cycles with 1.21 mV, against code 8 without an offset. The +60 mV run at slow_cold had not ended when this session closed and stays on the pending list. The flag stayed low in the three runs that ended.
+   Rerun on the present design (extracted core and bias, restacked channel), ``signoff sim signoff/navmdac.toml calibration --corner slow_cold,fast_hot --at offset_mv=60,-60 --at fclk=10e6``, 2026-12-23: at fast_hot both offsets kept code 1 in 3 cycles with 1.21 mV of residue error, as without an offset. At slow_cold -60 mV kept code 4 in 9 cycles with 1.21 mV, and +60 mV kept code 15 in 33 cycles with 0.72 mV, against code 8 in 17 cycles without an offset. The flag stayed low in all four, and every residue error met the row. Note that +60 mV at slow_cold takes the search to the last code, 7 cycles inside the 40-cycle limit.
 
 Mismatch beyond the locked samples
    ``CALIBRATION_WORKERS=1 signoff sim crossings/navmdac_mismatch.toml calibration --corner fast_hot -j 5`` (extracted core and bias, five fixed-seed samples, 2026-12-23). slow_cold was not run in this session.
