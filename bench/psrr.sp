@@ -32,9 +32,9 @@ rdacl dacl_level dacl 300
 * floating plates
 * The inductors hold the floating plates at DC and are open from 1 kHz up. A floating plate carries
 * no DC current, so the control block moves the levels until none flows. The refresh caps' inner
-* plates follow the amplifier's cmref as p1 leaves them, plus the same shift as their outer plates. Plates held at the p1
-* levels would take the amplifier's offset current (17 uA in one mismatch sample), and the supply
-* would modulate that current into the output.
+* plates follow the amplifier's cmref as p1 leaves them, plus the same shift as their outer plates.
+* Plates held at the p1 levels would take the amplifier's offset current (17 uA in one mismatch
+* sample), and the supply would modulate that current into the output.
 vtopp top_p_level 0 0.9
 vtopn top_n_level 0 0.9
 vrefresho refresh_out_level 0 0.9
