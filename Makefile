@@ -56,6 +56,7 @@ crossings: build
 	$(PYTHON) crossings/crossings.py -j 2
 
 mismatch: build
+	signoff sim crossings/navmdac_mismatch.toml ladder --corner slow_cold,fast_hot -j 2 --out build/ladder
 	$(PYTHON) crossings/mismatch.py -j 2
 
 sim: generated

@@ -84,7 +84,9 @@ repeat 2
   repeat 8
     let middle = (low + high) / 2
     alter vtrial dc = middle
-    tran 0.2n 195n
+    * At a 0.5 ns maximum step (0.2 ns before) a run took a third less CPU time, and the threshold of tt
+    * sample 1 moved by 1 mV, the search's resolution (design notes, CI time).
+    tran 0.2n 195n 0 0.5n
     meas tran tap_high find v(t14) at=95n
     meas tran tap_low find v(t2) at=95n
     set result = $curplot

@@ -52,7 +52,7 @@ ccmp cmp_cal 0 5f
 + v(voutp)={output_start} v(voutn)={output_start}
 
 .option method=gear klu
-.tran 0.1n {stage_short_stop} 0 0.5n
+.tran 0.1n {stage_short_stop} 0 1n
 
 .control
 set num_threads=1

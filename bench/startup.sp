@@ -56,7 +56,7 @@ vnext_cm next_cm 0 {(vrefp + vrefn) / 2}
 xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
 
 .option method=gear klu
-.tran 0.1n {stop} 0 0.5n
+.tran 0.1n {stop} 0 1n
 
 .control
 set num_threads=1

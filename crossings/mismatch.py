@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 CONFIG = Path("crossings/navmdac_mismatch.toml")
-FIGURES = ["code", "cycles", "flag", "residue_error_mv", "residue_error_cross_mv"]
+FIGURES = ["code", "cycles", "flag", "cross_code", "residue_error_mv", "residue_error_cross_mv"]
 
 
 def figures_of(log):
@@ -36,7 +36,7 @@ def main():
     missing = []
     for folder in folders:
         corner, sample = folder.name.rsplit("_sample_", 1)
-        found = figures_of(folder / "run.log")
+        found = figures_of(folder / "command.log")
         missing += [f"{folder.name}: {name}" for name in FIGURES if name not in found]
         lines.append(f"| {corner} | {sample} | " + " | ".join(found.get(name, "missing") for name in FIGURES) + " |")
     text = "\n".join(lines) + "\n"

@@ -143,7 +143,7 @@ The first build converted at typical and missed at slow_cold. A review of its ru
    * - B2
      - CI took 3420 s on 8 cores. The calibration bench simulated a fixed 42-cycle search and its 32 conversions in one run, and the planted fault reran the 46-cycle stage bench.
      - high
-     - The search run stops one cycle after done rises. The conversions of the calibration and stage benches run as short fixed-code runs, two at a time, each started with the common-mode loop settled. The planted fault has a short bench of its own. .ci/run prints its wall and CPU time.
+     - The search run stops one cycle after done rises. The conversions of the calibration and stage benches run as fixed-code runs of up to eleven conversions side by side, each started with the common-mode loop settled and one lead cycle. The planted fault has a short bench of its own. The benches simulate the bias from its schematic, the transient stage benches take a 1 ns maximum step and the comparator 0.5 ns. .ci/run prints its wall and CPU time.
      - CI wall and CPU time, printed by .ci/run and kept in the design notes
    * - B3
      - Supply rejection at 1 MHz, worst of ten mismatch samples, was 26.2 to 31.8 dB against 40 dB.
@@ -165,3 +165,8 @@ The first build converted at typical and missed at slow_cold. A review of its ru
      - high
      - The network copies what a real stage shows in its p1: the core's input and top-plate switches, the feedback caps, and lumped comparators whose input plates sit on their taps in our p1 and whose top plates float onto the preamplifier gates in our p2.
      - a run outside CI with a second navmdac_stage as the load at tt and slow_cold, in the design notes
+   * - B7
+     - Over five mismatch samples at fast_hot the calibration bench missed the residue row at 6.69 to 11.06 mV with code 1 kept, while the same bench without mismatch gave 1.21 mV. The errors followed the code, not the residue: the DAC levels were off.
+     - high
+     - The ladder's segments were single short res_high_po strips, whose head resistance carries a 1.3 % mismatch a segment. Each segment is now four long strips in parallel, 0.21 % a segment at the same 2 kohm.
+     - the ladder bench (own row ladder_dac_error, outside CI) and the calibration bench over five samples at slow_cold and fast_hot, both in the design notes

@@ -18,6 +18,9 @@ Output reset loaded the ladder midpoint
 Summing nodes with unequal neighbours in the drawn core
    On the first drawn core, the psrr bench with mismatch off gave 39.2 dB at tt (code 0) against 66.9 dB on the schematic, and the startup bench at fast_hot ended with the output common mode 96 and 105 mV low and a 19.4 mV residue (schematic: -5 mV and 9.1 mV). The channel's tracks had been packed by their left ends, with topp on the lowest track and topn on the highest, so the two summing nodes had different neighbours. The extraction showed topn 1.87 fF to ph1e_b against 0.88 fF for topp, 1.27 against 0.63 fF to the mirror node dn, and 0.80 against 0.06 fF to the follower nodes. ph1 ran beside refreshon for 11.6 fF (0.28 fF to refreshop), and refreshcn coupled 17.2 fF to sensep. Deleting every extracted capacitor on topp and topn from the deck gave 82 dB, which put the cause on the summing nodes. Only the top plates' capacitors to clocks and supply gave 43 dB, and only those to the amplifier's inner nets gave 45 dB (ngspice on the psrr deck, tt, mismatch off, one code). The channel is now stacked by kind, from the nfet row up: a vss shield, the nfet clocks, the quiet pairs each between vss shields (bottom plates, refresh caps, cmc and cmref, sense, topn, topp), the nets of both rows, the pfet clocks and a vss shield. Every clock serves one row only, so no clock stub crosses a quiet track. The stubs of a strip that holds a quiet pair are placed in mirror order, and the top-plate wires in the capacitor array are mirrored between the two rows. The two halves of every quiet pair now see the same clock and supply coupling within 0.05 fF (topp 1.38 fF, topn 1.35 fF), and refreshon sees 0.21 fF of ph1. The psrr bench with mismatch off gave 67.9 dB at tt, and the startup bench at fast_hot 2.30 and 2.10 us with the common mode 0.3 mV low and 3.2 mV high and a 9.2 and 9.0 mV residue (``signoff sim`` on the extracted core in a copy of the tree, 2026-12-23). The shields put about 28.5 fF of vss on each top plate and the core grew from 18,748 to 19,622 um2. The top plates keep 0.55 fF to ph1e_b inside the top-plate switches themselves, equal on both sides.
 
+DAC levels off by the ladder's mismatch
+   Over five mismatch samples at fast_hot the calibration bench kept code 1 and missed the residue row at 6.69 to 11.06 mV (extracted core and bias, below under the mismatch runs). The errors of each sample, with the common offset removed, were the same at both edges of a code and opposite between codes k and 7 - k (sample 1: -3.2, -8.7, -11.0 and -7.3 mV for codes 0 to 3, and the negatives for codes 7 to 4). An error that follows the code and not the residue is an error of the DAC level, and the pairing is that of the two taps that make a level, 9 + 2j and 7 - 2j. The string had one res_high_po strip a segment (w = 5.73, l = 0.92, 125 ohm), whose head resistance (about 60 ohm, mismatch 6.3 %/sqrt(w) in the kit) carries most of its mismatch, 1.3 % a segment. Each segment is now four strips of 500 ohm in parallel (l = 7.54), each with its own draw, 0.21 % a segment and the same 2 kohm within 0.3 %. The ladder bench (``signoff sim crossings/navmdac_mismatch.toml ladder --corner fast_hot,slow_cold --samples 5``, schematic, 200 ladders a sample, the residue error that the DAC levels alone give, one offset removed) gave a worst of 14.2 to 19.1 mV a sample (median ladder 5.5 to 6.2 mV) with the old string, and 2.15 to 2.64 mV (median 0.81 to 0.95 mV) with the new one, against its own budget of 3.2 mV, half the residue row. The resistor body area of the string grows from 84 to 2,765 um2 (the ladder is not drawn yet). Its tap capacitance grows with it, which the stage and comparator benches simulate through the kit's resistor model.
+
 Trim legs of uneven widths
    The first trim legs were single devices of different widths, so the binary weights missed by the narrow-width effect. Every leg is now made of unit devices of one size.
 
@@ -147,43 +150,90 @@ D1: calibration with the top comparator's offset forced
    Rerun on the present design (extracted core and bias, restacked channel), ``signoff sim signoff/navmdac.toml calibration --corner slow_cold,fast_hot --at offset_mv=60,-60 --at fclk=10e6``, 2026-12-23: at fast_hot both offsets kept code 1 in 3 cycles with 1.21 mV of residue error, as without an offset. At slow_cold -60 mV kept code 4 in 9 cycles with 1.21 mV, and +60 mV kept code 15 in 33 cycles with 0.72 mV, against code 8 in 17 cycles without an offset. The flag stayed low in all four, and every residue error met the row. Note that +60 mV at slow_cold takes the search to the last code, 7 cycles inside the 40-cycle limit.
 
 Mismatch beyond the locked samples
-   ``CALIBRATION_WORKERS=1 signoff sim crossings/navmdac_mismatch.toml calibration --corner fast_hot -j 5`` (extracted core and bias, five fixed-seed samples, 2026-12-23). slow_cold was not run in this session.
+   ``python3 crossings/mismatch.py -j 4`` (the calibration part of ``make mismatch``; five fixed-seed samples at slow_cold and at fast_hot, extracted core, bias and other blocks from their schematics, 2026-12-23, after the ladder change). The flag stayed low in every sample, and the stage's offset is left untrimmed.
 
    .. list-table::
       :header-rows: 1
 
-      * - Sample
+      * - Corner
+        - Sample
         - Code kept
         - Cycles
-        - Code at -40 C
+        - Code found at the far end
         - Residue error
-      * - 1
+        - Residue error, far-end code
+      * - slow_cold
+        - 1
+        - 4
+        - 9
+        - 4
+        - 1.33 mV
+        - 1.33 mV
+      * - slow_cold
+        - 2
+        - 10
+        - 21
+        - 8
+        - 1.84 mV
+        - 1.91 mV
+      * - slow_cold
+        - 3
+        - 10
+        - 21
+        - 8
+        - 2.15 mV
+        - 2.30 mV
+      * - slow_cold
+        - 4
+        - 9
+        - 19
+        - 9
+        - 2.50 mV
+        - 2.50 mV
+      * - slow_cold
+        - 5
+        - 5
+        - 11
+        - 6
+        - 1.46 mV
+        - 1.43 mV
+      * - fast_hot
+        - 1
         - 1
         - 3
         - 1
-        - 11.06 mV
-      * - 2
+        - 1.84 mV
+        - 1.84 mV
+      * - fast_hot
+        - 2
         - 1
         - 3
         - 1
-        - 10.63 mV
-      * - 3
+        - 1.90 mV
+        - 1.90 mV
+      * - fast_hot
+        - 3
         - 1
         - 3
         - 1
-        - 6.69 mV
-      * - 4
+        - 1.16 mV
+        - 1.16 mV
+      * - fast_hot
+        - 4
         - 1
         - 3
         - 1
-        - 8.44 mV
-      * - 5
-        - no value
-        -
-        -
-        - the operating point of the -40 C search (cross_search_levels) did not converge
+        - 2.04 mV
+        - 2.04 mV
+      * - fast_hot
+        - 5
+        - 1
+        - 3
+        - 1
+        - 1.80 mV
+        - 1.80 mV
 
-   Every sample that ran missed the residue row's 6.4 mV at fast_hot, while the same bench without mismatch gives 1.21 mV. The calibration kept code 1 in each of them, so the test passes at a bias where mismatch leaves the residue outside the limit. The cause has not been traced yet. The next step is to split the error into gain, offset and settling per sample, and to check whether a stricter test or a margin code above the first pass (the kept code is already one above it) covers it. This is on the pending list.
+   The worst sample gives 2.50 mV against 6.4 mV. Before the ladder change, the same bench at fast_hot (extracted core and bias, ``CALIBRATION_WORKERS=1 signoff sim crossings/navmdac_mismatch.toml calibration --corner fast_hot -j 5``) kept code 1 in samples 1 to 4 and missed at 11.06, 10.63, 6.69 and 8.44 mV, and sample 5 gave no value because the operating point of its -40 C search did not converge. The cause was the ladder (circuit failures, DAC levels off by the ladder's mismatch). Since the ladder change adds devices to every deck, the samples draw other values than before, so a sample number names a different draw in each table.
 
 
 D7: DAC path step at slow_cold
@@ -207,6 +257,16 @@ CI runs of 2026-12-23
    ``.ci/run`` on a fresh clone with an empty HOME, 8 cores, with the drawn core and bias in every bench that instantiates them, the restacked channel, the mended psrr search and KLU: ``make test`` took 35.2 min and 239.8 CPU-minutes (printed by ``.ci/run``) and passed. signoff/navmdac.toml ended SIGNOFF OPEN, with only the model, logic and flow rows open, and signoff/navmdac_core.toml SIGNOFF PASS. Summed over the runs of each bench, the calibration bench took about 43 % of the time, the stage bench 23 %, start-up 11 %, the comparator 7 %, supply rejection 5 % and the two loop benches 9 %. The longest path was the calibration bench at slow_cold, which kept code 8 (17 cycles) and code 7 at 85 C (15 cycles), so its two searches (15 and 13 minutes under load) were followed by eight conversion runs. A search cycle cost about 1.5 times a conversion cycle under the same load, which points at the co-simulation.
 
    The conversions of a code were then put in two runs instead of four, the stage bench's in two as well, and the two configurations were signed off side by side. The second run took 36.8 min and 244.2 CPU-minutes and passed the same way, so the longer runs saved nothing under load. Met there: function 0.62, 0.55 and 0.95 mV (tt, slow_cold, fast_hot), residue_error 0.88, 0.82 and 1.21 mV with codes 1, 8 and 1, residue_error_cross 0.88, 0.87 and 1.21 mV with codes 1, 7 and 1, calibration in 3, 17 and 3 cycles, power 1.09 mW at tt, the stretch row 2.12 mV at 20 MS/s (trim 15, flag high), supply rejection 49.3, 44.4 and 51.3 dB, phase margin 76.3 degrees at worst, start-up within 2.80 us, and the comparator within 20.5 mV (schematic). Both planted faults were caught. CI stays over its aim of 30 minutes and 180 CPU-minutes, and that is on the pending list. The next cuts to try are the co-simulated search and the start-up bench, whose six runs cost about 4.5 CPU-minutes each on the extracted core and bias.
+
+CI time: the cuts after the second run
+   The runs below were single decks or single benches at one corner (ngspice on decks that ``signoff sim`` wrote, with other runs sharing the machine, so each pair of figures was taken side by side under the same load; 2026-12-23). The short stage bench at tt took about 38 ms of CPU time an accepted time point, four fifths of it in the devices' model evaluation (ngspice ``rusage``), so the cuts aim at devices and time points.
+
+   - The bias from its schematic. The extracted bias gives each of its 446 units a device of its own (451 devices, against 68 instances with m= in the schematic), about 28 % of the 1,634 devices in the short stage deck. The short stage bench at tt took 101 CPU-seconds with the schematic bias against 126 s with the extracted one, and its figure moved from 0.6157 to 0.6131 mV (four errors within 10 uV). The bias stays drawn, DRC and LVS judge it in signoff/navmdac_core.toml, and its loop bench already used the schematic there. The mismatch and crossing configurations follow CI.
+   - A 1 ns maximum step on the stage, calibration and start-up benches (0.5 ns before). The short stage bench took 213 against 236 CPU-seconds at tt with the same figure to 0.1 uV, and 74 against 82 s at slow_cold with the figure moved by 0.6 uV (0.4369 against 0.4375 mV).
+   - A 0.5 ns maximum step on the comparator bench (0.2 ns before): 7.7 against 12.3 CPU-seconds for tt sample 1, whose threshold moved by 1 mV, the bisection's resolution; 1 ns took 4.8 s with the same 1 mV move. slow_cold with two samples then gave 3.5 mV.
+   - One lead cycle ahead of a fixed-code run's first step (two before). The stage bench at slow_cold gave the same 22 errors to 10 uV and the same figure, 0.5493 mV.
+
+   Tried and not kept: device bypass (``.option bypass=1``) took 12 % less time but moved an error by 0.18 mV; the trapezoidal method took 3 % less on the stage; a relative tolerance of 2e-3 took a further 21 % off the 1 ns run but moved the figure by 41 uV; 10 AC points a decade on the loop bench saved nothing, since its operating points cost most. The start-up bench needs 9.5 Newton iterations an accepted time point against 4.3 on the short stage bench, and without its four kit phase buffers 3.8 (3 us runs at fast_hot and 85 C). With the buffers the 3 us run needed 8.6, and with behavioural sources that follow the rail in their place 8.5, so the buffers themselves are not the cause; the cause was not found. The trapezoidal method gave 6.2 iterations a point and the same settling time there, with the final common mode 1.7 mV apart from the gear method's, and was not taken.
 
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. Four of the nine crossings were run on the schematic core (before the core's layout key) with every mismatch sample of the locked rows (30 for the comparator, 10 for supply rejection), ``python3 crossings/crossings.py`` on 2026-12-22. Every row was met there:

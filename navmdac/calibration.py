@@ -20,19 +20,22 @@ TEMPERATURE_ENDS = (-40.0, 85.0)
 BASE_CLOCK = 10e6
 
 # At 0.5 ns the residues of a fixed-code run moved by 40 uV at most from those at 0.2 ns (tt and
-# slow_cold), for a fifth less CPU time. Every deck asks for KLU, which ngspice does not take by
-# default here: a third less CPU on the stage, with the same residues to the microvolt.
-MAX_STEP = 0.5e-9
+# slow_cold), for a fifth less CPU time, and at 1 ns the short stage bench's figure matched the one at
+# 0.5 ns to 0.1 uV at tt, for a tenth less (design notes, CI time). Every deck asks for KLU, which
+# ngspice does not take by default here: a third less CPU on the stage, same residues to the microvolt.
+MAX_STEP = 1e-9
 
-# Fixed-code runs start with the common-mode loop settled (cmfb_start), and two cycles at zero come ahead
+# Fixed-code runs start with the common-mode loop settled (cmfb_start), and one cycle at zero comes ahead
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
-# 2.2 mV off the same conversion later in a run, and one with three cycles ahead of it 32 uV off.
-# Two runs hold the 16 conversions of a code, side by side: each ngspice run of the extracted stage takes
-# 0.8 GB, and signoff already runs eight benches at once, so four a bench ran 24 GB out of memory in CI.
-# Fewer, longer runs spend fewer lead cycles, and the slow_cold search is the longest path anyway.
-LEAD_CYCLES = 2
+# 2.2 mV off the same conversion later in a run, on an earlier version of the stage. With one cycle
+# ahead, the stage bench's 22 errors at slow_cold now match those with two to 10 uV (design notes).
+# Two runs hold the 16 conversions of a code, side by side: each ngspice run of the stage takes about
+# 0.8 GB, and signoff already runs eight benches at once, so four runs a code (with the extracted bias)
+# ran 24 GB out of memory in CI. Four workers let the runs of a code found late at slow_cold start at once,
+# where two made them wait for the runs of the code found earlier at the other temperature end.
+LEAD_CYCLES = 1
 CONVERSIONS_PER_RUN = 8
-WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "2"))
+WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "4"))
 
 # The stage bench holds trim 15 and spreads its 22 conversions over two runs.
 STAGE_CODE = 15
