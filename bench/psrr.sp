@@ -30,20 +30,19 @@ rdach dach_level dach 300
 rdacl dacl_level dacl 300
 
 * floating plates
-* The inductors hold the floating plates at DC and are open from 1 kHz up. A floating plate carries
-* no DC current, so the control block moves the levels until none flows. The refresh caps' inner
-* plates follow the amplifier's cmref as p1 leaves them, plus the same shift as their outer plates.
-* Plates held at the p1 levels would take the amplifier's offset current (17 uA in one mismatch
-* sample), and the supply would modulate that current into the output.
+* The inductors hold the floating plates at DC and are open from 1 kHz up, and a floating plate
+* carries no DC current. In p2 the refresh caps sit between the outputs and cmc and hold the charge
+* that p1 leaves on them, vcm - cmref, so their inner plates follow the output common mode less that
+* charge. That closes the common-mode loop at DC as the refresh does over many cycles, and the
+* outputs are free. The top plates are held at two levels, and the control block moves their
+* difference until the outputs are equal, which cancels the amplifier's offset. Plates held at the p1
+* levels would take the amplifier's offset current (17 uA in one mismatch sample), and the supply
+* would modulate that current into the output.
 vtopp top_p_level 0 0.9
 vtopn top_n_level 0 0.9
-vrefresho refresh_out_level 0 0.9
-vshift shift_level 0 0
-bcmref cmref_level 0 v = v(xcore.cmref) + v(shift_level)
+bcmref cmref_level 0 v = (v(voutp) + v(voutn))/2 - v(vcm) + v(xcore.cmref)
 ltopp xcore.topp top_p_level 1g
 ltopn xcore.topn top_n_level 1g
-lrefreshop xcore.refreshop refresh_out_level 1g
-lrefreshon xcore.refreshon refresh_out_level 1g
 lrefreshcp xcore.refreshcp cmref_level 1g
 lrefreshcn xcore.refreshcn cmref_level 1g
 
@@ -53,14 +52,12 @@ cloadn voutn 0 {cload}
 cwoutp voutp 0 30f
 cwoutn voutn 0 30f
 
-* Tighter than the default 1e-3, because the search must resolve nA in the refresh caps' inductors
-* against tens of uA in the amplifier. At 1e-3, neighbouring operating points of one mismatch
-* sample at slow_cold differed by up to 2 uA there.
+* Tighter than the default 1e-3, so that the operating points of the search are smooth in the
+* offset at the microvolt scale of the amplifier's open-loop gain.
 .option klu reltol=1e-4
 .control
 set num_threads=1
 let worst = 1000
-let first = 1
 let supply_level = 0
 let code_value = 0
 let trim3_level = 0
@@ -68,26 +65,21 @@ let trim2_level = 0
 let trim1_level = 0
 let trim0_level = 0
 let offset = 0
-let shift = 0
-let step = 0
 let top_p = 0
 let top_n = 0
-let refresh_out = 0
+let dm = 0
+let low = 0
+let high = 0
+let dm_low = 0
+let dm_high = 0
+let next = 0
+let dm_next = 0
+let step = 0
+let phase = 0
+let best_offset = 0
+let best_dm = 0
 let idm = 0
 let icm = 0
-let idm0 = 0
-let icm0 = 0
-let idm_last = 0
-let leak = 0
-let best_leak = 0
-let best_offset = 0
-let best_shift = 0
-let slope = 0
-let icm_last = 0
-let offset_last = 0
-let shift_last = 0
-let gdm = 0
-let gcm = 0
 let cm_error = 0
 let dm_error = 0
 let op_good = 1
@@ -110,106 +102,107 @@ foreach code_now 0 7 15
   alter vtrim1 dc = $&trim1_level
   alter vtrim0 dc = $&trim0_level
 
-  * null the DC currents into the inductors, the differential one by the top plates' offset and
-  * the common one by shifting both plates of the refresh caps
-  * The first code finds the slopes by probing. Every later code starts from the levels and slopes
-  * of the code before, which are close, so it skips the probes.
-  let step = 3
-  let offset_last = offset
-  let shift_last = shift
-  if first > 0
-    let offset = 0
-    let shift = 0
-    let step = 0
-  end
-  let first = 0
-  let best_leak = 1
-  while step < 14
-    let top_p = 0.9 + offset/2
-    let top_n = 0.9 - offset/2
-    let refresh_out = 0.9 + shift
+  * The output difference against the top plates' offset is a saturating curve a few hundred
+  * microvolts wide, so a slope taken outside it is flat. The search brackets the offset where the
+  * outputs are equal and closes in by false position, halving the value at an end that stays
+  * (Illinois). A code starts from a bracket of 0.3 mV around the code before, whose offset moved by
+  * 0.1 mV at most between codes in ten tt samples, and from 50 mV either side where that holds no
+  * sign change.
+  let step = 0
+  let phase = 0
+  let low = offset - 0.0003
+  let high = offset + 0.0003
+  let best_dm = 1
+  while step < 26
+    if phase = 0
+      if step = 0
+        let next = low
+      end
+      if step = 1
+        let next = high
+      end
+      if step = 2
+        let next = -0.05
+      end
+      if step = 3
+        let next = 0.05
+      end
+    else
+      let next = high - dm_high*(high - low)/(dm_high - dm_low)
+    end
 
+    let top_p = 0.9 + next/2
+    let top_n = 0.9 - next/2
     alter vtopp dc = $&top_p
     alter vtopn dc = $&top_n
-    alter vrefresho dc = $&refresh_out
-    alter vshift dc = $&shift
     destroy all
     op
-    let idm = i(lrefreshop) - i(lrefreshon)
-    let icm = i(lrefreshop) + i(lrefreshon)
-    let leak = abs(idm) + abs(icm)
-    if leak < best_leak
-      let best_leak = leak
-      let best_offset = offset
-      let best_shift = shift
-    end
-    if step = 0
-      let idm0 = idm
-      let icm0 = icm
-      let offset = 0.001
-    end
-    if step = 1
-      let gdm = (idm - idm0)/0.001
-      let offset = 0
-      let shift = 0.001
-    end
-    if step = 2
-      let gcm = (icm - icm0)/0.001
-      let offset_last = 0
-      let shift_last = 0.001
-      let idm_last = idm
-      let icm_last = icm
-      let offset = -idm0/gdm
-      let shift = -icm0/gcm
+    let dm_next = v(voutp) - v(voutn)
+    if abs(dm_next) < best_dm
+      let best_dm = abs(dm_next)
+      let best_offset = next
     end
 
-    * Secant slopes from here on, since the common-mode current bends with the shift and can turn
-    * steep close to its zero. A slope of the wrong sign is not taken.
-    if step > 2
-      if abs(offset - offset_last) > 1e-7
-        let slope = (idm - idm_last)/(offset - offset_last)
-        if slope/gdm > 0
-          let gdm = slope
+    if phase = 0
+      if step = 0
+        let dm_low = dm_next
+      end
+      if step = 1
+        let dm_high = dm_next
+      end
+      if step = 2
+        let low = next
+        let dm_low = dm_next
+      end
+      if step = 3
+        let high = next
+        let dm_high = dm_next
+      end
+      if step = 1
+        if dm_low*dm_high < 0
+          let phase = 1
         end
       end
-      if abs(shift - shift_last) > 1e-6
-        let slope = (icm - icm_last)/(shift - shift_last)
-        if slope/gcm > 0
-          let gcm = slope
+      if step = 3
+        if dm_low*dm_high < 0
+          let phase = 1
+        else
+          let step = 26
         end
       end
-      let offset_last = offset
-      let shift_last = shift
-      let idm_last = idm
-      let icm_last = icm
-      let offset = offset - idm/gdm
-      let shift = shift - icm/gcm
+    else
+      if dm_next*dm_high < 0
+        let low = high
+        let dm_low = dm_high
+      else
+        let dm_low = dm_low/2
+      end
+      let high = next
+      let dm_high = dm_next
+      * Done when the outputs are within 5 mV, a tenth of the guard below, or when the bracket has
+      * closed on a jump between two operating points (below). In ten tt samples the rejection moved
+      * by 0.03 dB at most against a search to 10 uV.
+      if abs(dm_next) < 0.005
+        let step = 26
+      end
+      if abs(high - low) < 1e-8
+        let step = 26
+      end
     end
     let step = step + 1
-    if step > 3
-      if leak < 1e-9
-        let step = 14
-      end
-    end
   end
 
-  * back to the best point where the search ended elsewhere
-  if leak > best_leak
-    let offset = best_offset
-    let shift = best_shift
-    let top_p = 0.9 + offset/2
-    let top_n = 0.9 - offset/2
-    let refresh_out = 0.9 + shift
-
-    alter vtopp dc = $&top_p
-    alter vtopn dc = $&top_n
-    alter vrefresho dc = $&refresh_out
-    alter vshift dc = $&shift
-    destroy all
-    op
-    let idm = i(lrefreshop) - i(lrefreshon)
-    let icm = i(lrefreshop) + i(lrefreshon)
-  end
+  * the search ends at its best point
+  let offset = best_offset
+  let top_p = 0.9 + offset/2
+  let top_n = 0.9 - offset/2
+  alter vtopp dc = $&top_p
+  alter vtopn dc = $&top_n
+  destroy all
+  op
+  let dm = v(voutp) - v(voutn)
+  let idm = i(ltopp) - i(ltopn)
+  let icm = i(lrefreshcp) + i(lrefreshcn)
 
   * a failed operating point leaves these and voids the code
   let cm_error = 1
@@ -217,22 +210,25 @@ foreach code_now 0 7 15
   let cm_error = abs((v(voutp) + v(voutn))/2 - 0.9)
   let dm_error = abs(v(voutp) - v(voutn))
   let op_good = 1
-  if cm_error > 0.1
+  * The common-mode loop is closed here, so the output common mode is the circuit's own: 109 mV low
+  * at code 0 in one slow_cold sample, where the rejection was 56.0 dB. The guard voids a railed
+  * loop, hundreds of millivolts off.
+  if cm_error > 0.15
     let op_good = 0
   end
+  * Near balance some samples have two operating points a few millivolts apart in the output
+  * difference (one tt sample: -2.8 and +3.7 mV at the same offset to 0.1 nV), so the guard takes
+  * the outputs within 50 mV of each other, a point inside the amplifier's linear range.
   if dm_error > 0.05
     let op_good = 0
   end
   if abs(offset) > 0.05
     let op_good = 0
   end
+  * no DC current into a floating plate
   if abs(idm) > 2e-8
     let op_good = 0
   end
-
-  * One mismatch sample at slow_cold folds in its common-mode current about 50 nA from zero at
-  * code 15, so the common-mode guard is wider than the differential one. The ripple that
-  * reaches the differential output rides on the differential current.
   if abs(icm) > 2e-7
     let op_good = 0
   end

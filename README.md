@@ -16,7 +16,7 @@ navmdac is a self-calibrating 3-bit residue stage for a 9-bit pipelined ADC on S
             navmdac_cal (SystemVerilog) -- trim[3:0] --> bias (constant-gm, start-up, trim)
 ```
 
-Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. The amplifier core (`navmdac_core`: amplifier, capacitor network, switches and common-mode feedback) is drawn by `layout/navmdac_core.py` and the bias block by `layout/navmdac_bias.py`, both on the shared code in `layout/drawing.py`. Their extraction (capacitance only) stands in every bench that instantiates them, and the drawn cells are judged on their own in `signoff/navmdac_core.toml`.
+Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. The amplifier core (`navmdac_core`: amplifier, capacitor network, switches and common-mode feedback) is drawn by `layout/navmdac_core.py` and the bias block by `layout/navmdac_bias.py`, both on the shared code in `layout/drawing.py`. The core's extraction (capacitance only) stands in every bench that instantiates it. The bias block is simulated from its schematic, since its extraction gives each of its 446 units a device of its own and cost a quarter of every transient run (design notes), and both drawn cells are judged by DRC and LVS in `signoff/navmdac_core.toml`.
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
@@ -56,7 +56,7 @@ make sim        # the stage bench at typical; prints codes and residues
 make layout     # draws the core and the bias block into build/layout/
 make test       # builds from source, runs pytest, the logic test and signoff on every configuration
 make crossings  # each block's shortest bench at the range crossings, outside CI (build/crossings/table.md)
-make mismatch   # the calibration bench over five mismatch samples at slow_cold and fast_hot, outside CI
+make mismatch   # the ladder bench and the calibration bench over five mismatch samples at slow_cold and fast_hot, outside CI
 ```
 
 `make test` is what CI runs (`.ci/run`). It needs ngspice, Icarus Verilog (iverilog, vvp), Python 3 with numpy, matplotlib, pytest and gdstk, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
