@@ -148,7 +148,7 @@ The first build converted at typical and missed at slow_cold. A review of its ru
    * - B3
      - Supply rejection at 1 MHz, worst of ten mismatch samples, was 26.2 to 31.8 dB against 40 dB.
      - high
-     - The ripple was converted by the amplifier's input offset, through an offset current that only the bench carried: it pinned the floating top plates at 0.9 V, where a real floating plate takes no DC current. The bench now sets the plates' levels so that no DC current flows (design notes). No circuit change was needed, and no limit moved. On the drawn core the summing nodes first had unequal neighbours in the routing channel, which cost about 27 dB with mismatch off. The channel is now stacked by kind with vss shields around every quiet pair.
+     - The ripple was converted by the amplifier's input offset, through an offset current that only the bench carried: it pinned the floating top plates at 0.9 V, where a real floating plate takes no DC current. The bench now leaves no DC current in a floating plate: the refresh caps' inner plates follow the output common mode less the charge that p1 leaves on them, and the top plates' offset is searched until the outputs are equal (design notes). No circuit change was needed, and no limit moved. On the drawn core the summing nodes first had unequal neighbours in the routing channel, which cost about 27 dB with mismatch off. The channel is now stacked by kind with vss shields around every quiet pair.
      - psrr bench on the extracted core (supply_rejection, ten samples, every corner); the per-device sensitivity run and the coupling table in the design notes
    * - B4
      - The common-mode loop's phase margin was printed but held by no row.

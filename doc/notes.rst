@@ -82,6 +82,9 @@ Kit buffer missing from the calibration bench
 Search read past the end of its run
    The far-end search run ended exactly at the time where the bench reads the kept code. At 20 MS/s the rounding put that time outside the run and the bench failed. Every run now ends a tenth of a period after the last time that is read.
 
+Floating-plate search at the microvolt scale
+   After the bias went to its schematic and the ladder grew, every deck drew other mismatch values, and the psrr bench gave -999 dB, its guard for an operating point with current left in a floating plate, in 8 of the 30 locked samples (``signoff sim signoff/navmdac.toml psrr --corner tt,slow_cold,fast_hot``) and in sample 1 at seven of the nine crossings. Those samples have amplifier offsets of 3 to 11 mV. The bench held the refresh caps' outer plates, and so the outputs, at 0.9 V plus a searched shift, which left the common-mode loop open at DC: the common-mode current then jumped between -2.24 and +3.14 uA within 1 uV of shift (ff 1.71 V 85 C, sample 1, the same with a relative tolerance of 1e-6), and no operating point met the guard. A bracket on the secant steps did not help, since the jump is between two operating points. The bench now lets the outputs go, and the refresh caps' inner plates follow the output common mode less vcm - cmref, the charge that p1 leaves on them, through the same 1 GH inductors. That closes the common-mode loop at DC as the refresh does over many cycles. The top plates' offset is searched on the output difference, bracketed and closed in by false position (Illinois). Where the old bench had met its guard, the new one gave the same rejection within 0.03 dB in the ten tt samples, and it now gives a figure in all 30 samples: 48.4, 44.5 and 50.2 dB worst at tt, slow_cold and fast_hot, for about the same CPU time (14 CPU-minutes for the 30). Near balance some samples still have two operating points a few millivolts apart in the output difference (one tt sample: -2.8 and +3.7 mV at the same offset to 0.1 nV), so the search ends within 5 mV, or where the bracket closes on the jump. With the loop closed, the output common mode is the circuit's own. In slow_cold sample 1 at code 0 it sits 109 mV low, past the guard of 100 mV, with 56.0 dB of rejection there. The common-mode guard is now 150 mV, which still voids a railed loop, hundreds of millivolts off. The loop bench keeps the old construction: it runs without mismatch, and every run of it gave a figure.
+
 Code read while it was still guaranteed
    The stage bench read d2..d0 at p2e falling, which would pass a decode whose outputs go idle when p2 falls. It now reads them 2 ns after the next p1 rise, where the correction logic takes them (second review, case 4).
 
@@ -268,8 +271,11 @@ CI time: the cuts after the second run
 
    Tried and not kept: device bypass (``.option bypass=1``) took 12 % less time but moved an error by 0.18 mV; the trapezoidal method took 3 % less on the stage; a relative tolerance of 2e-3 took a further 21 % off the 1 ns run but moved the figure by 41 uV; 10 AC points a decade on the loop bench saved nothing, since its operating points cost most. The start-up bench needs 9.5 Newton iterations an accepted time point against 4.3 on the short stage bench, and without its four kit phase buffers 3.8 (3 us runs at fast_hot and 85 C). With the buffers the 3 us run needed 8.6, and with behavioural sources that follow the rail in their place 8.5, so the buffers themselves are not the cause; the cause was not found. The trapezoidal method gave 6.2 iterations a point and the same settling time there, with the final common mode 1.7 mV apart from the gear method's, and was not taken.
 
+CI run of 2026-12-23 with the cuts
+   ``.ci/run`` on a fresh clone of commit b7f9340 with an empty HOME, 8 cores, alone on the machine: it took 22.7 min and 153.5 CPU-minutes (printed by ``.ci/run``) and passed, against 36.8 min and 244.2 CPU-minutes before the cuts. signoff/navmdac.toml ended SIGNOFF OPEN with only the model, logic and flow rows open (its spec check 1198 s, the planted crossing fault 75 s), and signoff/navmdac_core.toml SIGNOFF PASS (spec 450 s). Met there: function 0.61, 0.55 and 0.93 mV (tt, slow_cold, fast_hot), residue_error 0.88, 0.83 and 1.19 mV with codes 1, 8 and 1, residue_error_cross 0.85, 0.89 and 1.19 mV with codes 2, 7 and 1, calibration in 3, 17 and 3 cycles, power 1.07 mW at tt, the stretch row 2.05 mV at 20 MS/s, supply rejection 48.4, 44.5 and 50.2 dB worst of ten, phase margin 76.3 degrees at worst, the common-mode loop 89.9 degrees at worst, start-up within 2.50 us with at least 52.5 uA, and the comparator within 19.5 mV (schematic). Both planted faults were caught.
+
 Range crossings
-   ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. Four of the nine crossings were run on the schematic core (before the core's layout key) with every mismatch sample of the locked rows (30 for the comparator, 10 for supply rejection), ``python3 crossings/crossings.py`` on 2026-12-22. Every row was met there:
+   ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 
    .. list-table::
       :header-rows: 1
@@ -279,42 +285,77 @@ Range crossings
         - ss 1.71 V 85 C
         - ff 1.71 V 85 C
         - ff 1.89 V -40 C
-        - ss, passives low
+        - ss 1.71 V -40 C, passives low
+        - ff 1.89 V 85 C, passives high
+        - sf 1.71 V -40 C
+        - sf 1.71 V 85 C
+        - fs 1.71 V -40 C
+        - fs 1.71 V 85 C
       * - function_short (mV)
         - at most 6.4
-        - 0.54
-        - 1.03
-        - 0.84
-        - 0.36
-      * - comparator_threshold, worst of 30 (mV)
+        - 0.58
+        - 0.78
+        - 0.66
+        - 0.47
+        - 0.76
+        - 0.53
+        - 0.68
+        - 0.51
+        - 0.67
+      * - comparator_threshold, worst of 2 (mV)
         - at most 60
-        - 7.50
-        - 8.50
-        - 9.50
-        - 8.50
-      * - supply_rejection, worst of 10 (dB)
+        - 6.5
+        - 6.5
+        - 8.5
+        - 6.5
+        - 7.5
+        - 5.5
+        - 5.5
+        - 5.5
+        - 6.5
+      * - supply_rejection, worst of 2 (dB)
         - at least 40
-        - 51.5
-        - 51.2
-        - 53.8
-        - 46.4
+        - 56.2
+        - 55.9
+        - 58.1
+        - 52.1
+        - 61.6
+        - 42.8
+        - 50.6
+        - 57.9
+        - 59.5
       * - phase_margin (deg)
         - at least 55
-        - 80.1
-        - 80.0
-        - 79.2
-        - 79.0
+        - 77.7
+        - 77.0
+        - 76.3
+        - 78.0
+        - 77.0
+        - 77.3
+        - 77.4
+        - 77.3
+        - 77.3
       * - cm_phase_margin (deg)
         - at least 55
-        - 89.8
-        - 90.0
-        - 89.9
-        - 89.6
+        - 90.5
+        - 90.7
+        - 90.7
+        - 90.1
+        - 90.7
+        - 90.5
+        - 90.7
+        - 90.4
+        - 90.6
       * - startup_time (us)
         - at most 5
-        - 2.00
-        - 1.90
+        - 2.30
+        - 2.20
+        - 2.30
+        - 2.50
         - 2.10
+        - 2.50
+        - 2.20
+        - 2.40
         - 2.30
       * - startup_bias (uA)
         - at least 1
@@ -322,5 +363,11 @@ Range crossings
         - 82.4
         - 62.9
         - 75.4
+        - 72.1
+        - 61.2
+        - 82.9
+        - 61.4
+        - 83.3
 
-   ff with the passives high, and sf and fs at 1.71 V at both temperature ends, were not run to their end in this session, and stay on the pending list.
+   The smallest margin is supply rejection at sf 1.71 V -40 C, 42.8 dB against 40 dB. Before the drawing, four of these crossings had been run on the schematic core and met every row as well.
+

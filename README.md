@@ -24,30 +24,30 @@ The 4C and C units of both sides sit in one common-centroid array inside a ring 
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, the run of record for this version), read from `build/signoff/navmdac/spec/values.csv` and `build/signoff/navmdac_core/spec/values.csv`. "Extracted" means that navmdac_core and navmdac_bias were simulated as drawn and extracted (capacitance only), with the ladder, comparators, decode and clock buffers from their schematics. The comparator row is judged on the schematic, as the specification asks.
+Every figure below comes from the CI run of 2026-12-23 on commit b7f9340 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, the run of record for this version), read from `build/signoff/navmdac/spec/values.csv` and `build/signoff/navmdac_core/spec/values.csv`. "Extracted" means that navmdac_core was simulated as drawn and extracted (capacitance only), with the bias, ladder, comparators, decode and clock buffers from their schematics. The comparator row is judged on the schematic, as the specification asks. signoff prints "met on the schematic" for the models configuration whenever any block in a bench is a schematic.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 0.62 mV | 0.55 mV | 0.95 mV | extracted |
-| function_short (own row, 4 conversions) | at most 6.4 mV | 0.62 mV | | | extracted |
-| residue_error after calibration | at most 6.4 mV | 0.88 mV | 0.82 mV | 1.21 mV | extracted |
-| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 0.88 mV (−40 °C) | 0.87 mV (85 °C) | 1.21 mV (−40 °C) | extracted |
-| residue_20msps (stretch, recalibrated) | at most 6.4 mV | 2.12 mV | | | extracted |
-| calibration_time | at most 40 cycles | 3 | 17 | 3 | extracted, logic co-simulated |
-| calibration_found (flag) | 0 | 0 | 0 | 0 | extracted, logic co-simulated |
-| code kept, and its amplifier bias current | | 1, 23.3 µA | 8, 30.2 µA | 1, 32.2 µA | extracted |
-| code kept when calibrated at the far temperature end | | 1 | 7 | 1 | extracted |
-| power with the calibrated code | at most 4.4 mW | 1.09 mW | 0.98 mW | 1.48 mW | extracted |
-| comparator_threshold, worst of 30 samples | within 60 mV | 8.5 mV | 5.5 mV | 20.5 mV | schematic |
-| supply_rejection at 1 MHz, worst of 10 samples | at least 40 dB | 49.3 dB | 44.4 dB | 51.3 dB | extracted |
-| phase_margin, every code, 0.5 pF and 2 pF | at least 55° | 76.9°, 84.5° | 78.6°, 84.8° | 76.3°, 84.4° | extracted (both configurations) |
-| cm_phase_margin (own row), 0.5 pF and 2 pF | at least 55° | 90.6°, 90.7° | 89.9°, 90.3° | 90.9°, 91.0° | extracted |
-| startup_time, −40 °C and 85 °C | at most 5 µs | 2.60, 2.20 µs | 2.80, 2.30 µs | 2.40, 2.30 µs | extracted |
-| startup_bias, −40 °C and 85 °C | at least 1 µA | 64.5, 86.4 µA | 54.5, 73.1 µA | 79.2, 106.2 µA | extracted |
+| function (trim 15, 22 conversions, worst error) | at most 6.4 mV | 0.61 mV | 0.55 mV | 0.93 mV | extracted core |
+| function_short (own row, 4 conversions) | at most 6.4 mV | 0.61 mV | | | extracted core |
+| residue_error after calibration | at most 6.4 mV | 0.88 mV | 0.83 mV | 1.19 mV | extracted core |
+| residue_error_cross (code found at the far temperature end) | at most 6.4 mV | 0.85 mV (−40 °C) | 0.89 mV (85 °C) | 1.19 mV (−40 °C) | extracted core |
+| residue_20msps (stretch, recalibrated) | at most 6.4 mV | 2.05 mV | | | extracted core |
+| calibration_time | at most 40 cycles | 3 | 17 | 3 | extracted core, logic co-simulated |
+| calibration_found (flag) | 0 | 0 | 0 | 0 | extracted core, logic co-simulated |
+| code kept, and its amplifier bias current | | 1, 22.6 µA | 8, 29.0 µA | 1, 31.3 µA | extracted core |
+| code kept when calibrated at the far temperature end | | 2 | 7 | 1 | extracted core |
+| power with the calibrated code | at most 4.4 mW | 1.07 mW | 0.96 mW | 1.46 mW | extracted core |
+| comparator_threshold, worst of 30 samples | within 60 mV | 6.5 mV | 3.5 mV | 19.5 mV | schematic |
+| supply_rejection at 1 MHz, worst of 10 samples | at least 40 dB | 48.4 dB | 44.5 dB | 50.2 dB | extracted core |
+| phase_margin, every code, 0.5 pF and 2 pF | at least 55° | 76.9°, 84.4° | 78.5°, 84.8° | 76.3°, 84.4° | extracted core (both configurations) |
+| cm_phase_margin (own row), 0.5 pF and 2 pF | at least 55° | 90.6°, 90.7° | 89.9°, 90.4° | 90.9°, 91.0° | extracted core |
+| startup_time, −40 °C and 85 °C | at most 5 µs | 2.40, 2.20 µs | 2.50, 2.20 µs | 2.30, 2.10 µs | extracted core |
+| startup_bias, −40 °C and 85 °C | at least 1 µA | 62.3, 84.2 µA | 52.5, 71.4 µA | 76.8, 103.3 µA | extracted core |
 
-At 20 MS/s no code passes the calibration test, so the flag rises and trim 15 is kept; the residue error at that code still meets the stretch row. signoff/navmdac.toml ends SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and signoff/navmdac_core.toml ends SIGNOFF PASS (DRC zero, LVS matched on both drawn cells). Both planted faults were caught: the crossing fault by function_short and the layout fault by LVS. The run took 36.8 minutes and 244.2 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, which is listed in `signoff/pending`. The rows and parts not met or not built are listed there with their reasons.
+Power is judged at tt only, as the specification gives it there. At 20 MS/s no code passes the calibration test, so the flag rises and trim 15 is kept; the residue error at that code still meets the stretch row. signoff/navmdac.toml ends SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and signoff/navmdac_core.toml ends SIGNOFF PASS (DRC zero, LVS matched on both drawn cells, phase margin of the drawn core 76.3° at worst). Both planted faults were caught: the crossing fault by function_short and the layout fault by LVS. The run took 22.7 minutes and 153.5 CPU-minutes, within the 30 minutes and 180 CPU-minutes aimed at. The rows and parts not met or not built are listed in `signoff/pending` with their reasons.
 
-Outside CI, the calibration bench over five fixed-seed mismatch samples at fast_hot gave 6.7 to 11.1 mV of residue error with code 1 kept, above the 6.4 mV limit (design notes). That miss is open and listed in `signoff/pending`.
+Outside CI (design notes): the calibration bench over five fixed-seed mismatch samples at slow_cold and at fast_hot gave 2.50 mV of residue error at worst, with the flag low in all ten; the ladder bench over 1,000 ladders a corner gave 2.64 mV at worst from the DAC levels alone; and each block's shortest bench met every row at all nine range crossings, supply rejection with the least margin (42.8 dB at sf 1.71 V −40 °C).
 
 ## Use
 
