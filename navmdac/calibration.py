@@ -30,7 +30,7 @@ MAX_STEP = 1e-9
 # 2.2 mV off the same conversion later in a run, on an earlier version of the stage. With one cycle
 # ahead, the stage bench's 22 errors at slow_cold now match those with two to 10 uV (design notes).
 # Two runs hold the 16 conversions of a code, side by side: each ngspice run of the stage takes about
-# 0.8 GB, and signoff already runs eight benches at once, so four runs a code (with the extracted bias)
+# 0.8 GB, and signoff already runs eight benches at once, so four runs a code (an earlier netlist)
 # ran 24 GB out of memory in CI. Four workers let the runs of a code found late at slow_cold start at once,
 # where two made them wait for the runs of the code found earlier at the other temperature end.
 LEAD_CYCLES = 1
