@@ -59,6 +59,25 @@ mismatch: build
 	signoff sim crossings/navmdac_mismatch.toml ladder --corner slow_cold,fast_hot -j 2 --out build/ladder
 	$(PYTHON) crossings/mismatch.py -j 2
 
+# records of the model outside CI: the search over the comparator's mismatch samples, and the transfer,
+# with the parameters that the model bench measures at each corner
+RECORDS ?= build/records
+
+.PHONY: records model-nominal
+records: build
+	signoff sim signoff/navmdac.toml model --corner tt,slow_cold,fast_hot -j 3 --out $(RECORDS)/model
+	signoff sim signoff/navmdac.toml comparator --corner tt,slow_cold,fast_hot -j 2 --out $(RECORDS)/comparator
+	$(PYTHON) -m navmdac.logic records --comparator $(RECORDS)/comparator --model $(RECORDS)/model/spec/model --out $(RECORDS)
+
+# the model bench on the calibration bench's own points, a listed miss at fast_hot (design notes)
+model-nominal: build
+	MODEL_POINTS=nominal signoff sim signoff/navmdac.toml model --corner fast_hot --out build/model_nominal
+
+# datasheet tables and plots from a finished run, e.g. make datasheet RUN="the CI run of <date> on commit <hash>"
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m navmdac.datasheet --run "$(RUN)"
+
 sim: generated
 	rm -rf build/sim
 	signoff sim signoff/navmdac.toml stage --corner tt --out build/sim

@@ -298,6 +298,11 @@ while code_now < 16
     let pm_dm = -999
   end
 
+  * the datasheet's Bode plot
+  if code_value = 15
+    wrdata loop_trim15.txt mag phase
+  end
+
   * common-mode loop
   alter vprobep ac = 1
   alter vproben ac = 1

@@ -67,7 +67,6 @@ let trim0_level = 0
 let offset = 0
 let top_p = 0
 let top_n = 0
-let dm = 0
 let low = 0
 let high = 0
 let dm_low = 0
@@ -200,7 +199,6 @@ foreach code_now 0 7 15
   alter vtopn dc = $&top_n
   destroy all
   op
-  let dm = v(voutp) - v(voutn)
   let idm = i(ltopp) - i(ltopn)
   let icm = i(lrefreshcp) + i(lrefreshcn)
 

@@ -170,3 +170,33 @@ The first build converted at typical and missed at slow_cold. A review of its ru
      - high
      - The ladder's segments were single short res_high_po strips, whose head resistance carries a 1.3 % mismatch a segment. Each segment is now four long strips in parallel, 0.21 % a segment at the same 2 kohm.
      - the ladder bench (own row ladder_dac_error, outside CI) and the calibration bench over five samples at slow_cold and fast_hot, both in the design notes
+
+Changes from the model, logic and flow build
+--------------------------------------------
+
+Building the model, its bench, the logic bench and the flow changed the plan in three places. Each was worked through on the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - M1
+     - The plan compared model and stage at trim 8 over points on the nominal 0.8 V span. Trim 8 is the code kept at slow_cold only, and at fast_hot the 20 ohm reference sources shrink the span by 2 %, so two points lie 1.2 mV from a threshold, where the transistor flash and the model's ideal comparators pick neighbouring codes and the residues differ by 0.8 V.
+     - medium
+     - The bench compares at the code that the calibration RTL keeps against the model, which matched the transistor calibration bench's code at every corner, over points placed on the span that the ladder sees. The nominal points stay as a listed miss outside CI.
+     - model bench (model_agreement) at every corner; ``make model-nominal``; design notes
+   * - M2
+     - The plan ran the logic bench in Verilator, which has two-state values and cannot show an output left unknown by reset.
+     - low
+     - Both the logic bench and the reset test run in Icarus.
+     - logic bench (logic_bench, logic_reset)
+   * - M3
+     - A model that showed the forced code on d2..d0 during calibration would disagree with the decode, which shows 5 whenever cal is high.
+     - low
+     - The model drives 5 on d2..d0 while cal is high, as the decode does.
+     - read against the decode's netlist; no bench reads d2..d0 during calibration

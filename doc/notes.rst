@@ -91,8 +91,20 @@ Code read while it was still guaranteed
 Loop bench scalars lost
    The loop bench computed its margins with ``let`` after each ``ac``. Each analysis opens a new plot, so scalars defined before it vanished. The bench now defines them up front in the const plot.
 
+Model bench inputs a millivolt from a threshold
+   The model bench first took the calibration bench's sixteen points, placed on the nominal 0.8 V span. At fast_hot it gave 780.66 mV (``signoff sim signoff/navmdac.toml model --corner fast_hot``, extracted core, 2026-12-23) while fourteen of the inputs agreed within 0.37 mV. The 20 ohm reference sources take about 2 % of the span from the 2 kohm ladder, 782.25 mV between the pins at fast_hot, so thresholds 2 and 6 sit at -391.13 and +391.13 mV and the points at -389.97 and +389.97 mV lie 1.16 mV inside them. The transistor flash decided codes 1 and 6 there and the model's ideal comparators 2 and 5. Both codes are right for a stage with one redundant bit, but each moves the residue by 0.8 V. The points are now placed on the span that the ladder sees (90 mV of a 0.8 V span inside each region's ends, 9.8 mV from the thresholds), and fast_hot gives 0.37 mV. The old points are kept as a listed miss in ``signoff/pending`` (``make model-nominal``, which gave 780.66 mV again on the final bench, 2026-12-23). The calibration bench keeps its points, since there the error is taken against the code that the stage chose.
+
+Core runs slower than the stage's own step
+   The first model bench drove the core's crossing switches from kit buffers on p2 and its DAC levels from ideal sources through 500 ohm. Its +0.8 V step was 0.3 to 0.6 ns slower than the stage's calibration step, so the search against the model kept code 2 at tt and 10 at slow_cold, where the transistor calibration bench keeps 1 and 8. The core runs now hold code 5 through the real decode (a fixed thermometer code on its inputs) and take the DAC level from the real ladder. They cost about twice the CPU time, and the model's codes match the transistors' at every corner.
+
+Slew read through the switches' kick
+   The switches kick the output by up to 0.4 V within the first nanosecond of p2, either way. Read from the p2 edge, the slew rate came out at 0.75 to 0.9 V/ns with no trend in the bias current. It is now read after the residue last leaves the first quarter of its way up.
+
 Rows and their attempts
 -----------------------
+
+model_agreement at fast_hot (model bench)
+   Attempt 1: the seven comparators' thresholds from a block run on the ladder, each after a full-scale input from the far end, with the comparator bench's 10 uA bias, put into the model's offsets. They were 4.4, 5.5, 9.1 and 0 mV for comparators 1 and 7, 2 and 6, 3 and 5, and 4, and comparator 3's offset flipped the -190 mV input, which the transistor flash kept at code 3. Attempt 2: the same run with the bias block supplying the comparators' current gave 0.52, 0.58 and 1.45 mV, still short of the 1.16 mV that the stage's flash showed at comparator 2. The shift is a memory of the previous full-scale input that appears in the whole stage only, so a fixed offset does not hold it, and both attempts were taken out (50 to 90 CPU-seconds a corner). Attempt 3: the points placed on the ladder's actual span (above, bench failures), 780.66 mV to 0.37 mV. Met, with the nominal points kept as a listed miss.
 
 function at slow_cold (stage bench, trim 15)
    Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV (schematic). Attempt 2: top-plate switches four times wider and the next-stage network made true to a real stage (above), 12.85 mV to 0.35 mV (``signoff sim``, schematic without the core's estimated wire loads, 2026-12-22). On the extracted core the same bench gave 1.04 mV at slow_cold, 1.17 mV at tt and 1.39 mV at fast_hot (``signoff sim`` with the core's layout key, 2026-12-22), and as four runs with the common-mode loop started settled 0.94, 0.94 and 1.39 mV (pre-landing CI run). Met.
@@ -112,6 +124,54 @@ Phase margin of the drawn core
    The loop bench on the extracted core, every code, 0.5 pF and 2 pF, with the bias block from its schematic (``signoff sim signoff/navmdac_core.toml loop``, 2026-12-22). The schematic gave 79.6 and 86.3 degrees at tt (unity 99 MHz). The first clean layout left the dummy capacitors floating, and the loop's matrix was singular. With the dummies tied to vss the margin was 70.1 and 82.0 degrees at tt, and codes 0 and 1 failed at slow_cold. Keeping the amplifier's nets local (mirror-node wiring from 57 to 28 fF) and routing the top plates symmetrically gave 77.4 and 84.7 degrees at tt. Forcing every matched pair to at least two fingers broke the common-mode loop at slow_cold, because the common-mode devices then took other finger widths than their replica (xnref) and fell in another model bin. Fingers now keep the schematic device's own width: 77.0 and 84.6 degrees at tt (unity 73 MHz), 78.6 and 84.9 at slow_cold, 76.4 and 84.5 at fast_hot. The extraction puts 93 and 89 fF of wiring on topp and topn, 13 fF between them, and about 190 fF on each bottom-plate net.
 
    The bias block is drawn now as well (``layout/navmdac_bias.py``, 387 by 36 um, every mirror and trim leg an array of one unit device, the res_high_po resistor drawn with the kit's layers), because the core's configuration refused the row while a kit device in its deck had no layout. Its estimated wire loads left its schematic, and both configurations simulate its extraction. With the drawn bias the margins were 77.1 and 84.6 degrees at tt, 78.7 and 85.0 at slow_cold and 76.5 and 84.5 at fast_hot, and ``signoff run signoff/navmdac_core.toml`` ended SIGNOFF PASS (2026-12-23). After the core's channel was restacked (circuit failures, above) they were 76.9 and 84.5 degrees at tt, 78.6 and 84.8 at slow_cold and 76.3 and 84.4 at fast_hot, with the common-mode loop at 89.9 to 91.0 degrees (``signoff run`` in a copy of the tree, 2026-12-23).
+
+Model, logic and flow
+---------------------
+
+Model bench
+   The model bench (``navmdac/model.py``) fits the model at each corner from three block runs of the extracted core with the bias, ladder, decode and clock buffer at codes 0, 7 and 15, then runs the calibration RTL against the model, and compares model and transistor stage at the code found. The runs below are ``signoff sim signoff/navmdac.toml model --corner tt,slow_cold,fast_hot`` under ``make records`` (build/records/model, extracted core, 2026-12-23), about 250 CPU-seconds a corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code kept (model, transistor calibration bench)
+        - Gain at trim 15
+        - Tau at trim 0, 7, 15 (ns)
+        - Slew at trim 15 (V/ns)
+        - agreement_mv
+      * - tt
+        - 1, 1
+        - 3.9923
+        - 5.71, 4.02, 3.28
+        - 0.170
+        - 0.34
+      * - slow_cold
+        - 8, 8
+        - 3.9930
+        - 7.40, 5.61, 4.58
+        - 0.129
+        - 0.39
+      * - fast_hot
+        - 1, 1
+        - 3.9908
+        - 4.35, 3.09, 2.57
+        - 0.222
+        - 0.37
+
+   The differences are about +0.3 mV on negative residues and -0.1 to -0.3 mV on positive ones, so the stage's gain at the kept code is about 0.07 to 0.1 % above the law fitted to the core runs. The cause was not found. At slow_cold the gain deficit at code 0 is large (0.032), so GAIN_POWER comes out at 1.45, and at fast_hot the gain falls a little as the current rises, so GAIN_POWER is negative there. The top comparator decides 0.008 ns before the strobe at tt and slow_cold and 0.41 ns after it at fast_hot (the bench's short comparator run), and START carries that.
+
+Logic bench and reset test
+   ``python3 -m navmdac.logic`` runs the calibration RTL around the model in Icarus, with each case set up through the model's parameters so that its outcome follows from the equations (gain exactly 4, slew too fast to matter, tau going as current^-3, every decision at least 13 mV clear of the 0.6 V tap). Icarus was taken over Verilator for both tests, since the reset test needs four-state values. First pass at code 0, 7 and 15 keep 1, 8 and 15 with the flag low, in 3, 17 and 33 cycles. No pass keeps 15 with the flag high in 33 cycles. +60 and -60 mV on the top comparator keep 9 and 7 where the case without offset keeps 8. Reset at code 7 between its passing strobe and the edge that reads it, and at code 15, start the search again. At 20 MS/s the same model keeps 13, and a slower one raises the flag. Every case also checks that no output is unknown after any edge, that done rises on its exact cycle and within 34, and that the outputs hold afterwards. The reset test runs 36 copies of the logic from unknown registers, with rst_n at 0, 1 or X before reset, the clock running or held at 0, 1 or X, and cmp_cal at 0, 1 or X, and counts output bits unknown one clock after release. Both gave 0 (``signoff sim signoff/navmdac.toml logic``, 2026-12-23, 6 CPU-seconds). Patched copies of the RTL were caught as well: no +1 on the kept code (30 failures), flag never set (15), test in the wrong cycle (57), a wrong start code (14), flag left out of the reset (36 unknown bits) and a synchronous reset (42).
+
+Flow
+   ``python3 -m navmdac.flow`` runs the kit's stock OpenROAD flow on sky130hd from ``flow/config.mk`` through routing, finishing and the flow's KLayout DRC, timed at the ss 1.60 V -40 C and ff 1.95 V 100 C Liberty corners (just outside slow_cold and fast_hot) with a 5 % derate and a 50 ns clock. It gave a worst setup slack of 13.47 ns (slow corner, cmp_cal to done), a worst hold slack of 0.171 ns (fast corner, state register to state register) and 0 violations (router 0 after its second pass, 0 antenna nets, 0 DRC), with 56 logic cells of which 10 flip-flops (``signoff sim signoff/navmdac.toml flow``, 58 s wall, 68 CPU-seconds, 2026-12-23). LVS of the routed block was not run, since the flow's ``make lvs`` fails as installed.
+
+Planted faults of the model and the logic
+   bias_resistor_long lengthens the constant-gm resistor tenfold. The short stage bench then gave 15.56 mV at tt against 0.61 mV (``signoff sim signoff/navmdac.toml stage_short --corner tt`` in a patched copy, extracted core, 2026-12-23), and the model bench in the same copy measured a gain of 3.741 at trim 15 (3.992 clean), tau 7.96 ns (3.28) and a slew rate of 0.048 V/ns (0.170). Against that model the search raised the flag with trim 15, where the clean stage keeps 1. cal_wrap lets the kept code wrap past 15, and the logic bench counted 5 failures on it.
+
+Records from the model
+   ``make records`` runs the model bench at the three corners, the comparator bench's 30 mismatch samples at each, and then, from the model, the calibration search with each sample's top-comparator threshold error as OFFSET_7, and the stage's transfer over 1,000 inputs from -0.8 to +0.8 V at the code of each corner's own search (build/records, 2026-12-23). Every search raised done with the flag low. tt kept code 1 over offsets of -1.5 to 6.5 mV, slow_cold 7 or 8 over -2.5 to 3.5 mV in at most 17 cycles, and fast_hot 1 over 3.5 to 19.5 mV. The worst transfer error against 4(Vin - Vdac), no offset removed, was 1.06 mV at tt, 1.15 mV at slow_cold and 0.97 mV at fast_hot, each at an input next to the top or bottom threshold, where the residue is largest. These figures come from the model only.
 
 Design review runs
 ------------------

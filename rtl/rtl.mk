@@ -25,3 +25,8 @@ $(RTL_TB): tb/navmdac_cal_tb.sv $(RTL_SOURCES)
 logic-test: $(RTL_TB)
 	vvp -n $(RTL_TB) | tee $(RTL_TB_LOG)
 	@tail -n 2 $(RTL_TB_LOG) | grep -Eq '^[0-9]+ passed, 0 failed$$' || { echo "logic-test: failed, see $(RTL_TB_LOG)"; exit 1; }
+
+# the logic bench around the stage model and the reset test, outside signoff
+.PHONY: logic-bench
+logic-bench:
+	SIGNOFF_DIR=$(RTL_BUILD)/logic $(PYTHON) -m navmdac.logic

@@ -1,0 +1,65 @@
+import pytest
+
+from navmdac import datasheet
+
+MAXIMUM = datasheet.Row("residue_error", "calibration", "", "mV", 6.4, True, False)
+MINIMUM = datasheet.Row("psrr", "psrr", "", "dB", 40.0, False, False)
+
+
+def test_worst_at_takes_the_corner_and_its_samples_only():
+    values = {("residue_error", "tt"): 0.8, ("residue_error", "slow_cold"): 9.0, ("other", "tt"): 50.0}
+    assert datasheet.worst_at(values, MAXIMUM, "tt") == 0.8
+    assert datasheet.worst_at(values, MAXIMUM, "fast_hot") is None
+
+
+@pytest.mark.parametrize("order", [(1.2, 0.7), (0.7, 1.2)])
+def test_worst_of_a_maximum_row_is_the_largest(order):
+    values = {("residue_error", f"tt sample {index}"): value for index, value in enumerate(order, 1)}
+    assert datasheet.worst_at(values, MAXIMUM, "tt") == 1.2
+
+
+@pytest.mark.parametrize("order", [(48.4, 44.5), (44.5, 48.4)])
+def test_worst_of_a_minimum_row_is_the_smallest(order):
+    values = {("psrr", f"slow_cold sample {index}"): value for index, value in enumerate(order, 1)}
+    assert datasheet.worst_at(values, MINIMUM, "slow_cold") == 44.5
+
+
+def test_margin_sign_follows_the_limit():
+    assert datasheet.margin(MAXIMUM, 0.4) == pytest.approx(6.0)
+    assert datasheet.margin(MINIMUM, 44.5) == pytest.approx(4.5)
+    assert datasheet.margin(MAXIMUM, 7.4) == pytest.approx(-1.0)
+
+
+def test_conversion_table_reads_the_first_table():
+    text = """conversions at the corner with its own code 1
+cycle  vin_mV  code  ideal_mV  residue_mV  error_mV
+    2  -790.0     0    -414.9      -414.1      0.83
+    4  -610.0     0     305.1       304.3     -0.71
+conversions at the far end
+cycle  vin_mV  code  ideal_mV  residue_mV  error_mV
+    2  -790.0     0    -414.9      -414.2      9.99
+"""
+    table = datasheet.conversion_table(text)
+    assert table.tolist() == [[-790.0, 0.83], [-610.0, -0.71]]
+
+
+def test_conversion_table_missing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.conversion_table("residue_error_mv = 0.88\n")
+
+
+def test_read_values_garbled_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nfunction,tt,n/a,mV,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_read_values_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_results_table_fails_on_a_row_without_values():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.results_table([MAXIMUM], {("function", "tt"): 0.6})
