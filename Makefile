@@ -41,14 +41,22 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# The configurations run side by side, since the stage's long tail leaves cores idle; each log is
-# printed whole once both have ended.
+# The configurations run side by side and share the cores: the drawn core's six loop runs take a
+# quarter of them and the stage the rest, and the calibration bench runs two simulations at a time.
+# With about 19 simulations on 8 cores each one took a fifth more CPU time than with 8 (design
+# notes, CI time).
+CORE_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
+STAGE_JOBS := $(shell echo $$(( $(JOBS) - $(CORE_JOBS) > 0 ? $(JOBS) - $(CORE_JOBS) : 1 )))
+
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending
+	@test "$(sort $(CONFIGS))" = "signoff/navmdac.toml signoff/navmdac_core.toml" || \
+		{ echo "signoff: the recipe runs navmdac and navmdac_core only, but signoff/ holds $(CONFIGS)"; exit 1; }
 	mkdir -p build/logs
-	status=0; pids=""; for config in $(CONFIGS); do \
-		signoff run $$config -j $(JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; \
+	signoff run signoff/navmdac_core.toml -j $(CORE_JOBS) > build/logs/navmdac_core.log 2>&1 & core=$$!; \
+	CALIBRATION_WORKERS=2 signoff run signoff/navmdac.toml -j $(STAGE_JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
+	wait $$core || status=1; \
 	cat build/logs/*.log; exit $$status
 
 # range crossings and mismatch samples beyond the locked rows, outside CI; each writes a table under build/

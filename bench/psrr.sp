@@ -191,14 +191,16 @@ foreach code_now 0 7 15
     let step = step + 1
   end
 
-  * the search ends at its best point
+  * the search ends at its best point, where its last operating point mostly is already
   let offset = best_offset
-  let top_p = 0.9 + offset/2
-  let top_n = 0.9 - offset/2
-  alter vtopp dc = $&top_p
-  alter vtopn dc = $&top_n
-  destroy all
-  op
+  if best_offset <> next
+    let top_p = 0.9 + offset/2
+    let top_n = 0.9 - offset/2
+    alter vtopp dc = $&top_p
+    alter vtopn dc = $&top_n
+    destroy all
+    op
+  end
   let idm = i(ltopp) - i(ltopn)
   let icm = i(lrefreshcp) + i(lrefreshcn)
 

@@ -334,6 +334,13 @@ CI time: the cuts after the second run
 CI run of 2026-12-23 with the cuts
    ``.ci/run`` on a fresh clone of commit b7f9340 with an empty HOME, 8 cores, alone on the machine: it took 22.7 min and 153.5 CPU-minutes (printed by ``.ci/run``) and passed, against 36.8 min and 244.2 CPU-minutes before the cuts. signoff/navmdac.toml ended SIGNOFF OPEN with only the model, logic and flow rows open (its spec check 1198 s, the planted crossing fault 75 s), and signoff/navmdac_core.toml SIGNOFF PASS (spec 450 s). Met there: function 0.61, 0.55 and 0.93 mV (tt, slow_cold, fast_hot), residue_error 0.88, 0.83 and 1.19 mV with codes 1, 8 and 1, residue_error_cross 0.85, 0.89 and 1.19 mV with codes 2, 7 and 1, calibration in 3, 17 and 3 cycles, power 1.07 mW at tt, the stretch row 2.05 mV at 20 MS/s, supply rejection 48.4, 44.5 and 50.2 dB worst of ten, phase margin 76.3 degrees at worst, the common-mode loop 89.9 degrees at worst, start-up within 2.50 us with at least 52.5 uA, and the comparator within 19.5 mV (schematic). Both planted faults were caught.
 
+CI time with the model, logic and flow
+   The first CI run with the model, logic and flow benches (fresh clone of commit 82ea0f0, empty HOME, 8 cores, 2026-12-23) passed on both configurations but took 197.0 CPU-minutes in 27.1 minutes, over the 180 CPU-minutes aimed at. The new benches account for about 17 of the 43.5 CPU-minutes added to the previous run: the model bench about 4.2 to 4.5 CPU-minutes a corner when run alone (``/usr/bin/time`` on ``signoff sim``), the flow 81 CPU-seconds, the logic bench 6 and the new fault one short stage run. The rest was contention. The two configurations and the benches' own workers kept about 19 simulations running on 8 cores. The 69 ngspice decks of that run's tt corner (stage, short stage, calibration, model, comparator, psrr, loop and start-up), rerun from their folders with the same options, took 44.2 CPU-minutes eight at a time and 53.1 nineteen at a time, 20 % more, while twelve copies of one deck side by side had taken only 4 % more than one alone. The cuts:
+
+   - ``make signoff`` gives the drawn core's configuration a quarter of the cores and the stage's the rest (2 and 6 on 8), and the calibration bench two simulations at a time (``CALIBRATION_WORKERS=2``), in place of 8, 8 and 4.
+   - The gm/ID sweep reads the kit's models once for all seven lengths of a device and corner (12 ngspice runs in place of 84, 44 CPU-seconds in place of about 6 minutes). Every column of the tables is the same to 1e-5 except the drain current below about 20 pA, in the off region, which moved by up to 6 % with the solver's absolute tolerance once seven devices share the gate node.
+   - The psrr bench skips the operating point at the end of its search when the search's last point was already the best, which it mostly is. The ten tt samples gave the same rejections to every printed digit (48.43 to 59.52 dB, ``signoff sim signoff/navmdac.toml psrr --corner tt``, extracted core).
+
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 

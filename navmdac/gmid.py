@@ -31,42 +31,55 @@ def library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 
-def deck(device, polarity, length, process, temp, output):
+def deck(device, polarity, lengths, process, temp, output):
+    """One device of each length on a shared gate, so the kit's models are read once for them all."""
     sign = 1 if polarity == "n" else -1
-    inner = f"m.xdut.msky130_fd_pr__{device}"
+    devices, saved = [], ["v(g)"]
+    for index, length in enumerate(lengths):
+        inner = f"m.xdut{index}.msky130_fd_pr__{device}"
+        devices.append(f"xdut{index} d{index} g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length} ad={WIDTH * 0.29} "
+                       f"as={WIDTH * 0.29} pd={2 * WIDTH + 0.58} ps={2 * WIDTH + 0.58}\n"
+                       f"vd{index} d{index} 0 {sign * VDS}")
+        saved += [f"i(vd{index})", *(f"@{inner}[{name}]" for name in ("gm", "gds", "cgg", "vth", "vdsat"))]
+    body = "\n".join(devices)
     return f"""* gm/ID sweep of {device}
 .lib {library()} {process}
 .temp {temp}
-xdut d g s b sky130_fd_pr__{device} w={WIDTH} l={length} ad={WIDTH * 0.29} as={WIDTH * 0.29} pd={2 * WIDTH + 0.58} ps={2 * WIDTH + 0.58}
-vd d 0 {sign * VDS}
+{body}
 vg g 0 0
-vs s 0 0
-vb b 0 0
 .control
 set num_threads=1
-save v(g) @{inner}[gm] @{inner}[gds] @{inner}[cgg] @{inner}[vth] @{inner}[vdsat] i(vd)
+save {" ".join(saved)}
 dc vg 0 {sign * 1.8} {sign * 0.01}
-wrdata {output} v(g) i(vd) @{inner}[gm] @{inner}[gds] @{inner}[cgg] @{inner}[vth] @{inner}[vdsat]
+wrdata {output} {" ".join(saved)}
 .endc
 .end
 """
 
 
-def sweep(device, length, corner):
+def sweep(device, lengths, corner):
+    """{length: rows of vgs, id, gm, gds, cgg, vth and vdsat} over the gate sweep."""
     process, temp = CORNERS[corner]
     polarity = DEVICES[device]
     with tempfile.TemporaryDirectory() as folder:
         output = Path(folder, "sweep.dat")
-        Path(folder, "sweep.sp").write_text(deck(device, polarity, length, process, temp, output))
+        Path(folder, "sweep.sp").write_text(deck(device, polarity, lengths, process, temp, output))
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
         if done.returncode != 0 or not output.exists():
-            raise RuntimeError(f"ngspice failed on {device} L={length} at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+            raise RuntimeError(f"ngspice failed on {device} at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
         data = np.loadtxt(output)
+
     # wrdata repeats the sweep vector before every column
     values = data[:, 1::2]
-    vgs, current, gm, gds, cgg, vth, vdsat = values.T
+    if values.shape[1] != 1 + 6 * len(lengths):
+        raise RuntimeError(f"{device} at {corner}: {values.shape[1]} columns for {len(lengths)} lengths")
     sign = 1 if polarity == "n" else -1
-    return np.column_stack([sign * vgs, sign * -current, gm, gds, cgg, sign * vth, sign * vdsat])
+    vgs = values[:, 0]
+    found = {}
+    for index, length in enumerate(lengths):
+        current, gm, gds, cgg, vth, vdsat = values[:, 1 + 6 * index:7 + 6 * index].T
+        found[length] = np.column_stack([sign * vgs, sign * -current, gm, gds, cgg, sign * vth, sign * vdsat])
+    return found
 
 
 def table_path(folder, device, corner):
@@ -81,10 +94,9 @@ def write_tables(folder, devices=DEVICES, corners=CORNERS):
             with open(table_path(folder, device, corner), "w", newline="") as stream:
                 writer = csv.writer(stream)
                 writer.writerow(["l_um", "w_um", *COLUMNS])
-                for length in LENGTHS:
-                    if length < MIN_LENGTH.get(device, 0.15):
-                        continue
-                    for row in sweep(device, length, corner):
+                lengths = [length for length in LENGTHS if length >= MIN_LENGTH.get(device, 0.15)]
+                for length, rows in sweep(device, lengths, corner).items():
+                    for row in rows:
                         writer.writerow([length, WIDTH, *(f"{value:.6g}" for value in row)])
 
 
