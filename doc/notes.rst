@@ -342,7 +342,10 @@ CI time with the model, logic and flow
    - The psrr bench skips the operating point at the end of its search when the search's last point was already the best, which it mostly is. The ten tt samples gave the same rejections to every printed digit (48.43 to 59.52 dB, ``signoff sim signoff/navmdac.toml psrr --corner tt``, extracted core).
 
 CI run of 2026-12-23 with the model, logic and flow
-   ``.ci/run`` on a fresh clone of commit d8432ca with an empty HOME, 8 cores, alone on the machine: it passed in 26.9 min and 185.5 CPU-minutes (printed by ``.ci/run``). Both configurations ended SIGNOFF PASS (navmdac spec 1488 s, navmdac_core spec 737 s), and all four planted faults were caught: crossing_swapped and bias_resistor_long by function_short (2,016 mV and 15.56 mV), cal_wrap by logic_bench (5 failures), and top_plate_crossed by LVS. The cuts took the CPU time from 197.0 to 185.5 minutes, still over the 180 aimed at, so ci_time stands in ``signoff/pending`` with that figure. What is left is the simulations' own work: in the tt profile above the calibration bench took 16.2 CPU-minutes (its co-simulated search runs take about twice the time points a cycle of a fixed-code run, 700 against 392, for a reason not found), the model bench 6.0, the stage bench 6.5 and the start-up bench 4.8, and each ngspice run spends about 5.7 CPU-seconds reading the kit's models, about 220 runs a CI run. The figures of this run are the datasheet's. The model bench gave 0.34, 0.39 and 0.37 mV, the flow 13.47 ns of setup slack, 0.171 ns of hold slack and no violation, and the logic bench and reset test no failure and no unknown output. Every figure of both configurations repeated the previous run's (fresh clone of 82ea0f0) exactly, as read from both runs' values.csv.
+   ``.ci/run`` on a fresh clone of commit d8432ca with an empty HOME, 8 cores, alone on the machine: it passed in 26.9 min and 185.5 CPU-minutes (printed by ``.ci/run``). Both configurations ended SIGNOFF PASS (navmdac spec 1488 s, navmdac_core spec 737 s), and all four planted faults were caught: crossing_swapped and bias_resistor_long by function_short (2,016 mV and 15.56 mV), cal_wrap by logic_bench (5 failures), and top_plate_crossed by LVS. The cuts took the CPU time from 197.0 to 185.5 minutes, still over the 180 aimed at, so ci_time stands in ``signoff/pending`` with that figure. What is left is the simulations' own work: in the tt profile above the calibration bench took 16.2 CPU-minutes (its co-simulated search runs take about twice the time points a cycle of a fixed-code run, 700 against 392), the model bench 6.0, the stage bench 6.5 and the start-up bench 4.8, and each ngspice run spends about 5.7 CPU-seconds reading the kit's models, about 220 runs a CI run. The figures of this run are the datasheet's. The model bench gave 0.34, 0.39 and 0.37 mV, the flow 13.47 ns of setup slack, 0.171 ns of hold slack and no violation, and the logic bench and reset test no failure and no unknown output. Every figure of both configurations repeated the previous run's (fresh clone of 82ea0f0) exactly, as read from both runs' values.csv.
+
+Time points doubled by the logic bridges
+   A lead for the CPU time. The first 0.5 us of the tt fixed-code conversion deck took 1,885 accepted time points and 49.9 s. With the co-simulated logic added, held in reset so that none of its outputs moves, it took 3,406 and 91.5 s. With the bridges' delays and edges at 1 ns and 0.3 ns in place of 10 ps and 0.1 ns it still took 3,406. With only the analog-to-digital bridge left and no d_cosim and no output bridge, it took 3,469. So the presence of an XSPICE event-driven bridge alone nearly doubles ngspice's time points around every clock edge in this circuit (ngspice on copies of the decks of the CI run of 82ea0f0, 2026-12-23). The co-simulated search runs are about 26 of the CI's CPU-minutes. The cause inside ngspice and a way round it were not found yet.
 
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
