@@ -272,18 +272,25 @@ print cmfb_level middle_level
 .endc
 .end
 """
-    deck = fixed(setting, temp, [0.0], code, name, ending=ending)
-    path = setting.folder / f"{name}.sp"
+    found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending),
+                    ("cmfb_level", "middle_level"))
+    return found["cmfb_level"][-1], found["middle_level"][-1]
+
+
+def printed(folder, name, deck, names):
+    """Run a deck whose figures are printed, keeping its log, and return the named vectors.
+    A failed run or a missing name raises BenchError."""
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
-    (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERROR.search(done.stdout):
-        raise BenchError(f"ngspice failed on the operating point {name}; see {name}.log")
+        raise BenchError(f"ngspice failed on {name}; see {name}.log")
     try:
         found = measure.read_printed(done.stdout)
-        return found["cmfb_level"][-1], found["middle_level"][-1]
+        return {one: found[one] for one in names}
     except (measure.MeasureError, KeyError) as error:
-        raise BenchError(f"{name}: no level was printed ({error})") from None
+        raise BenchError(f"{name}: nothing was printed as {error}; see {name}.log") from None
 
 
 def simulate(folder, name, deck):
@@ -371,16 +378,7 @@ meas tran bias_p avg i(vload_p) from=3.5u to=4u
 .endc
 .end
 """
-    path = setting.folder / "bias.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
-    (setting.folder / "bias.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or ERROR.search(done.stdout):
-        raise BenchError("ngspice failed on the bias run; see bias.log")
-    try:
-        found = measure.read_printed(done.stdout)
-    except measure.MeasureError as error:
-        raise BenchError(f"bias run: {error}") from None
+    found = printed(setting.folder, "bias", deck, ("bias_n",))
     return float(found["bias_n"][-1]) * 1e6
 
 

@@ -368,16 +368,8 @@ print cmfb_level
 .endc
 .end
 """
-    path = setting.folder / f"{name}.sp"
-    path.write_text(block_deck(setting, code, name, ending=ending))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
-    (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or calibration.ERROR.search(done.stdout):
-        raise BenchError(f"ngspice failed on the operating point {name}; see {name}.log")
-    try:
-        return measure.read_printed(done.stdout)["cmfb_level"][-1]
-    except (measure.MeasureError, KeyError) as error:
-        raise BenchError(f"{name}: no level was printed ({error})") from None
+    return calibration.printed(setting.folder, name, block_deck(setting, code, name, ending=ending),
+                               ("cmfb_level",))["cmfb_level"][-1]
 
 
 def block_run(setting, code):
@@ -530,18 +522,8 @@ print undecided
 
 def aperture_run(setting, tau):
     """The latest moment, in ns after the strobe, at which the residue may cross the top tap and still pass."""
-    name = "aperture"
-    path = setting.folder / f"{name}.sp"
-    path.write_text(aperture_deck(setting, tau))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
-    (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or calibration.ERROR.search(done.stdout):
-        raise BenchError(f"ngspice failed on the comparator run; see {name}.log")
-    try:
-        found = measure.read_printed(done.stdout)
-        aperture, undecided = found["aperture_ns"][-1], found["undecided"][-1]
-    except (measure.MeasureError, KeyError) as error:
-        raise BenchError(f"comparator run: nothing printed ({error})") from None
+    found = calibration.printed(setting.folder, "aperture", aperture_deck(setting, tau), ("aperture_ns", "undecided"))
+    aperture, undecided = found["aperture_ns"][-1], found["undecided"][-1]
     if undecided:
         raise BenchError(f"comparator run: the latch was left undecided in {undecided:g} trials")
     margin = (APERTURE_HIGH - APERTURE_LOW) * 1e9 / 2 ** APERTURE_STEPS
