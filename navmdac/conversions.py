@@ -16,6 +16,16 @@ EDGE_OFFSET = 0.09
 # the centres of both extreme codes, and a residue of either sign next to the outer thresholds
 SHORT_POINTS = (-0.7, 0.43, -0.43, 0.7)
 
+# The swing bench puts the residue at +-0.76 V, where a comparator error at the redundancy's edge sends
+# it. A residue of +0.76 V at code 7 or -0.76 V at code 0 would need an input past full scale, so those
+# two ends are left out. The flash's offset of 150 mV keeps every decision 40 mV inside its code's
+# region, clear of the comparators' own offsets.
+SWING_RESIDUE = 0.76
+SWING_SHIFT = 0.15
+
+# The 20 ohm reference sources of the benches take about 2 % of the span from the 2 kohm ladder.
+LADDER_SHARE = 2000 / 2040
+
 
 @dataclass(frozen=True)
 class Clock:
@@ -77,6 +87,21 @@ def stage_points():
 def calibration_points():
     """Both edges of every code's region, so each residue lies near +0.36 V or -0.36 V."""
     return [(2 * code - 7) * STEP + sign * EDGE_OFFSET for code in range(8) for sign in (-1, 1)]
+
+
+def swing_schedule(lead=1):
+    """Inputs, flash offsets and judged cycles of the swing bench. Codes 0 to 6 convert to a residue of
+    +SWING_RESIDUE and codes 7 to 1 to -SWING_RESIDUE, alternately, so that every judged residue follows one
+    of the other sign. The flash sees each input moved by SWING_SHIFT toward the code's centre. The DAC levels
+    are taken on the span that the ladder sees."""
+    order = [(-1, 1)]
+    for code in range(7):
+        order += [(1, code), (-1, 7 - code)]
+    inputs = [0.0] * lead + [(2 * code - 7) * STEP * LADDER_SHARE + sign * SWING_RESIDUE / measure.GAIN
+                             for sign, code in order]
+    shifts = [0.0] * lead + [-sign * SWING_SHIFT for sign, _ in order]
+    codes = [code for _, code in order[1:]]
+    return inputs, shifts, list(range(lead + 1, len(inputs))), codes
 
 
 def schedule(points, lead=2):

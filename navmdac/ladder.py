@@ -1,10 +1,11 @@
-"""Ladder matching bench, outside CI: many copies of navmdac_ladder in one operating point, each with its own
+"""Ladder matching bench: many copies of navmdac_ladder in one operating point, each with its own
 mismatch draws, and the residue error that their DAC levels alone would give.
 
 The stage's DAC level for code k is the difference of taps 9 + 2j and 7 - 2j (j = 0..3, either sign through the
 crossing), so a tap's error reaches the residue times the gain of 4. The calibration bench removes one offset
 over all of its conversions, and this bench removes the mean over the eight codes in the same way."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -14,6 +15,8 @@ import numpy as np
 
 from . import measure
 
+# The run's time grows with the square of the copies (25: 6 CPU-seconds, 100: 90), so CI takes 25 a
+# sample and the records outside CI 200.
 COPIES = 200
 TAPS = [1, 3, 5, 7, 9, 11, 13, 15]
 # taps 3 and 13 are the ports caln and calp, the others inner nets of the ladder
@@ -45,6 +48,9 @@ def errors_mv(taps, vrefp, vrefn):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="ladder matching bench, run by signoff")
+    parser.add_argument("--copies", type=int, default=COPIES)
+    copies = parser.parse_args().copies
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -53,7 +59,7 @@ def main():
         sys.exit(f"the ladder bench runs under signoff, which sets {missing}")
     if "MC_MM_SWITCH=1" not in header.replace(" ", ""):
         sys.exit("the ladder bench needs a mismatch sample: its header has no MC_MM_SWITCH=1")
-    (folder / "ladder.sp").write_text(deck(header, netlist, COPIES))
+    (folder / "ladder.sp").write_text(deck(header, netlist, copies))
     run = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ladder.log").write_text(run.stdout + run.stderr)
     table = folder / "taps.txt"
@@ -61,12 +67,12 @@ def main():
         sys.exit(f"ladder run failed (exit {run.returncode}), see {folder / 'ladder.log'}")
     values = np.loadtxt(table)
     # wrdata writes each vector as an (index, value) pair
-    taps = np.atleast_1d(values)[1::2].reshape(COPIES, len(TAPS))
+    taps = np.atleast_1d(values)[1::2].reshape(copies, len(TAPS))
     refs = dict(line.split(" = ") for line in run.stdout.splitlines() if line.startswith(("v(vrefp) =", "v(vrefn) =")))
     if len(refs) != 2:
         sys.exit("ladder run printed no reference levels")
     worst = errors_mv(taps, float(refs["v(vrefp)"]), float(refs["v(vrefn)"]))
-    print(f"copies = {COPIES}")
+    print(f"copies = {copies}")
     print(f"dac_error_median_mv = {np.median(worst):.4f}")
     print(f"dac_error_mv = {worst.max():.4f}")
 

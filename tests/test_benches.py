@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from navmdac import calibration, conversions, measure
+from navmdac import calibration, conversions, decks, measure, stage
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = conversions.Clock(100e-9)
@@ -39,10 +39,52 @@ def test_stage_input_files_are_current(tmp_path):
         assert written.read_text() == (ROOT / "bench" / f"{bench.name}_input.inc").read_text()
 
 
+# swing bench
+
+def test_swing_residues_alternate_at_both_ends():
+    inputs, shifts, measured, codes = conversions.swing_schedule(lead=1)
+    assert inputs[0] == 0.0 and shifts[0] == 0.0 and len(measured) == len(codes) == 14
+    residues = []
+    for cycle, code in zip(measured, codes):
+        seen = inputs[cycle] + shifts[cycle]
+        step = 0.1 * conversions.LADDER_SHARE
+        assert int(np.floor(seen / step / 2 + 4)) == code and abs(seen - (2 * code - 7) * step) < 0.061
+        residues.append(4 * (inputs[cycle] - (2 * code - 7) * step))
+    assert np.allclose(np.abs(residues), 0.76)
+    previous = [4 * (inputs[cycle - 1] - (2 * np.clip(np.floor((inputs[cycle - 1] + shifts[cycle - 1]) / step / 2 + 4), 0, 7) - 7) * step)
+                for cycle in measured]
+    assert all(now * before < 0 for now, before in zip(residues, previous))
+    assert sorted(code for code, residue in zip(codes, residues) if residue > 0) == list(range(7))
+    assert sorted(code for code, residue in zip(codes, residues) if residue < 0) == list(range(1, 8))
+    assert max(abs(value) for value in inputs) < conversions.FULL_SCALE
+
+
+def test_swing_shift_moves_the_flash_input_only(tmp_path):
+    swing = decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK)
+    text = decks.stage_file(swing, [0.0, 0.15, -0.15]).read_text()
+    assert "xflash flash_p flash_n voutp voutn " in text and "xcore vinp vinn " in text
+    source = next(line for line in text.splitlines() if line.startswith("vshift_p flash_p vinp pwl("))
+    values = [float(value) for value in source[source.index("(") + 1:-1].split()[1::2]]
+    assert values[0] == 0.0 and values[-1] == pytest.approx(-0.075) and max(values) == pytest.approx(0.075)
+
+
+@pytest.mark.parametrize("residue, code", [(0.76, 0), (-0.76, 1), (0.36, 0), (0.76, 2)])
+def test_swing_conversion_off_plan_fails(residue, code):
+    planned = conversions.Conversion(2, 0.0, 0, 1.3, 0.5, 0.75)
+    other = conversions.Conversion(3, 0.0, code, 1.3, 0.5, residue)
+    if residue == 0.76 and code == 0:
+        stage.reached([planned, other], [0, 0])
+        with pytest.raises(decks.BenchError):
+            stage.reached([planned], [0, 0])
+    else:
+        with pytest.raises(decks.BenchError):
+            stage.reached([planned, other], [0, 0])
+
+
 # search
 
 def setting(tmp_path):
-    return calibration.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK)
+    return decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK)
 
 
 def search_raw(done_at, code=5, flag=0, stop=None):
@@ -110,16 +152,16 @@ def test_power_is_averaged_over_every_window(order):
     runs = [Done((["a"], 1.0, 1e-6)), Done((["b", "c"], 4.0, 3e-6))]
     if order:
         runs.reverse()
-    results, power = calibration.gather(runs)
+    results, power = decks.gather(runs)
     assert power == pytest.approx((1.0 * 1 + 4.0 * 3) / 4)
     assert sorted(results) == ["a", "b", "c"]
 
 
 def test_common_mode_loop_starts_settled():
-    text = calibration.cmfb_start((0.69864, 0.9))
+    text = decks.cmfb_start((0.69864, 0.9))
     assert "v(xstage.xcore.cmc)=0.69864" in text and "v(xstage.xcore.refreshcn)=0.69864" in text
     assert "v(xstage.xcore.refreshop)=0.90000" in text and "v(voutn)=0.90000" in text
-    assert calibration.cmfb_start(None) == ""
+    assert decks.cmfb_start(None) == ""
 
 
 # crossings table
@@ -148,7 +190,7 @@ def test_mismatch_figures_take_the_last_value(tmp_path):
 
 def test_hold_review_ramps_the_supply_without_a_settled_start(tmp_path, monkeypatch):
     monkeypatch.setattr(calibration, "logic_text", lambda folder: "")
-    review = calibration.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, hold_us=5.0)
+    review = decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, hold_us=5.0)
     inputs = [0.0] * (calibration.reset_cycles(review) + calibration.SEARCH_CYCLES)
     deck = calibration.searched(review, 27.0, inputs, "search", None, early=False)
     assert "vsupply supply 0 pwl(0 0 1u {vdd})" in deck
@@ -156,6 +198,6 @@ def test_hold_review_ramps_the_supply_without_a_settled_start(tmp_path, monkeypa
 
 
 def test_offset_review_moves_the_flash_input(tmp_path):
-    review = calibration.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, offset_mv=60.0)
-    text = calibration.stage_file(review).read_text()
+    review = decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, offset_mv=60.0)
+    text = decks.stage_file(review).read_text()
     assert "voffset_review voutp seen_p 0.0600" in text and "xflash vinp vinn seen_p voutn " in text

@@ -63,3 +63,20 @@ def test_read_values_missing_fails(tmp_path):
 def test_results_table_fails_on_a_row_without_values():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.results_table([MAXIMUM], {("function", "tt"): 0.6})
+
+
+def test_readme_table_names_the_run_and_each_corner():
+    values = {("residue_error", "tt"): 0.88, ("residue_error", "slow_cold sample 2"): 1.21}
+    lines = datasheet.readme_table([MAXIMUM], values, "the CI run of today")
+    assert "the CI run of today" in lines[0] and lines[-1] == datasheet.README_END
+    assert "| residue_error | ≤ 6.4 mV | 0.88 | 1.21 | n/a | extracted core, logic co-simulated |" in lines
+
+
+def test_readme_block_is_replaced_once(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text(f"# navmdac\n\n{datasheet.README_START} from an old run -->\nold\n{datasheet.README_END}\n\n## Use\n")
+    datasheet.write_readme(path, [f"{datasheet.README_START} from a new run -->", "new", datasheet.README_END])
+    assert path.read_text() == f"# navmdac\n\n{datasheet.README_START} from a new run -->\nnew\n{datasheet.README_END}\n\n## Use\n"
+    path.write_text("# navmdac\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write_readme(path, ["x"])

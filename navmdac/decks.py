@@ -1,0 +1,286 @@
+"""Stage decks shared by the stage, swing, calibration and model benches, and the runs that simulate them."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import conversions, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BASE_CLOCK = 10e6
+
+# At 0.5 ns the residues of a fixed-code run moved by 40 uV at most from those at 0.2 ns (tt and
+# slow_cold), for a fifth less CPU time, and at 1 ns the short stage bench's figure matched the one at
+# 0.5 ns to 0.1 uV at tt, for a tenth less (design notes, CI time). Every deck asks for KLU, which
+# ngspice does not take by default here: a third less CPU on the stage, same residues to the microvolt.
+MAX_STEP = 1e-9
+
+# Fixed-code runs start with the common-mode loop settled (cmfb_start), and one cycle at zero comes ahead
+# of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
+# 2.2 mV off the same conversion later in a run, on an earlier version of the stage. With one cycle
+# ahead, the stage bench's 22 errors at slow_cold now match those with two to 10 uV (design notes).
+# Two runs hold the 16 conversions of a code, side by side: each ngspice run of the stage takes about
+# 0.8 GB, and signoff already runs eight benches at once, so four runs a code (an earlier netlist)
+# ran 24 GB out of memory in CI. Four workers let the runs of a code found late at slow_cold start at once,
+# where two made them wait for the runs of the code found earlier at the other temperature end.
+LEAD_CYCLES = 1
+WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "4"))
+
+SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
+         "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
+
+
+class BenchError(Exception):
+    """A simulation of this bench failed or gave nothing to judge."""
+
+
+@dataclass
+class Setting:
+    folder: Path
+    header: str
+    netlist: Path
+    temp: float
+    vdd: float
+    clock: conversions.Clock
+    offset_mv: float = 0.0
+    hold_us: float = 0.0
+
+
+def setting_from_environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"the bench runs under signoff, which sets {missing}") from None
+    frequency = float(os.environ.get("SIGNOFF_FCLK", BASE_CLOCK))
+
+    # review runs only, outside CI: see review() below
+    offset_mv = float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
+    hold_us = float(os.environ.get("SIGNOFF_HOLD_US", "0"))
+    return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency), offset_mv, hold_us)
+
+
+def header_at(header, temp):
+    lines = [line for line in header.splitlines() if not line.lower().startswith(".temp")]
+    return "\n".join(lines + [f".temp {temp}"])
+
+
+def stage_file(setting, shift=None):
+    """The stage netlist, or a copy with sources in series: at the top comparator's residue input for the
+    offset review, or at the flash's signal inputs for the swing bench (shift: the flash's input offset,
+    cycle by cycle, in volts)."""
+    stage = ROOT / "netlist/navmdac_stage.spice"
+    if not setting.offset_mv and shift is None:
+        return stage
+    text = stage.read_text()
+    original = "xflash vinp vinn voutp voutn "
+    if text.count(original) != 1:
+        raise BenchError("cannot find the flash instance in navmdac_stage.spice")
+    if shift is None:
+        text = text.replace(original, "xflash vinp vinn seen_p voutn ")
+        sources = f"voffset_review voutp seen_p {setting.offset_mv / 1000:.4f}"
+        copy = setting.folder / "navmdac_stage_offset.spice"
+    else:
+        # Half the offset a side keeps the flash's input common mode where the stage puts it.
+        text = text.replace(original, "xflash flash_p flash_n voutp voutn ")
+        positive, negative = conversions.input_pwl(shift, setting.clock)
+        sources = (f"vshift_p flash_p vinp pwl({conversions.pwl_text([(t, v - conversions.VCM) for t, v in positive])})\n"
+                   f"vshift_n flash_n vinn pwl({conversions.pwl_text([(t, v - conversions.VCM) for t, v in negative])})")
+        copy = setting.folder / "navmdac_stage_swing.spice"
+    copy.write_text(text.replace(".ends navmdac_stage", f"{sources}\n.ends navmdac_stage"))
+    return copy
+
+
+def supply_text(setting):
+    """A steady supply, or for the start-up review a ramp from zero in 1 us."""
+    if not setting.hold_us:
+        return "vsupply supply 0 {vdd}"
+    return "vsupply supply 0 pwl(0 0 1u {vdd})"
+
+
+def cmfb_start(levels):
+    """Initial conditions that start the common-mode loop settled: its sense and refresh caps hold the ladder
+    midpoint less cmref. From a cold start the loop closes by a third a cycle and needs about 15 cycles, while
+    the chip holds rst_n for 50."""
+    if levels is None:
+        return ""
+    cmref, middle = levels
+    return f""".ic v(xstage.xcore.cmc)={cmref:.5f} v(xstage.xcore.refreshcp)={cmref:.5f} v(xstage.xcore.refreshcn)={cmref:.5f}
++ v(xstage.xcore.refreshop)={middle:.5f} v(xstage.xcore.refreshon)={middle:.5f} v(voutp)={middle:.5f} v(voutn)={middle:.5f}"""
+
+
+def common(setting, temp, levels=None, shift=None):
+    clock = setting.clock
+    return f"""{header_at(setting.header, temp)}
+.include {setting.netlist}
+.include {stage_file(setting, shift)}
+.include {ROOT}/netlist/navmdac_flash.spice
+.include {ROOT}/bench/harness.inc
+.include {ROOT}/bench/logic_sink.inc
+
+* shared supply, logic sink, probe at the stage's own pin
+{supply_text(setting)}
+rsupply supply shared 1
+xlogic shared 0 navmdac_logic_sink
+vprobe shared vdd 0
+
+* references and input
+vrefp_source refp_source 0 {{vrefp}}
+rrefp refp_source vrefp 20
+vrefn_source refn_source 0 {{vrefn}}
+rrefn refn_source vrefn 20
+rinp source_p vinp 200
+rinn source_n vinn 200
+
+* phases
+xphases p1 p1e p2 p2e cal_strobe sample sample_b top top_b navmdac_phases level={{vdd}}
++ period={clock.period:.4e} phase={clock.phase:.4e} strobe_at={clock.strobe_rise:.4e}
+
+xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal cal_test trim3 trim2 trim1 trim0 cmp_cal d2 d1 d0 vdd 0
++ navmdac_stage
+
+* next stage
+vnext_cm next_cm 0 {{(vrefp + vrefn) / 2}}
+xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
+cd2 d2 0 5f
+cd1 d1 0 5f
+cd0 d0 0 5f
+
+{cmfb_start(levels)}
+"""
+
+
+def fixed(setting, temp, inputs, code, name, levels=None, ending=None, shift=None):
+    """Deck of a run at a fixed trim code with calibration off."""
+    clock = setting.clock
+    positive, negative = conversions.input_pwl(inputs, clock)
+    buffers = "\n".join(f"xtrim{bit} {'shared' if code >> bit & 1 else '0'} 0 0 shared shared trim{bit} sky130_fd_sc_hd__buf_2"
+                        for bit in range(4))
+    return f"""* navmdac stage: conversions at code {code}, {temp} C
+{common(setting, temp, levels, shift)}
+vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
+vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
+{buffers}
+xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
+xcal_test 0 0 0 shared shared cal_test sky130_fd_sc_hd__buf_2
+vreset rst_n 0 0
+rdone done 0 1meg
+rflag flag 0 1meg
+{ending or control(clock.stop(len(inputs)), name)}"""
+
+
+def control(stop, name):
+    return f""".option method=gear klu
+.tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
+.control
+set num_threads=1
+save {SAVED}
+run
+write {name}.raw {SAVED}
+.endc
+.end
+"""
+
+
+def levels_at(setting, temp, code, name):
+    """(cmref, ladder midpoint) at the code, from an operating point with calibration off. The search decks
+    can't take it themselves: the co-simulated logic runs once a process, and an op would use it up."""
+    ending = """.option klu
+.control
+set num_threads=1
+op
+let cmfb_level = v(xstage.xcore.cmref)
+let middle_level = v(xstage.t8)
+print cmfb_level middle_level
+.endc
+.end
+"""
+    found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending),
+                    ("cmfb_level", "middle_level"))
+    return found["cmfb_level"][-1], found["middle_level"][-1]
+
+
+def printed(folder, name, deck, names):
+    """Run a deck whose figures are printed, keeping its log, and return the named vectors.
+    A failed run or a missing name raises BenchError."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERROR.search(done.stdout):
+        raise BenchError(f"ngspice failed on {name}; see {name}.log")
+    try:
+        found = measure.read_printed(done.stdout)
+        return {one: found[one] for one in names}
+    except (measure.MeasureError, KeyError) as error:
+        raise BenchError(f"{name}: nothing was printed as {error}; see {name}.log") from None
+
+
+def simulate(folder, name, deck):
+    """Run ngspice on the deck in the folder and return its raw file. Any failure raises BenchError."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {found[0] if found else 'see the log'}; see {log}")
+    try:
+        return measure.read_raw(folder / f"{name}.raw")
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def power_mw(raw, start, stop):
+    """The stage's own supply and reference power, averaged over whole cycles."""
+    time = np.real(raw.time)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise BenchError("the power window holds too few points")
+
+    def current_into(name):
+        return -np.real(raw[name]) if name != "i(vprobe)" else np.real(raw[name])
+
+    total = (np.real(raw["v(vdd)"]) * current_into("i(vprobe)")
+             + np.real(raw["v(vrefp)"]) * current_into("i(vrefp_source)")
+             + np.real(raw["v(vrefn)"]) * current_into("i(vrefn_source)"))
+    return float(np.trapezoid(total[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3)
+
+
+def convert(setting, code, levels, points, name):
+    """A fixed-code run at the corner's temperature: (conversions, power in mW, length of the power window)."""
+    clock = setting.clock
+    inputs, measured = conversions.schedule(points, lead=LEAD_CYCLES)
+    raw = simulate(setting.folder, name, fixed(setting, setting.temp, inputs, code, name, levels))
+    start, stop = LEAD_CYCLES * clock.period, len(inputs) * clock.period
+    return conversions.read_conversions(raw, measured, clock), power_mw(raw, start, stop), stop - start
+
+
+def gather(runs):
+    """Conversions of the runs in order, and their power averaged over all of their windows."""
+    results, energy, length = [], 0.0, 0.0
+    for future in runs:
+        found, power, window = future.result()
+        results += found
+        energy += power * window
+        length += window
+    return results, energy / length
+
+
+def converted_apart(setting, code, points, per_run, name):
+    """The conversions of the points at a fixed code, in runs of per_run conversions side by side."""
+    levels = levels_at(setting, setting.temp, code, f"{name}_levels")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results, _ = gather([pool.submit(convert, setting, code, levels, points[index:index + per_run], f"{name}_{number}")
+                             for number, index in enumerate(range(0, len(points), per_run))])
+    return results
