@@ -59,6 +59,7 @@ CROSSING = 0.75
 PARAMETER_NAMES = ("GAIN_TOP", "GAIN_POWER", "TAU_TOP", "TAU_POWER", "SLEW_TOP", "SLEW_POWER", "OFFSET", "START",
                    "OFFSET_1", "OFFSET_2", "OFFSET_3", "OFFSET_4", "OFFSET_5", "OFFSET_6", "OFFSET_7")
 UNITS = {"TAU_TOP": "ns", "SLEW_TOP": "V/ns", "OFFSET": "V", "START": "ns"}
+FITTED_NAMES = PARAMETER_NAMES[:8]
 
 
 def relative_current(code):
@@ -156,6 +157,15 @@ def fit_gain_law(currents, gains):
         return float(np.mean(gains)), 0.0
     deficit, power = fit_power(currents, IDEAL_GAIN - gains)
     return IDEAL_GAIN - deficit, -power
+
+
+def model_gain(parameters, code):
+    """The model's gain at the trim code: 4 less the deficit at trim 15, scaled by the current to -GAIN_POWER."""
+    deficit = IDEAL_GAIN - parameters["GAIN_TOP"]
+    gain = IDEAL_GAIN - deficit * relative_current(code) ** -parameters["GAIN_POWER"]
+    if not np.isfinite(gain):
+        raise measure.MeasureError(f"the gain law gives no finite gain at code {code}")
+    return float(gain)
 
 
 def model_crossing(height, tau, slew, fraction=CROSSING):
@@ -599,10 +609,8 @@ def stage_points(setting):
     return [point * scale for point in points]
 
 
-def run(setting):
-    points = stage_points(setting)
-
-    # core at a few codes, two at a time
+def core_parameters(setting):
+    """The core runs at the block codes, two at a time, and the parameters fitted to them."""
     with concurrent.futures.ThreadPoolExecutor(BLOCK_WORKERS) as pool:
         blocks = list(pool.map(lambda code: block_run(setting, code), BLOCK_CODES))
     parameters = fit_parameters(blocks)
@@ -612,6 +620,12 @@ def run(setting):
         print(f"{block.code:4d} {relative_current(block.code):8.3f} {block.gain:10.5f} {block.offset * 1e3:15.3f} "
               f"{block.settled_gain:8.5f} {block.settled_offset * 1e3:10.3f} {block.tau * 1e9:7.3f} {block.slew * 1e-9:10.4f}  "
               f"{block.crossing * 1e9:.3f}")
+    return blocks, parameters
+
+
+def run(setting):
+    points = stage_points(setting)
+    blocks, parameters = core_parameters(setting)
 
     # The top comparator decides a little before or after the strobe, and the model's comparator
     # decides on it, so START carries the difference.
@@ -656,8 +670,25 @@ def run(setting):
     print(f"agreement_mv = {max(abs(value) for value in differences):.4f}")
 
 
+def fit(setting):
+    """The model bench's fit from the core runs alone, for the planted faults: the parameters, START without
+    the comparator's decision moment, and the gain at trim 15."""
+    _, parameters = core_parameters(setting)
+    print("parameters from the core runs")
+    for name in FITTED_NAMES:
+        print(f"{name} {parameters[name]:.6g} {UNITS.get(name, '')}".rstrip())
+    print(f"tau_trim15_ns = {parameters['TAU_TOP']:.4f}")
+    print(f"slew_trim15_v_per_ns = {parameters['SLEW_TOP']:.4f}")
+    print(f"gain_trim15 = {model_gain(parameters, 15):.5f}")
+
+
 def main():
     try:
+        if sys.argv[1:] == ["fit"]:
+            fit(calibration.setting_from_environment())
+            return
+        if sys.argv[1:]:
+            raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes none, or fit")
         run(calibration.setting_from_environment())
     except (BenchError, measure.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -199,3 +199,20 @@ def test_offset_between_core_runs():
               for code, offset in ((0, 0.4e-3), (7, -0.3e-3), (15, 0.1e-3))]
     assert model.offset_at(blocks, 7) == pytest.approx(-0.3e-3)
     assert model.offset_at(blocks, 1) == pytest.approx(0.3e-3)
+
+
+# gain at a trim code
+
+def test_model_gain_follows_the_law():
+    parameters = {"GAIN_TOP": 3.99, "GAIN_POWER": 0.5}
+    assert model.model_gain(parameters, 15) == pytest.approx(3.99, abs=1e-12)
+    # code 0 carries a third of the current, so the deficit grows by the square root of 3
+    assert model.model_gain(parameters, 0) == pytest.approx(4 - 0.01 * np.sqrt(3), abs=1e-9)
+    assert model.model_gain({"GAIN_TOP": 3.99, "GAIN_POWER": -0.5}, 0) == pytest.approx(4 - 0.01 / np.sqrt(3), abs=1e-9)
+
+
+def test_model_gain_of_a_broken_law_fails():
+    with pytest.raises(measure.MeasureError):
+        model.model_gain({"GAIN_TOP": 3.99, "GAIN_POWER": float("nan")}, 0)
+    with pytest.raises(KeyError):
+        model.model_gain({"GAIN_TOP": 3.99}, 0)
