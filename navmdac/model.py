@@ -26,12 +26,13 @@ IDEAL_GAIN = 4.0
 EDGE = 0.15e-9
 
 # Core runs hold code 5, whose DAC level is +3/8 of the span. After the lead cycle the residue steps
-# to +0.8 V as in the calibration test, then to -0.36 V and +0.36 V, the residues of the calibration points.
+# to +0.8 V as in the calibration test, then to -0.36 V and +0.36 V, the residues of the calibration points,
+# then to -0.76 V, where a comparator error at the redundancy's edge leaves it. The gain is fitted over
+# the last four, so that it holds over the whole swing.
 DAC_CODE = 5
-BLOCK_RESIDUES = (0.0, 0.8, -0.36, 0.36)
+BLOCK_RESIDUES = (0.0, 0.8, -0.36, 0.36, -0.76)
 STEP_CYCLE = 1
-POINT_CYCLES = (2, 3)
-POINT_RESIDUE = 0.36
+POINT_CYCLES = (1, 2, 3, 4)
 
 # The 20 ohm reference sources take about 2 % of the span from the 2 kohm ladder.
 LADDER_SHARE = 2000 / 2040
@@ -259,6 +260,8 @@ class Block:
     crossing: float
     height: float
     settled: float = 0.0
+    differences: tuple = ()
+    residues: tuple = ()
     settled_gain: float = float("nan")
     settled_offset: float = float("nan")
 
@@ -407,7 +410,8 @@ def read_block(raw, clock, code):
     edge = base + clock.p2_rise + EDGE
     step = step_shape(time, residue, edge, base + clock.p2e_fall)
     settled = clock.p2e_fall - clock.p2_rise - EDGE
-    return Block(code, gain, offset, step.tau, step.slew, step.crossing - edge, step.final, settled)
+    return Block(code, gain, offset, step.tau, step.slew, step.crossing - edge, step.final, settled,
+                 tuple(differences), tuple(residues))
 
 
 def fit_parameters(blocks):
@@ -422,12 +426,13 @@ def fit_parameters(blocks):
     start = float(np.median(delays))
 
     # The residues were read before the core had quite settled at the low codes. The model settles
-    # on its own, so gain and offset are divided by the part of the step that the model has covered
-    # by the same moment, to avoid counting the settling twice.
+    # on its own, so each residue is divided by the part of its step that the model has covered by the
+    # same moment, to avoid counting the settling twice. A larger step slews longer and covers less.
     gains, offsets = [], []
     for block, (tau, slew) in zip(blocks, laws):
-        covered = 1 - model_remaining(POINT_RESIDUE, tau, slew, block.settled * 1e9 - start)
-        block.settled_gain, block.settled_offset = block.gain / covered, block.offset / covered
+        elapsed = block.settled * 1e9 - start
+        covered = [1 - model_remaining(residue, tau, slew, elapsed) for residue in block.residues]
+        block.settled_gain, block.settled_offset = fit_gain_offset(block.differences, np.divide(block.residues, covered))
         gains.append(block.settled_gain)
         offsets.append(block.settled_offset)
     gain_top, gain_power = fit_gain_law(currents, gains)

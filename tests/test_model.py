@@ -19,7 +19,7 @@ def shaped(time, start, height, tau, slew):
     return np.sign(height) * value
 
 
-def block_raw(gain=3.99, offset=0.4e-3, tau=4e-9, slew=0.1e9, delay=1.5e-9):
+def block_raw(gain=3.99, offset=0.4e-3, tau=4e-9, slew=0.1e9, delay=1.5e-9, cubic=0.0):
     """A raw file of the core run's schedule from a stage with the given behaviour."""
     dac = (2 * model.DAC_CODE - 7) * 0.8 / 8
     inputs = [dac + residue / 4 for residue in model.BLOCK_RESIDUES]
@@ -31,7 +31,8 @@ def block_raw(gain=3.99, offset=0.4e-3, tau=4e-9, slew=0.1e9, delay=1.5e-9):
         vin[time >= base + 0.5e-9] = value
         amplify = (time >= base + CLOCK.p2_rise) & (time < base + CLOCK.p2_fall)
         edge = base + CLOCK.p2_rise + model.EDGE
-        residue[amplify] = shaped(time[amplify], edge + delay, gain * (value - dac) + offset, tau, slew)
+        target = gain * (value - dac) + cubic * (value - dac) ** 3 + offset
+        residue[amplify] = shaped(time[amplify], edge + delay, target, tau, slew)
     columns = [time, 0.9 + vin / 2, 0.9 - vin / 2, 0.9 + residue / 2, 0.9 - residue / 2,
                np.full_like(time, 0.9 + dac / 2), np.full_like(time, 0.9 - dac / 2)]
     names = ["time", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(dach)", "v(dacl)"]
@@ -133,6 +134,16 @@ def test_core_run_reading():
     assert block.tau == pytest.approx(4e-9, rel=0.02)
     assert block.slew == pytest.approx(0.1e9, rel=0.02)
     assert block.height == pytest.approx(0.7984, abs=1e-4)
+
+
+def test_core_run_gain_spans_the_whole_swing():
+    # A gain that falls toward the ends of the swing is fitted over every point, out to -0.76 V.
+    differences = np.array([model.BLOCK_RESIDUES[cycle] / 4 for cycle in model.POINT_CYCLES])
+    assert min(differences) < -0.18 and max(differences) > 0.18
+    expected, _ = np.polyfit(differences, 3.99 * differences - 0.5 * differences ** 3, 1)
+    block = model.read_block(block_raw(cubic=-0.5), CLOCK, 5)
+    assert block.gain == pytest.approx(expected, abs=1e-4)
+    assert block.gain < 3.99 - 0.5 * 0.09 ** 2 - 5e-4
 
 
 def test_parameters_from_core_runs_of_a_known_stage():
