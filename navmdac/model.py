@@ -26,12 +26,13 @@ IDEAL_GAIN = 4.0
 EDGE = 0.15e-9
 
 # Core runs hold code 5, whose DAC level is +3/8 of the span. After the lead cycle the residue steps
-# to +0.8 V as in the calibration test, then to -0.36 V and +0.36 V, the residues of the calibration points.
+# to +0.8 V as in the calibration test, then to -0.36 V and +0.36 V, the residues of the calibration points,
+# then to -0.76 V, where a comparator error at the redundancy's edge leaves it. The gain is fitted over
+# the last four, so that it holds over the whole swing.
 DAC_CODE = 5
-BLOCK_RESIDUES = (0.0, 0.8, -0.36, 0.36)
+BLOCK_RESIDUES = (0.0, 0.8, -0.36, 0.36, -0.76)
 STEP_CYCLE = 1
-POINT_CYCLES = (2, 3)
-POINT_RESIDUE = 0.36
+POINT_CYCLES = (1, 2, 3, 4)
 
 # The 20 ohm reference sources take about 2 % of the span from the 2 kohm ladder.
 LADDER_SHARE = 2000 / 2040
@@ -59,6 +60,7 @@ CROSSING = 0.75
 PARAMETER_NAMES = ("GAIN_TOP", "GAIN_POWER", "TAU_TOP", "TAU_POWER", "SLEW_TOP", "SLEW_POWER", "OFFSET", "START",
                    "OFFSET_1", "OFFSET_2", "OFFSET_3", "OFFSET_4", "OFFSET_5", "OFFSET_6", "OFFSET_7")
 UNITS = {"TAU_TOP": "ns", "SLEW_TOP": "V/ns", "OFFSET": "V", "START": "ns"}
+FITTED_NAMES = PARAMETER_NAMES[:8]
 
 
 def relative_current(code):
@@ -158,6 +160,15 @@ def fit_gain_law(currents, gains):
     return IDEAL_GAIN - deficit, -power
 
 
+def model_gain(parameters, code):
+    """The model's gain at the trim code: 4 less the deficit at trim 15, scaled by the current to -GAIN_POWER."""
+    deficit = IDEAL_GAIN - parameters["GAIN_TOP"]
+    gain = IDEAL_GAIN - deficit * relative_current(code) ** -parameters["GAIN_POWER"]
+    if not np.isfinite(gain):
+        raise measure.MeasureError(f"the gain law gives no finite gain at code {code}")
+    return float(gain)
+
+
 def model_crossing(height, tau, slew, fraction=CROSSING):
     """Time from the start of the model's move to the given fraction of a step of that height: slew, then one time constant."""
     height = abs(height)
@@ -249,6 +260,8 @@ class Block:
     crossing: float
     height: float
     settled: float = 0.0
+    differences: tuple = ()
+    residues: tuple = ()
     settled_gain: float = float("nan")
     settled_offset: float = float("nan")
 
@@ -397,7 +410,8 @@ def read_block(raw, clock, code):
     edge = base + clock.p2_rise + EDGE
     step = step_shape(time, residue, edge, base + clock.p2e_fall)
     settled = clock.p2e_fall - clock.p2_rise - EDGE
-    return Block(code, gain, offset, step.tau, step.slew, step.crossing - edge, step.final, settled)
+    return Block(code, gain, offset, step.tau, step.slew, step.crossing - edge, step.final, settled,
+                 tuple(differences), tuple(residues))
 
 
 def fit_parameters(blocks):
@@ -412,12 +426,13 @@ def fit_parameters(blocks):
     start = float(np.median(delays))
 
     # The residues were read before the core had quite settled at the low codes. The model settles
-    # on its own, so gain and offset are divided by the part of the step that the model has covered
-    # by the same moment, to avoid counting the settling twice.
+    # on its own, so each residue is divided by the part of its step that the model has covered by the
+    # same moment, to avoid counting the settling twice. A larger step slews longer and covers less.
     gains, offsets = [], []
     for block, (tau, slew) in zip(blocks, laws):
-        covered = 1 - model_remaining(POINT_RESIDUE, tau, slew, block.settled * 1e9 - start)
-        block.settled_gain, block.settled_offset = block.gain / covered, block.offset / covered
+        elapsed = block.settled * 1e9 - start
+        covered = [1 - model_remaining(residue, tau, slew, elapsed) for residue in block.residues]
+        block.settled_gain, block.settled_offset = fit_gain_offset(block.differences, np.divide(block.residues, covered))
         gains.append(block.settled_gain)
         offsets.append(block.settled_offset)
     gain_top, gain_power = fit_gain_law(currents, gains)
@@ -599,10 +614,8 @@ def stage_points(setting):
     return [point * scale for point in points]
 
 
-def run(setting):
-    points = stage_points(setting)
-
-    # core at a few codes, two at a time
+def core_parameters(setting):
+    """The core runs at the block codes, two at a time, and the parameters fitted to them."""
     with concurrent.futures.ThreadPoolExecutor(BLOCK_WORKERS) as pool:
         blocks = list(pool.map(lambda code: block_run(setting, code), BLOCK_CODES))
     parameters = fit_parameters(blocks)
@@ -612,6 +625,12 @@ def run(setting):
         print(f"{block.code:4d} {relative_current(block.code):8.3f} {block.gain:10.5f} {block.offset * 1e3:15.3f} "
               f"{block.settled_gain:8.5f} {block.settled_offset * 1e3:10.3f} {block.tau * 1e9:7.3f} {block.slew * 1e-9:10.4f}  "
               f"{block.crossing * 1e9:.3f}")
+    return blocks, parameters
+
+
+def run(setting):
+    points = stage_points(setting)
+    blocks, parameters = core_parameters(setting)
 
     # The top comparator decides a little before or after the strobe, and the model's comparator
     # decides on it, so START carries the difference.
@@ -656,8 +675,25 @@ def run(setting):
     print(f"agreement_mv = {max(abs(value) for value in differences):.4f}")
 
 
+def fit(setting):
+    """The model bench's fit from the core runs alone, for the planted faults: the parameters, START without
+    the comparator's decision moment, and the gain at trim 15."""
+    _, parameters = core_parameters(setting)
+    print("parameters from the core runs")
+    for name in FITTED_NAMES:
+        print(f"{name} {parameters[name]:.6g} {UNITS.get(name, '')}".rstrip())
+    print(f"tau_trim15_ns = {parameters['TAU_TOP']:.4f}")
+    print(f"slew_trim15_v_per_ns = {parameters['SLEW_TOP']:.4f}")
+    print(f"gain_trim15 = {model_gain(parameters, 15):.5f}")
+
+
 def main():
     try:
+        if sys.argv[1:] == ["fit"]:
+            fit(calibration.setting_from_environment())
+            return
+        if sys.argv[1:]:
+            raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes none, or fit")
         run(calibration.setting_from_environment())
     except (BenchError, measure.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

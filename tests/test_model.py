@@ -19,7 +19,7 @@ def shaped(time, start, height, tau, slew):
     return np.sign(height) * value
 
 
-def block_raw(gain=3.99, offset=0.4e-3, tau=4e-9, slew=0.1e9, delay=1.5e-9):
+def block_raw(gain=3.99, offset=0.4e-3, tau=4e-9, slew=0.1e9, delay=1.5e-9, cubic=0.0):
     """A raw file of the core run's schedule from a stage with the given behaviour."""
     dac = (2 * model.DAC_CODE - 7) * 0.8 / 8
     inputs = [dac + residue / 4 for residue in model.BLOCK_RESIDUES]
@@ -31,7 +31,8 @@ def block_raw(gain=3.99, offset=0.4e-3, tau=4e-9, slew=0.1e9, delay=1.5e-9):
         vin[time >= base + 0.5e-9] = value
         amplify = (time >= base + CLOCK.p2_rise) & (time < base + CLOCK.p2_fall)
         edge = base + CLOCK.p2_rise + model.EDGE
-        residue[amplify] = shaped(time[amplify], edge + delay, gain * (value - dac) + offset, tau, slew)
+        target = gain * (value - dac) + cubic * (value - dac) ** 3 + offset
+        residue[amplify] = shaped(time[amplify], edge + delay, target, tau, slew)
     columns = [time, 0.9 + vin / 2, 0.9 - vin / 2, 0.9 + residue / 2, 0.9 - residue / 2,
                np.full_like(time, 0.9 + dac / 2), np.full_like(time, 0.9 - dac / 2)]
     names = ["time", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(dach)", "v(dacl)"]
@@ -135,6 +136,16 @@ def test_core_run_reading():
     assert block.height == pytest.approx(0.7984, abs=1e-4)
 
 
+def test_core_run_gain_spans_the_whole_swing():
+    # A gain that falls toward the ends of the swing is fitted over every point, out to -0.76 V.
+    differences = np.array([model.BLOCK_RESIDUES[cycle] / 4 for cycle in model.POINT_CYCLES])
+    assert min(differences) < -0.18 and max(differences) > 0.18
+    expected, _ = np.polyfit(differences, 3.99 * differences - 0.5 * differences ** 3, 1)
+    block = model.read_block(block_raw(cubic=-0.5), CLOCK, 5)
+    assert block.gain == pytest.approx(expected, abs=1e-4)
+    assert block.gain < 3.99 - 0.5 * 0.09 ** 2 - 5e-4
+
+
 def test_parameters_from_core_runs_of_a_known_stage():
     blocks = []
     for code in model.BLOCK_CODES:
@@ -199,3 +210,20 @@ def test_offset_between_core_runs():
               for code, offset in ((0, 0.4e-3), (7, -0.3e-3), (15, 0.1e-3))]
     assert model.offset_at(blocks, 7) == pytest.approx(-0.3e-3)
     assert model.offset_at(blocks, 1) == pytest.approx(0.3e-3)
+
+
+# gain at a trim code
+
+def test_model_gain_follows_the_law():
+    parameters = {"GAIN_TOP": 3.99, "GAIN_POWER": 0.5}
+    assert model.model_gain(parameters, 15) == pytest.approx(3.99, abs=1e-12)
+    # code 0 carries a third of the current, so the deficit grows by the square root of 3
+    assert model.model_gain(parameters, 0) == pytest.approx(4 - 0.01 * np.sqrt(3), abs=1e-9)
+    assert model.model_gain({"GAIN_TOP": 3.99, "GAIN_POWER": -0.5}, 0) == pytest.approx(4 - 0.01 / np.sqrt(3), abs=1e-9)
+
+
+def test_model_gain_of_a_broken_law_fails():
+    with pytest.raises(measure.MeasureError):
+        model.model_gain({"GAIN_TOP": 3.99, "GAIN_POWER": float("nan")}, 0)
+    with pytest.raises(KeyError):
+        model.model_gain({"GAIN_TOP": 3.99}, 0)
