@@ -35,36 +35,30 @@ alter vtrim0 dc = $&trim0_level
 * The output difference against the top plates' offset is a saturating curve a few hundred
 * microvolts wide, so a slope taken outside it is flat. The search brackets the offset where the
 * outputs reach the target and closes in by false position, halving the value at an end that stays
-* (Illinois). It starts from 50 uV either side of the given offset. Where that holds no sign change,
-* the end nearer the target stays and the other moves out to 0.3 mV from the given offset, then to
-* 50 mV from zero.
-let low = offset - 5e-5
-let high = offset + 5e-5
+* (Illinois). It starts from 50 uV either side of the given offset and moves out on the side that
+* has no end yet, to 0.3 mV from the given offset and then to 50 mV from zero. The output difference
+* falls as the offset grows, since topp drives the amplifier's inverting input, so an end above the
+* target is the low end.
+let have_low = 0
+let have_high = 0
 while step < 26
   if bracketed = 0
     if step = 0
-      let next = low
+      let next = offset - 5e-5
     end
     if step = 1
-      let next = high
+      let next = offset + 5e-5
     end
-    if step > 1
-      if abs(dm_high) < abs(dm_low)
-        let low = high
-        let dm_low = dm_high
-        let high = offset + 3e-4
-        if step = 3
-          let high = 0.05
-        end
-        let next = high
-      else
-        let high = low
-        let dm_high = dm_low
-        let low = offset - 3e-4
-        if step = 3
-          let low = -0.05
-        end
-        let next = low
+    if step = 2
+      let next = offset + 3e-4
+      if have_low = 0
+        let next = offset - 3e-4
+      end
+    end
+    if step = 3
+      let next = 0.05
+      if have_low = 0
+        let next = -0.05
       end
     end
   else
@@ -84,26 +78,36 @@ while step < 26
   end
 
   if bracketed = 0
-    if step = 0
-      let dm_low = dm_next
-    end
-    if step = 1
-      let dm_high = dm_next
-    end
-    if step > 1
-      if next = high
-        let dm_high = dm_next
-      else
+    if dm_next >= 0
+      if have_low = 0
+        let low = next
         let dm_low = dm_next
       end
+      if next > low
+        let low = next
+        let dm_low = dm_next
+      end
+      let have_low = 1
+    else
+      if have_high = 0
+        let high = next
+        let dm_high = dm_next
+      end
+      if next < high
+        let high = next
+        let dm_high = dm_next
+      end
+      let have_high = 1
     end
-    if step > 0
-      if dm_low*dm_high < 0
-        let bracketed = 1
-      else
-        if step = 3
-          let step = 26
-        end
+    if have_low*have_high > 0
+      let bracketed = 1
+    end
+    if abs(dm_next) < 0.005
+      let step = 26
+    end
+    if step = 3
+      if bracketed = 0
+        let step = 26
       end
     end
   else
@@ -149,8 +153,10 @@ let cm_error = abs(cm_offset)
 let dm_error = abs(v(voutp) - v(voutn) - target)
 let idm = i(ltopp) - i(ltopn)
 let icm = i(lrefreshcp) + i(lrefreshcn)
-* The common-mode loop is closed here, so the output common mode is the circuit's own. The guard
-* voids a railed loop.
+* The common-mode loop is closed at DC here, so the output common mode is the amplifier's own
+* balance, at most 26 mV from vcm in the ten slow_cold samples. It leaves out the charge error that
+* the switched loop adds on the sense caps (design notes), so a railed loop, not a small offset, is
+* what the guard is for.
 if cm_error > 0.1
   let op_good = 0
 end
