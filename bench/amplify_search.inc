@@ -35,29 +35,29 @@ alter vtrim0 dc = $&trim0_level
 * The output difference against the top plates' offset is a saturating curve a few hundred
 * microvolts wide, so a slope taken outside it is flat. The search brackets the offset where the
 * outputs reach the target and closes in by false position, halving the value at an end that stays
-* (Illinois). It starts from 50 uV either side of the given offset and moves out on the side that
-* has no end yet, to 0.3 mV from the given offset and then to 50 mV from zero. The output difference
-* falls as the offset grows, since topp drives the amplifier's inverting input, so an end above the
-* target is the low end.
+* (Illinois). It starts at the given offset and looks for the other end on the side that the first
+* point leaves open, 50 uV and 0.3 mV from the given offset and then 50 mV from zero. The output
+* difference falls as the offset grows, since topp drives the amplifier's inverting input, so an end
+* above the target is the low end.
 let have_low = 0
 let have_high = 0
+let reach = 0
 while step < 26
   if bracketed = 0
-    if step = 0
-      let next = offset - 5e-5
-    end
-    if step = 1
-      let next = offset + 5e-5
-    end
-    if step = 2
-      let next = offset + 3e-4
-      if have_low = 0
-        let next = offset - 3e-4
+    let next = offset
+    if step > 0
+      let reach = 5e-5
+      if step = 2
+        let reach = 3e-4
+      end
+      let next = offset + reach
+      if have_high > 0
+        let next = offset - reach
       end
     end
     if step = 3
       let next = 0.05
-      if have_low = 0
+      if have_high > 0
         let next = -0.05
       end
     end
