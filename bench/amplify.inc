@@ -1,4 +1,5 @@
-* Amplify state of navmdac_core with its bias and ladder, shared by the psrr, loop and noise benches
+* Amplify state of navmdac_core with its bias, shared by the psrr, loop and noise benches; the DAC levels
+* and vcm (t8) come from dac_ladder.inc
 
 * supply and bias with its trim
 vsupply supply 0 dc {vdd} ac 0
@@ -15,16 +16,6 @@ xbias trim3 trim2 trim1 trim0 ibn ibp icomp vdd 0 navmdac_bias
 xicomp icomp icomp 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 cwibn ibn 0 8f
 cwibp ibp 0 8f
-
-* references and ladder, code 7 selected (taps 15 and 1)
-* The select gates sit on vdd and 0 as the decode drives them, so the supply reaches the DAC levels
-* through their gates and bodies as in the stage.
-vrefp_source refp_source 0 {vrefp}
-rrefp refp_source vrefp 20
-vrefn_source refn_source 0 {vrefn}
-rrefn refn_source vrefn 20
-xladder vrefp vrefn t2 t4 t6 t8 t10 t12 t14 calp caln 0 vdd 0 vdd 0 vdd vdd 0 dach dacl vdd 0
-+ navmdac_ladder
 
 * core held in p2 with the straight crossing, vcm from the ladder midpoint
 xcore t8 t8 dach dacl calp caln t8 voutp voutn sensep sensen 0 vdd 0 vdd vdd 0 vdd 0

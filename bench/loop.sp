@@ -1,5 +1,6 @@
 navmdac core loop gain in the amplify state by Tian's probe at the sense pins, every trim code
 .include amplify.inc
+.include dac_ladder.inc
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 cload=0.5p
 

@@ -1,5 +1,6 @@
 navmdac core noise in the amplify state, an estimate from .noise: ngspice has no periodic noise analysis and its devices are silent in transient
 .include amplify.inc
+.include dac_ladder.inc
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 cload=1.1p
 

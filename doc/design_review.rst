@@ -200,3 +200,73 @@ Building the model, its bench, the logic bench and the flow changed the plan in 
      - low
      - The model drives 5 on d2..d0 while cal is high, as the decode does.
      - read against the decode's netlist; no bench reads d2..d0 during calibration
+
+Review of the signed-off stage
+------------------------------
+
+With both configurations signed off, a review of the netlists, benches, layout script and waveforms found that the proof was narrower than what the stage is for. Each finding below names the run that shows it fixed, or says plainly that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - R1
+     - Every judged residue was within ±0.36 V, while a comparator error at the redundancy's edge sends the residue to ±0.76 V, where it must be just as accurate. A run by hand with ±0.1 V in series before the flash gave 1.67 to 1.89 mV there, but no row would have noticed a change that broke it.
+     - high
+     - A swing bench converts every code to a residue of +0.76 V and −0.76 V (codes 0 to 6 and 7 to 1), alternately, so that each judged residue follows one of the other sign. Sources in series with the flash's inputs, in a copy of the stage netlist, move the code by 150 mV and leave the amplifier's path alone. The two ends that would need an input past full scale (+0.76 V at code 7, −0.76 V at code 0) are left out. The model bench fits its gain over +0.8, −0.36, +0.36 and −0.76 V, and the whole-swing gain at tt came within 0.02 % of the ±0.36 V gain.
+     - swing bench (own rows function_swing and function_swing_mismatch); model bench (model_agreement)
+   * - R2
+     - No residue row saw mismatch in CI, so shortening the ladder's strips again would have left CI green.
+     - high
+     - The ladder bench runs in CI with three fixed-seed samples at slow_cold and fast_hot, 25 ladders a sample (own row ladder_dac_error, at most 3.2 mV). With the old short strips the worst ladder of 200 gave 14 to 19 mV, so 25 are enough to catch it. The swing bench runs three mismatch samples at slow_cold and fast_hot.
+     - ladder bench (ladder_dac_error); swing bench (function_swing_mismatch)
+   * - R3
+     - Supply rejection was judged at balanced outputs only, where the output stage has the most headroom, and its common-mode guard had been widened from 100 to 150 mV for one slow_cold sample.
+     - medium
+     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at +0.76 V at every corner, 3 to 7 dB below the balanced point. The guard is back at 100 mV. A transient of the worst new sample with the stage's own switched common-mode loop ended 64 mV low against 26 mV in the DC construction (design notes), within the guard, so no circuit change was made. The DC construction does not see about 40 mV of that offset, which stays a known limit of the bench.
+     - psrr bench (supply_rejection); the transient in the design notes
+   * - R4
+     - The comparator bench drove the comparator's phase pins from eight ideal pulses and its bias from an ideal 10 µA, and the psrr and loop benches took vcm and the DAC levels from ideal sources, bypassing the ladder and its select gates.
+     - medium
+     - The comparator bench takes its phases from navmdac_phases through the kit's buffers and navmdac_clkbuf, with the stage's gate loads on each line, and its bias from navmdac_bias with the other six tails. The psrr, loop and noise benches share one amplify-state construction (``bench/amplify.inc``) with the ladder and its selects held (``bench/dac_ladder.inc``), and one offset search. The drawn core's own configuration keeps sources for its DAC levels until the ladder is drawn, since a configuration of drawn blocks refuses a row on a block without a layout. The next-stage network in ``bench/harness.inc`` keeps its sources and says that it is the bench's load model.
+     - comparator bench (comparator_threshold), psrr bench (supply_rejection), loop bench (phase_margin, cm_phase_margin)
+   * - R5
+     - Matched pairs with an odd finger count were drawn side by side (ABAB), so the input quad and mbp/mbn had their centroids a finger apart.
+     - medium
+     - See the layout's entry in the design notes.
+     - DRC and LVS of the drawn core, and its rows on the new extraction
+   * - R6
+     - No bench gave the stage's noise.
+     - medium
+     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV, and it is listed in ``signoff/pending``.
+     - noise bench (own row noise)
+   * - R7
+     - At 20 MS/s the search found no code (flag high, trim 15 after 33 cycles), and trim 15 then met the stretch row at 2.05 mV. Nothing said so.
+     - medium
+     - README and datasheet say it. Calibration at 20 MS/s is left for a later mode.
+     - calibration bench at 20 MS/s (residue_20msps, stretch)
+   * - R8
+     - ``signoff/pending`` quoted an old CI time.
+     - low
+     - It gives the time of the run of record (design notes, CI time).
+     - ``.ci/run``, which prints both times
+   * - R9
+     - The README had lost its results table, and the command benches wrote whole decks as Python strings with the model bench borrowing the calibration bench's module as its deck library.
+     - low
+     - The README opens with the design, its block diagram and a results table per corner, generated with the datasheet. The stage decks shared by the stage, swing, calibration and model benches are in one module (``navmdac/decks.py``), and the stage and swing benches in their own (``navmdac/stage.py``).
+     - pytest (the README block's generator); review of the modules
+   * - R10
+     - The model's planted fault bias_resistor_long was caught by a stage figure only.
+     - medium
+     - A short bench, model_fit, fits the model's parameters from the core runs alone, and an own row, model_gain, holds the gain at trim 15 at 3.968 or more, the gain at which a 0.8 V residue reaches the specification's 6.4 mV. The fault now fails that row (3.85 at tt in a patched copy).
+     - model_fit bench (model_gain); the fault bias_resistor_long
+   * - R11
+     - On a 2-core machine the Makefile gave each configuration one job, so one core idled once the core's configuration ended, and CI took 102 minutes of the 120 allowed.
+     - high
+     - Below four cores the stage's configuration takes every core. The search runs take ngspice's default truncation tolerance back (below), which cut their time points by 44 %.
+     - ``.ci/run`` under ``taskset -c 0,1`` (design notes, CI time)

@@ -347,6 +347,36 @@ CI run of 2026-12-23 with the model, logic and flow
 Time points doubled by the logic bridges
    A lead for the CPU time. The first 0.5 us of the tt fixed-code conversion deck took 1,885 accepted time points and 49.9 s. With the co-simulated logic added, held in reset so that none of its outputs moves, it took 3,406 and 91.5 s. With the bridges' delays and edges at 1 ns and 0.3 ns in place of 10 ps and 0.1 ns it still took 3,406. With only the analog-to-digital bridge left and no d_cosim and no output bridge, it took 3,469. So the presence of an XSPICE event-driven bridge alone nearly doubles ngspice's time points around every clock edge in this circuit (ngspice on copies of the decks of the CI run of 82ea0f0, 2026-12-23). The co-simulated search runs are about 26 of the CI's CPU-minutes. The cause inside ngspice and a way round it were not found yet.
 
+Review of the signed-off stage
+------------------------------
+
+The runs below were made for the review's findings (design review, R1 to R11) with ``signoff sim`` on the extracted core, the other blocks from their schematics, on a machine shared with other runs, 2026-12-23. CPU times are user plus system from ``/usr/bin/time``.
+
+Full swing (R1)
+   The swing bench (``python3 -m navmdac.stage swing``) converts codes 0 to 6 to a residue of +0.76 V and codes 7 to 1 to -0.76 V, alternately, at trim 15 in one run of 16 cycles. Two sources in series with the flash's inputs, in a copy of the stage netlist, move the flash's input by 150 mV each cycle, so every decision sits 40 mV inside its code's region and the amplifier still samples the true input. The first cut placed its inputs on the nominal span and the residues came out at 0.70 V, because the 20 ohm reference sources take 2 % of the span. They are now placed on the span that the ladder sees. At tt the bench gave 1.66 mV and 2.20 to 3.09 mV over three mismatch samples, and at slow_cold 1.48 mV and 1.97 to 2.96 mV, with every residue within 6 mV of +-0.76 V. A run costs about 190 CPU-seconds at slow_cold.
+
+Ladder in CI (R2)
+   The ladder bench's time grows with the square of its copies (25 copies 6 CPU-seconds, 50 copies 18, 100 copies 90, on one deck written by the bench), so CI takes 25 ladders a sample, three samples at slow_cold and at fast_hot. That run gave 1.53 to 1.96 mV worst (median 0.82 to 0.98 mV), in 11 CPU-seconds for the six samples. ``make mismatch`` keeps 200 a sample.
+
+Supply rejection at full swing and on the ladder (R3, R4)
+   The psrr, loop and noise benches share the amplify state (``bench/amplify.inc``, the ladder in ``bench/dac_ladder.inc``) and one offset search (``bench/amplify_search.inc``). Over the ten locked samples the worst point was at +0.76 V at every corner, 3 to 7 dB below the balanced point: 46.3 dB at tt, 42.1 dB at slow_cold and 45.2 dB at fast_hot, against 49.98, 45.40 and 52.57 dB at balance. The first cut guessed the +-0.76 V offsets with the wrong sign, because topp drives the amplifier's inverting input, and took 14 to 19 operating points a point. The search now starts from the previous code's offset at the same target and looks for the other end only on the open side, about five operating points a point. Each operating point starts from scratch with gmin stepping and takes about a second, and a DC sweep of the offset, fewer gmin steps and ``noopiter`` either cost more or landed on other operating points. The psrr bench went from about 19 to about 50 CPU-seconds a sample. In every locked sample that gave a figure the worst point was at code 0 or 15, so code 7 is judged at balance only.
+
+   The new draws put the worst output common mode at 25.8 mV from vcm (slow_cold sample 3, code 0), so the guard is back at 100 mV. A transient of that sample with the stage's own switched common-mode loop (same devices in the same order, phases from pulse sources, inputs on the DAC levels) ended 64.3 mV low, still creeping 0.07 mV a cycle, with cmc - cmref at -24.7 mV against -25.8 mV in the bench, and -3.5 mV without mismatch. The DC construction therefore misses about 40 mV that the switched loop adds as a charge error on the sense caps. The circuit's own offset stays within 100 mV, so no circuit was changed.
+
+   The drawn core's own configuration keeps its loop deck (``bench/loop_core.sp``), with DAC levels from sources, until the ladder is drawn, since a configuration of drawn blocks refuses a row on a block without a layout. The new construction with sources in place of the ladder was tried there first, and its operating points fell to source stepping from code 1 up and voided every code after code 0 at tt, so the construction that the core was signed off with stays.
+
+Comparator through the real clock buffers and bias (R4)
+   The comparator bench now takes its phases from navmdac_phases through kit buffers and navmdac_clkbuf, with the switch gates of the core, the decode and the other comparators on each line, and its bias from navmdac_bias with the other six tails. Over 30 samples it gave 8.5 mV at tt (6.5 mV before), 9.5 mV at slow_cold and 16.5 mV at fast_hot (19.5 mV before). The deck grew from about 80 to about 300 transistors, and a sample from about 5 to 38 CPU-seconds. Runs stopped at 155 ns, where the latch has decided, and a second search narrowed to 16 mV about the first brought it to about 20 CPU-seconds, with the same 30 figures at tt. The calibration strobe, which the stage benches run during conversion, moves the threshold of tt sample 1 from 2.5 mV to 8.5 mV. Extra breakpoints at its edges without the strobe and a relative tolerance of 1e-4 left the figures alone, so the effect is the circuit's, and its cause was not found.
+
+Noise (R6)
+   The noise bench runs .noise on the amplify state at codes 1 and 8 (the codes that calibration keeps), integrates the differential output noise from 1 kHz to 10 GHz (converged by 300 MHz), divides by the gain of 4, and adds 2kT/C of the input caps with the capacitance of the corner. It is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The poly resistors gave 10.5 to 16.4 uV, so they do make noise. Results: 179.0 uV at tt (sampling 101.8, amplify state 147.3), 148.0 uV at slow_cold, and 206.2 uV at fast_hot with code 1 (207.2 with code 8), where the sampling noise is 119.0 uV with 698.5 fF a side at 85 C and the amplify state gives 168.4 uV. The own row, at most 200 uV, misses at fast_hot. This is attempt 1 of the row (the design as it stands). Larger input caps would lower the sampling share as 1/sqrt(C), and the amplifier's share needs a lower noise factor in the output stage and the translinear loop. Neither was tried in this build.
+
+Matched pairs in common centroid (R5), a first cut not committed
+   A first cut of the drawing code read the model bins from the kit (both ends of a bin count and the last match in the file wins, so 2, 3 and 5 um pfets and 1, 3 and 5 um lvt nfets fall in the lower bin), folded odd pairs once more where the bin allows, and mirrored the diffusion breaks of equal pairs. It drew the input quad as two ABBA strips in 1.7 um fingers, mbp/mbn AABBBBAA and eight other pairs with one centroid, and left four one-finger pairs side by side (ncp/ncn, pmp/pmn, pdp/pdn and pcp/pcn, nekp/nekn), since splitting them moves whole mirror families into another bin. DRC and LVS passed, and the phase margin (76.83 and 84.41 deg at tt), the short stage bench (0.596 mV), start-up and the core's area (19,865 um2) moved little. Splitting the common-mode devices and their replica into 1 um fingers made five of ten psrr samples at slow_cold lose their operating point, and single 2 um fingers mended it (43.13 dB). But on that extraction 128 operating points of the psrr bench fell back to source stepping, which cost 2.2 times the CPU time, and with the full-swing psrr on top CI could not stay within its time. The cut is not committed, and R5 stays on ``signoff/pending``.
+
+Search runs at the XSPICE truncation tolerance (R11)
+   ngspice cuts trtol from 7 to 1 for the whole circuit as soon as a deck holds an A device, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). That is why the co-simulated search runs took about twice the time points of the fixed-code runs (design notes, time points doubled by the logic bridges). ``set xtrtol=7`` gives back the default. The search runs' raw files shrank by 43 to 44 % at tt and slow_cold, and the calibration bench kept the same codes in the same cycles with the same figures to the microvolt (tt: code 1 in 3 cycles, code 2 at the far end, 0.8801 and 0.8545 mV; slow_cold: code 8 in 17 cycles, code 7 at the far end, 0.8331 and 0.8881 mV).
+
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 

@@ -72,6 +72,9 @@ def search_control(stop, name, setting):
 .tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1
+* An A device makes ngspice cut trtol from 7 to 1 for the whole circuit, which nearly doubled the time
+* points of every search run. xtrtol gives back the default that every fixed-code run uses.
+set xtrtol=7
 save {SEARCH_SAVED}
 stop when v(done) > {setting.vdd / 2:.4f}
 run

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibration, conversions, measure
-from .calibration import BenchError
+from . import calibration, conversions, decks, measure
+from .conversions import LADDER_SHARE
+from .decks import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model/navmdac_stage_model.sv"
@@ -33,9 +34,6 @@ DAC_CODE = 5
 BLOCK_RESIDUES = (0.0, 0.8, -0.36, 0.36, -0.76)
 STEP_CYCLE = 1
 POINT_CYCLES = (1, 2, 3, 4)
-
-# The 20 ohm reference sources take about 2 % of the span from the 2 kohm ladder.
-LADDER_SHARE = 2000 / 2040
 
 # taps 14 and 2 as the top comparator sees them
 CAL_TAP_OHMS = 450
@@ -381,14 +379,14 @@ print cmfb_level
 .endc
 .end
 """
-    return calibration.printed(setting.folder, name, block_deck(setting, code, name, ending=ending),
+    return decks.printed(setting.folder, name, block_deck(setting, code, name, ending=ending),
                                ("cmfb_level",))["cmfb_level"][-1]
 
 
 def block_run(setting, code):
     name = f"core{code}"
     cmref = block_cmref(setting, code, f"{name}_levels")
-    raw = calibration.simulate(setting.folder, name, block_deck(setting, code, name, cmref))
+    raw = decks.simulate(setting.folder, name, block_deck(setting, code, name, cmref))
     return read_block(raw, setting.clock, code)
 
 
@@ -537,7 +535,7 @@ print undecided
 
 def aperture_run(setting, tau):
     """The latest moment, in ns after the strobe, at which the residue may cross the top tap and still pass."""
-    found = calibration.printed(setting.folder, "aperture", aperture_deck(setting, tau), ("aperture_ns", "undecided"))
+    found = decks.printed(setting.folder, "aperture", aperture_deck(setting, tau), ("aperture_ns", "undecided"))
     aperture, undecided = found["aperture_ns"][-1], found["undecided"][-1]
     if undecided:
         raise BenchError(f"comparator run: the latch was left undecided in {undecided:g} trials")
@@ -584,7 +582,7 @@ def model_conversions(setting, parameters, code, groups, measured_runs):
     its references at the pins' levels that the transistor run measured."""
     results = []
     for number, (group, found) in enumerate(zip(groups, measured_runs)):
-        inputs, measured = conversions.schedule(group, lead=calibration.LEAD_CYCLES)
+        inputs, measured = conversions.schedule(group, lead=decks.LEAD_CYCLES)
         top = float(np.mean([one.vrefp for one in found]))
         bottom = float(np.mean([one.vrefn for one in found]))
         text = run_model(setting, parameters, f"model_{number}", inputs, [top] * len(inputs), [bottom] * len(inputs), code=code)
@@ -646,9 +644,9 @@ def run(setting):
 
     # transistor stage at that code, then the model on the same schedule
     groups = [points[index:index + len(points) // STAGE_RUNS] for index in range(0, len(points), len(points) // STAGE_RUNS)]
-    levels = calibration.levels_at(setting, setting.temp, kept.code, f"stage{kept.code}_levels")
+    levels = decks.levels_at(setting, setting.temp, kept.code, f"stage{kept.code}_levels")
     with concurrent.futures.ThreadPoolExecutor(STAGE_RUNS) as pool:
-        runs = [pool.submit(calibration.convert, setting, kept.code, levels, group, f"stage{kept.code}_{number}")
+        runs = [pool.submit(decks.convert, setting, kept.code, levels, group, f"stage{kept.code}_{number}")
                 for number, group in enumerate(groups)]
         measured_runs = [future.result()[0] for future in runs]
     transistor = [one for found in measured_runs for one in found]
@@ -690,11 +688,11 @@ def fit(setting):
 def main():
     try:
         if sys.argv[1:] == ["fit"]:
-            fit(calibration.setting_from_environment())
+            fit(decks.setting_from_environment())
             return
         if sys.argv[1:]:
             raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; the bench takes none, or fit")
-        run(calibration.setting_from_environment())
+        run(decks.setting_from_environment())
     except (BenchError, measure.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
