@@ -41,13 +41,13 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# The configurations run side by side and share the cores: the drawn core's six loop runs take a
-# quarter of them and the stage the rest, and the calibration bench runs two simulations at a time.
+# The configurations run side by side: the drawn core's six loop runs take a quarter of the cores,
+# and the calibration bench runs two simulations at a time.
 # With about 19 simulations on 8 cores each one took a fifth more CPU time than with 8 (design
-# notes, CI time). Below four cores the stage takes every core, since the core's configuration ends
-# within the first fifth of the run and would leave its share idle for the rest.
+# notes, CI time). The stage takes every core all the same, since the core's configuration ends
+# within the first third of the run and would leave its share idle for the rest.
 CORE_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
-STAGE_JOBS := $(shell echo $$(( $(JOBS) < 4 ? $(JOBS) : $(JOBS) - $(CORE_JOBS) )))
+STAGE_JOBS := $(JOBS)
 
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -238,8 +238,8 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R5
      - Matched pairs with an odd finger count were drawn side by side (ABAB), so the input quad and mbp/mbn had their centroids a finger apart.
      - medium
-     - See the layout's entry in the design notes.
-     - DRC and LVS of the drawn core, and its rows on the new extraction
+     - Not fixed in this build. A first cut drew 12 of the 16 pairs with one centroid and met DRC, LVS and the core's rows, but its extraction made the psrr bench's operating points fall back to source stepping at 2.2 times the CPU time, which CI could not absorb with the full-swing psrr (design notes). It is not committed, and the item is on ``signoff/pending``.
+     - DRC and LVS of the drawn core, and its rows on the new extraction, once drawn
    * - R6
      - No bench gave the stage's noise.
      - medium
@@ -268,5 +268,5 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R11
      - On a 2-core machine the Makefile gave each configuration one job, so one core idled once the core's configuration ended, and CI took 102 minutes of the 120 allowed.
      - high
-     - Below four cores the stage's configuration takes every core. The search runs take ngspice's default truncation tolerance back (below), which cut their time points by 44 %.
+     - Below four cores the stage's configuration takes every core. The search runs take ngspice's default truncation tolerance back, which ngspice cuts from 7 to 1 whenever a deck holds an XSPICE device, and their time points fell by 44 % with the same codes and figures.
      - ``.ci/run`` under ``taskset -c 0,1`` (design notes, CI time)

@@ -20,7 +20,7 @@ Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
-The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows with their matched pairs interdigitated (left). The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
+The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows (left). Matched pairs with an even finger count are interdigitated, but the pairs of one or three fingers are drawn side by side (ABAB), among them the input quad (xmip, xmin, xmfp, xmfn) and the follower sinks mbp and mbn, so their centroids are a finger apart. Common-centroid pairs are an open item of the design review (R5). The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
 
 ## Results
 
