@@ -41,13 +41,14 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# The configurations run side by side: the drawn core's six loop runs take a quarter of the cores,
-# and the calibration bench runs two simulations at a time.
-# With about 19 simulations on 8 cores each one took a fifth more CPU time than with 8 (design
-# notes, CI time). The stage takes every core all the same, since the core's configuration ends
-# within the first third of the run and would leave its share idle for the rest.
+# The configurations run side by side and share the cores: the drawn core's six loop runs take a
+# quarter of them and the stage the rest, and the calibration bench runs two simulations at a time.
+# With about 19 simulations on 8 cores each one took a fifth more CPU time than with 8, and giving
+# the stage all 8 cost 39 more CPU-minutes and two more minutes (design notes, CI time). Below four
+# cores the two run one after the other, each on every core, so that no core idles once the core's
+# configuration has ended.
 CORE_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
-STAGE_JOBS := $(JOBS)
+STAGE_JOBS := $(shell echo $$(( $(JOBS) - $(CORE_JOBS) > 0 ? $(JOBS) - $(CORE_JOBS) : 1 )))
 
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -55,9 +56,14 @@ signoff:
 		{ echo "signoff: the recipe runs navmdac and navmdac_core only, but signoff/ holds $(CONFIGS)"; exit 1; }
 	mkdir -p build/logs
 	status=0; \
-	signoff run signoff/navmdac_core.toml -j $(CORE_JOBS) > build/logs/navmdac_core.log 2>&1 & core=$$!; \
-	CALIBRATION_WORKERS=2 signoff run signoff/navmdac.toml -j $(STAGE_JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
-	wait $$core || status=1; \
+	if [ $(JOBS) -lt 4 ]; then \
+		signoff run signoff/navmdac_core.toml -j $(JOBS) > build/logs/navmdac_core.log 2>&1 || status=1; \
+		CALIBRATION_WORKERS=2 signoff run signoff/navmdac.toml -j $(JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
+	else \
+		signoff run signoff/navmdac_core.toml -j $(CORE_JOBS) > build/logs/navmdac_core.log 2>&1 & core=$$!; \
+		CALIBRATION_WORKERS=2 signoff run signoff/navmdac.toml -j $(STAGE_JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
+		wait $$core || status=1; \
+	fi; \
 	cat build/logs/*.log; exit $$status
 
 # range crossings and mismatch samples beyond the locked rows, outside CI; each writes a table under build/

@@ -228,7 +228,7 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R3
      - Supply rejection was judged at balanced outputs only, where the output stage has the most headroom, and its common-mode guard had been widened from 100 to 150 mV for one slow_cold sample.
      - medium
-     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at +0.76 V at every corner, 3 to 7 dB below the balanced point. The guard is back at 100 mV. A transient of the worst new sample with the stage's own switched common-mode loop ended 64 mV low against 26 mV in the DC construction (design notes), within the guard, so no circuit change was made. The DC construction does not see about 40 mV of that offset, which stays a known limit of the bench.
+     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at ±0.76 V, 3 to 7 dB below the balanced point. The 109 mV sample is the circuit's: once the ladder's devices came after the core's in the deck, slow_cold sample 1 sat 108.5 mV low at code 0, as it had before the review, which points to the core drawing its old values again (66 mV at code 15), the amplifier's own common-mode balance, and a transient of another sample with the switched common-mode loop ended 40 mV further off than the DC construction shows (design notes). The circuit is not mended yet, so the guard stays at 150 mV and the item is on ``signoff/pending``.
      - psrr bench (supply_rejection); the transient in the design notes
    * - R4
      - The comparator bench drove the comparator's phase pins from eight ideal pulses and its bias from an ideal 10 µA, and the psrr and loop benches took vcm and the DAC levels from ideal sources, bypassing the ladder and its select gates.
@@ -269,4 +269,4 @@ With both configurations signed off, a review of the netlists, benches, layout s
      - On a 2-core machine the Makefile gave each configuration one job, so one core idled once the core's configuration ended, and CI took 102 minutes of the 120 allowed.
      - high
      - Below four cores the stage's configuration takes every core. The search runs take ngspice's default truncation tolerance back, which ngspice cuts from 7 to 1 whenever a deck holds an XSPICE device, and their time points fell by 44 % with the same codes and figures.
-     - ``.ci/run`` under ``taskset -c 0,1`` (design notes, CI time)
+     - ``.ci/run``, which prints both times. Not met: the run of record took more than 180 CPU-minutes, so it cannot finish within 100 minutes on 2 cores, and it was not run there (``signoff/pending``, ci_time)

@@ -361,7 +361,7 @@ Ladder in CI (R2)
 Supply rejection at full swing and on the ladder (R3, R4)
    The psrr, loop and noise benches share the amplify state (``bench/amplify.inc``, the ladder in ``bench/dac_ladder.inc``) and one offset search (``bench/amplify_search.inc``). Over the ten locked samples the worst point was at +0.76 V at every corner, 3 to 7 dB below the balanced point: 46.3 dB at tt, 42.1 dB at slow_cold and 45.2 dB at fast_hot, against 49.98, 45.40 and 52.57 dB at balance. The first cut guessed the +-0.76 V offsets with the wrong sign, because topp drives the amplifier's inverting input, and took 14 to 19 operating points a point. The search now starts from the previous code's offset at the same target and looks for the other end only on the open side, about five operating points a point. Each operating point starts from scratch with gmin stepping and takes about a second, and a DC sweep of the offset, fewer gmin steps and ``noopiter`` either cost more or landed on other operating points. The psrr bench went from about 19 to about 50 CPU-seconds a sample. In every locked sample that gave a figure the worst point was at code 0 or 15, so code 7 is judged at balance only.
 
-   The new draws put the worst output common mode at 25.8 mV from vcm (slow_cold sample 3, code 0), so the guard is back at 100 mV. A transient of that sample with the stage's own switched common-mode loop (same devices in the same order, phases from pulse sources, inputs on the DAC levels) ended 64.3 mV low, still creeping 0.07 mV a cycle, with cmc - cmref at -24.7 mV against -25.8 mV in the bench, and -3.5 mV without mismatch. The DC construction therefore misses about 40 mV that the switched loop adds as a charge error on the sense caps. The circuit's own offset stays within 100 mV, so no circuit was changed.
+   With the ladder ahead of the core in the deck, the new draws put the worst output common mode at 25.8 mV from vcm (slow_cold sample 3, code 0). A transient of that sample with the stage's own switched common-mode loop (same devices in the same order, phases from pulse sources, inputs on the DAC levels) ended 64.3 mV low, still creeping 0.07 mV a cycle, with cmc - cmref at -24.7 mV against -25.8 mV in the bench, and -3.5 mV without mismatch. The DC construction therefore misses about 40 mV that the switched loop adds as a charge error on the sense caps. In the first CI run with the shared construction (below), the ladder's devices came after the core's in the deck, and slow_cold sample 1 sat 108.5 mV low at code 0 (76 mV at code 7, 66 mV at code 15), as it had before the review (109 mV), which points to the core drawing its old values again. That offset is the amplifier's own common-mode balance with that sample's mismatch, and the switched loop can only add to it, so it is the circuit's. With the guard at 100 mV the sample voided code 0 and supply_rejection read -999 dB there; at codes 7 and 15 it gave 51.5 dB and more. The common-mode devices (ncp, ncn and their replica nref, single fingers of 2 um) are the likely source, and larger devices the fix, which needs the core redrawn. Until then the guard stays at 150 mV and the item is listed.
 
    The drawn core's own configuration keeps its loop deck (``bench/loop_core.sp``), with DAC levels from sources, until the ladder is drawn, since a configuration of drawn blocks refuses a row on a block without a layout. The new construction with sources in place of the ladder was tried there first, and its operating points fell to source stepping from code 1 up and voided every code after code 0 at tt, so the construction that the core was signed off with stays.
 
