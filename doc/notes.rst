@@ -377,6 +377,11 @@ Matched pairs in common centroid (R5), a first cut not committed
 Search runs at the XSPICE truncation tolerance (R11)
    ngspice cuts trtol from 7 to 1 for the whole circuit as soon as a deck holds an A device, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). That is why the co-simulated search runs took about twice the time points of the fixed-code runs (design notes, time points doubled by the logic bridges). ``set xtrtol=7`` gives back the default. The search runs' raw files shrank by 43 to 44 % at tt and slow_cold, and the calibration bench kept the same codes in the same cycles with the same figures to the microvolt (tt: code 1 in 3 cycles, code 2 at the far end, 0.8801 and 0.8545 mV; slow_cold: code 8 in 17 cycles, code 7 at the far end, 0.8331 and 0.8881 mV).
 
+CI time with the review's benches
+   The review's benches add about 26 CPU-minutes for the comparator through the real blocks, 18 for the psrr bench at full swing and about 7 for the loop on the ladder (the single-bench runs above), about 20 for the nine swing runs, 6 for model_fit with its fault, and under one for the ladder and noise benches. The search runs at xtrtol 7 took back about a third of the calibration bench. The first CI run with all of them (fresh clone of dd3dc32, empty HOME, 8 cores, alone on the machine, 2026-12-23) took 30.4 minutes and 204.5 CPU-minutes, printed by ``.ci/run``, and failed: supply_rejection read -999 dB in slow_cold sample 1 at code 0, the common-mode guard above. With the guard at 150 mV and the stage's configuration on all 8 cores (fresh clone of b7f2504), CI passed with SIGNOFF OPEN on navmdac (only the noise row open) and SIGNOFF PASS on navmdac_core, but took 32.6 minutes and 243.7 CPU-minutes: about 13 simulations on 8 cores cost more than the idle cores saved, so the Makefile went back to 2 and 6. The run of record (fresh clone of 148411e, the same code as b7f2504 with the Makefile back to 2 and 6) passed with the same figures and verdicts in 34.0 minutes and 231.6 CPU-minutes. Between two runs of the same Makefile setting the CPU time thus moved by 27 minutes, so a single run is a loose measure of a cut. The planted faults were caught in both runs: crossing_swapped by function_short (2,016 mV), bias_resistor_long by model_gain (3.335 at slow_cold), cal_wrap by logic_bench (5 failures) and top_plate_crossed by LVS. The figures of both runs were the same except supply_rejection, whose worst point in the passing run is 40.06 dB (slow_cold sample 10, code 15, +0.76 V), a margin of 0.06 dB.
+
+   CI is now over its 30 minutes and its 180 CPU-minutes, and at about 205 CPU-minutes it cannot end within 100 minutes on 2 cores (102 minutes with both cores busy throughout), which leaves little of CI's 120 minutes on such a machine. It was not run under ``taskset -c 0,1``. Below four cores the Makefile now runs the two configurations one after the other, each on every core. The largest costs are the calibration bench (about 42 minutes of run time summed over its four runs), the comparator's 90 samples (31), psrr (21), the swing bench (21), the drawn core's loop deck (20, three times the new construction's loop runs) and the stage bench (19). ci_time stays on ``signoff/pending``.
+
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 

@@ -177,14 +177,14 @@ rflag flag 0 1meg
 {ending or control(clock.stop(len(inputs)), name)}"""
 
 
-def control(stop, name):
+def control(stop, name, saved=SAVED, step=MAX_STEP):
     return f""".option method=gear klu
-.tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
+.tran 0.1n {stop:.4e} 0 {step:.1e}
 .control
 set num_threads=1
-save {SAVED}
+save {saved}
 run
-write {name}.raw {SAVED}
+write {name}.raw {saved}
 .endc
 .end
 """

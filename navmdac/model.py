@@ -344,17 +344,7 @@ cw_altn voutn 0 10f
 
 
 def block_control(stop, name):
-    saved = "v(vinp) v(vinn) v(voutp) v(voutn) v(dach) v(dacl)"
-    return f""".option method=gear klu
-.tran 0.1n {stop:.4e} 0 {BLOCK_STEP:.1e}
-.control
-set num_threads=1
-save {saved}
-run
-write {name}.raw {saved}
-.endc
-.end
-"""
+    return decks.control(stop, name, "v(vinp) v(vinn) v(voutp) v(voutn) v(dach) v(dacl)", BLOCK_STEP)
 
 
 def reference_levels(setting):

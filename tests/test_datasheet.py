@@ -80,3 +80,9 @@ def test_readme_block_is_replaced_once(tmp_path):
     path.write_text("# navmdac\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.write_readme(path, ["x"])
+
+
+def test_readme_table_marks_a_miss():
+    values = {("residue_error", "tt"): 7.2, ("residue_error", "slow_cold"): 1.0}
+    lines = datasheet.readme_table([MAXIMUM], values, "a run")
+    assert "| residue_error | ≤ 6.4 mV | 7.2 (missed) | 1 | n/a |" in lines[-2]
