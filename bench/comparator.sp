@@ -98,7 +98,8 @@ let found_below = 0
 let found_above = 0
 
 * search from below, then from above about the first threshold, each to 1 mV
-* The first search takes 64 mV about the centre and the second 16 mV about the first threshold. A
+* The first search takes 64 mV about the centre and the second 4 mV about the first threshold: in
+* all 90 samples of a CI run the two met within the 1 mV step, so two trials confirm the second. A
 * search whose decisions all go one way repeats over 256 mV, since the threshold may lie outside.
 * Loop state lives in the const plot, since every tran opens a plot of its own.
 let side = -1
@@ -158,8 +159,8 @@ while searching > 0
       let found_below = (low + high) / 2
       let side = 1
       let guess = found_below
-      let half_width = 0.008
-      let steps = 4
+      let half_width = 0.002
+      let steps = 2
       let searching = 1
     else
       let found_above = (low + high) / 2

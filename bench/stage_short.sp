@@ -51,7 +51,7 @@ ccmp cmp_cal 0 5f
 + v(xstage.xcore.refreshop)={output_start} v(xstage.xcore.refreshon)={output_start}
 + v(voutp)={output_start} v(voutn)={output_start}
 
-.option method=gear klu
+.option method=trap klu
 .tran 0.1n {stage_short_stop} 0 1n
 
 .control

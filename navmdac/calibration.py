@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import conversions, measure
-from .decks import (BASE_CLOCK, MAX_STEP, ROOT, WORKERS, BenchError, common, control, convert, converted_apart, gather,
+from .decks import (BASE_CLOCK, MAX_STEP, METHOD, ROOT, WORKERS, BenchError, common, control, convert, converted_apart, gather,
                     header_at, levels_at, printed, setting_from_environment, simulate)
 
 RESET_CYCLES = 2
@@ -68,7 +68,7 @@ def logic_text(folder):
 def search_control(stop, name, setting):
     """The run halts where done rises, goes on for one more cycle, and is written. Without done it runs to stop."""
     period = setting.clock.period
-    return f""".option method=gear klu
+    return f""".option method={METHOD} klu
 .tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1

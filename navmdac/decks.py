@@ -20,6 +20,11 @@ BASE_CLOCK = 10e6
 # ngspice does not take by default here: a third less CPU on the stage, same residues to the microvolt.
 MAX_STEP = 1e-9
 
+# Trapezoidal integration: against a reference run (gear, reltol 1e-4, 0.2 ns steps) of eight calibration
+# conversions at tt, its residues stayed within 6 uV where gear's were up to 31 uV off, and it took 23 %
+# fewer Newton iterations (design notes, CI time).
+METHOD = "trap"
+
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and one cycle at zero comes ahead
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
 # 2.2 mV off the same conversion later in a run, on an earlier version of the stage. With one cycle
@@ -178,7 +183,7 @@ rflag flag 0 1meg
 
 
 def control(stop, name, saved=SAVED, step=MAX_STEP):
-    return f""".option method=gear klu
+    return f""".option method={METHOD} klu
 .tran 0.1n {stop:.4e} 0 {step:.1e}
 .control
 set num_threads=1
