@@ -20,9 +20,9 @@ BASE_CLOCK = 10e6
 # ngspice does not take by default here: a third less CPU on the stage, same residues to the microvolt.
 MAX_STEP = 1e-9
 
-# Trapezoidal integration: against a reference run (gear, reltol 1e-4, 0.2 ns steps) of eight calibration
-# conversions at tt, its residues stayed within 6 uV where gear's were up to 31 uV off, and it took 23 %
-# fewer Newton iterations (design notes, CI time).
+# Trapezoidal integration: against fine-step references (reltol 1e-4, 0.2 ns), eight conversions at
+# 20 MS/s read within 59 uV by trap, where gear's damping read them 242 uV more settled than they are.
+# Trap also takes a quarter fewer Newton iterations (design notes, CI time).
 METHOD = "trap"
 
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and one cycle at zero comes ahead
