@@ -55,8 +55,8 @@ cw_ibp ibp 0 8f
 vnext_cm next_cm 0 {(vrefp + vrefn) / 2}
 xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
 
-* Trapezoidal: against a run at reltol 1e-4 and 0.2 ns steps (slow_cold, -40 C) it held the bias
-* current to 0.2 nA and the common mode to 45 uV, where gear was 44 nA and 276 uV off.
+* Trapezoidal: against a run at reltol 1e-4 and 0.2 ns steps (slow_cold, -40 C) it put the final
+* common mode 98 uV off where gear was 243 uV off, with the same settling time, for a fifth less CPU.
 .option method=trap klu
 .tran 0.1n {stop} 0 1n
 
