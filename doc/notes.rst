@@ -369,10 +369,19 @@ Comparator through the real clock buffers and bias (R4)
    The comparator bench now takes its phases from navmdac_phases through kit buffers and navmdac_clkbuf, with the switch gates of the core, the decode and the other comparators on each line, and its bias from navmdac_bias with the other six tails. Over 30 samples it gave 8.5 mV at tt (6.5 mV before), 9.5 mV at slow_cold and 16.5 mV at fast_hot (19.5 mV before). The deck grew from about 80 to about 300 transistors, and a sample from about 5 to 38 CPU-seconds. Runs stopped at 155 ns, where the latch has decided, and a second search narrowed to 16 mV about the first brought it to about 20 CPU-seconds, with the same 30 figures at tt. The calibration strobe, which the stage benches run during conversion, moves the threshold of tt sample 1 from 2.5 mV to 8.5 mV. Extra breakpoints at its edges without the strobe and a relative tolerance of 1e-4 left the figures alone, so the effect is the circuit's, and its cause was not found.
 
 Noise (R6)
-   The noise bench runs .noise on the amplify state at codes 1 and 8 (the codes that calibration keeps), integrates the differential output noise from 1 kHz to 10 GHz (converged by 300 MHz), divides by the gain of 4, and adds 2kT/C of the input caps with the capacitance of the corner. It is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The poly resistors gave 10.5 to 16.4 uV, so they do make noise. Results: 179.0 uV at tt (sampling 101.8, amplify state 147.3), 148.0 uV at slow_cold, and 206.2 uV at fast_hot with code 1 (207.2 with code 8), where the sampling noise is 119.0 uV with 698.5 fF a side at 85 C and the amplify state gives 168.4 uV. The own row, at most 200 uV, misses at fast_hot. This is attempt 1 of the row (the design as it stands). Larger input caps would lower the sampling share as 1/sqrt(C), and the amplifier's share needs a lower noise factor in the output stage and the translinear loop. Neither was tried in this build.
+   The noise bench runs .noise on the amplify state at codes 1 and 8 (the codes that calibration keeps), integrates the differential output noise from 1 kHz to 10 GHz (converged by 300 MHz), divides by the gain of 4, and adds 2kT/C of the input caps with the capacitance of the corner. It is an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. The poly resistors gave 10.5 to 16.4 uV, so they do make noise. Results: 179.0 uV at tt (sampling 101.8, amplify state 147.3), 148.0 uV at slow_cold, and 206.2 uV at fast_hot with code 1 (207.2 with code 8), where the sampling noise is 119.0 uV with 698.5 fF a side at 85 C and the amplify state gives 168.4 uV. The own row, at most 200 uV, misses at fast_hot. This is attempt 1 of the row (the design as it stands). Larger input caps would lower the sampling share as 1/sqrt(C), and the amplifier's share needs a lower noise factor in the output stage and the translinear loop.
+
+   Where the amplify state's noise comes from (schematic, fast_hot, code 1, the per-device totals of .noise, which add up to 173.7 uV against 173.6 uV for the whole): the level-shift followers xmfp/xmfn give 30 % of the power, the input devices xmip/xmin 28 %, the followers' current sources 12 %, the pfet and nfet mirror diodes 11 % and 7 %, and the rest 12 %. Switches, ladder and bias are below 2 % together. Channel thermal noise makes 97.6 % of it and flicker noise the rest. The differential output density is flat at about 91 nV/sqrt(Hz) to 10 MHz, and the equivalent noise bandwidth is 58 MHz at fast_hot and 48 MHz at tt. On the schematic the design as it stands gives 210.4 uV at fast_hot (the extracted core 206.2).
+
+   Attempt 2: followers at twice the current. Each follower got a second 3.4/0.35 finger, each side two more 4/0.5 current-source fingers, and the sinks grew from 14 to 21 um, so the followers' share halved. On the schematic the noise fell to 195.8 uV at fast_hot, 169.5 at tt and 140.2 at slow_cold, the phase margin rose by about 1 deg, function_short held (0.694 mV at tt), and the supply current rose by 21 uA. But supply rejection over the ten locked samples fell by 0.5 to 0.6 dB at every corner (46.16 against 46.67 dB at slow_cold, with an instance list equal to the old one so that the draws match), more than the drawn core's 0.06 dB margin at slow_cold, so it was backed out. Mirrors with lower gm (longer devices) gave 202.9 uV and cut the worst rejection to 30.8 dB, since the output devices lose headroom at -0.76 V.
+
+   Attempt 3: input and feedback caps 1.5 times larger (MIM units of 12.06 um, 4 x 300 fF and 300 fF a side), the amplifier unchanged. On the schematic: 194.2 uV at fast_hot (sampling 97.3, amplify state 168.0, code 8 the worse), 168.0 at tt and 138.5 at slow_cold. With the same draws the worst rejection moved from 46.67 to 46.74 dB at slow_cold, phase margin rose to 81.5 and 79.9 deg at slow_cold and fast_hot, function_short fell to 0.566 mV at tt, and the calibration bench kept code 1 at tt and fast_hot and code 5 at slow_cold, and every row met at its own corners (1.094 mV at tt and 20 MS/s; slow_cold, outside that row's corners, read 7.67 mV at 20 MS/s). Units of 1.25 times gave 200.7 uV, just short. The next stage in the bench stays at 4 x 200 fF, the plan's 0.8 pF: its sampling noise reaches this stage's input divided by the gain of 4, so a pipeline need not scale it up. With a next stage of equal size (1.6 pF in the amplify-state decks) the noise bench gave 174.6 uV at fast_hot, and the settling with that load was not run. The drawn core's capacitor array was drawn for 9.85 um units, and with 12.06 um units it failed DRC and LVS, so attempt 3 needs the array redrawn before it counts on the extracted core.
 
 Matched pairs in common centroid (R5), a first cut not committed
    A first cut of the drawing code read the model bins from the kit (both ends of a bin count and the last match in the file wins, so 2, 3 and 5 um pfets and 1, 3 and 5 um lvt nfets fall in the lower bin), folded odd pairs once more where the bin allows, and mirrored the diffusion breaks of equal pairs. It drew the input quad as two ABBA strips in 1.7 um fingers, mbp/mbn AABBBBAA and eight other pairs with one centroid, and left four one-finger pairs side by side (ncp/ncn, pmp/pmn, pdp/pdn and pcp/pcn, nekp/nekn), since splitting them moves whole mirror families into another bin. DRC and LVS passed, and the phase margin (76.83 and 84.41 deg at tt), the short stage bench (0.596 mV), start-up and the core's area (19,865 um2) moved little. Splitting the common-mode devices and their replica into 1 um fingers made five of ten psrr samples at slow_cold lose their operating point, and single 2 um fingers mended it (43.13 dB). But on that extraction 128 operating points of the psrr bench fell back to source stepping, which cost 2.2 times the CPU time, and with the full-swing psrr on top CI could not stay within its time. The cut is not committed, and R5 stays on ``signoff/pending``.
+
+Larger common-mode devices (R3), an attempt not committed
+   On the first common-centroid cut above, ncp, ncn and their replica nref each became two fingers of 2 um (w=2 l=0.5 lvt, the old device's bin, twice the area), drawn as one ABCCBA strip with the three centroids at one point, and the amplify-state guard went back to 100 mV. Every change to the core's device list draws each mismatch sample anew, so slow_cold sample 1 then sat 11 to 15 mV high instead of 108.5 mV low, which is another draw and proves nothing about the fix. The psrr bench at slow_cold no longer found its operating points: samples 1 and 2 fell through source stepping to ngspice's transient operating point and gave -999 dB points, and no run of the ten samples finished. One cause was found in the construction. The refresh plates' source (bcmref in ``bench/amplify.inc``) has no floor, and a solution with cmc and cmref at -0.6 to -0.88 V turns on the ph1 refresh switch through its body and holds itself there (1.8 to 85 uA in the refresh inductor). A floor of 0.2 V removed that solution in the sample where it was seen, but whole runs still lost points (one at -849 mV common mode), with the input quad split or not, so the trigger was not found. The main extraction finds every point by gmin stepping. An estimate also puts the common-mode devices' own threshold mismatch at about 5.5 mV sigma, too little for 108.5 mV, so the likelier source is the output stage's quiescent-current mismatch, which at code 0 exceeds the range of the common-mode devices. A sweep of that sample's thresholds on the main extraction would decide it; it was not run. Nothing was committed, and cm_guard and matched_pairs stay on ``signoff/pending``. The pairs still drawn side by side cannot be split without leaving their bin: nekp/nekn (3.4 um lvt fingers, bin 29, 1.7 um is bin 45), pmp/pmn (4 um pfet, bin 24, 2 um is bin 42), pcp/pcn and pdp/pdn (6 um pfet, bin 15, 3 um is bin 33).
 
 Search runs at the XSPICE truncation tolerance (R11)
    ngspice cuts trtol from 7 to 1 for the whole circuit as soon as a deck holds an A device, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). That is why the co-simulated search runs took about twice the time points of the fixed-code runs (design notes, time points doubled by the logic bridges). ``set xtrtol=7`` gives back the default. The search runs' raw files shrank by 43 to 44 % at tt and slow_cold, and the calibration bench kept the same codes in the same cycles with the same figures to the microvolt (tt: code 1 in 3 cycles, code 2 at the far end, 0.8801 and 0.8545 mV; slow_cold: code 8 in 17 cycles, code 7 at the far end, 0.8331 and 0.8881 mV).
@@ -382,6 +391,14 @@ CI time with the review's benches
 
    CI is now over its 30 minutes and its 180 CPU-minutes, and at about 205 CPU-minutes it cannot end within 100 minutes on 2 cores (102 minutes with both cores busy throughout), which leaves little of CI's 120 minutes on such a machine. It was not run under ``taskset -c 0,1``. Below four cores the Makefile now runs the two configurations one after the other, each on every core. The largest costs are the calibration bench (about 42 minutes of run time summed over its four runs), the comparator's 90 samples (31), psrr (21), the swing bench (21), the drawn core's loop deck (20, three times the new construction's loop runs) and the stage bench (19). ci_time stays on ``signoff/pending``.
 
+Trapezoidal integration and shorter comparator searches (R11)
+   The transient benches of the stage (stage, swing, calibration, model, stage_short) and the start-up bench ran by the gear method. Against fine-step references (gear at reltol 1e-4 with 0.2 ns steps, the same decks otherwise, run with the sign-off's own ngspice set-up), trap at 1 ns is at least as close and takes fewer Newton iterations. Eight calibration conversions at tt and code 1: trap within 6 uV of the reference, gear up to 31 uV off, with 23 % fewer iterations. Eleven stage conversions at fast_hot: trap 85 uV off, gear 100 uV off, 25 % fewer iterations and time points. Eight conversions at 20 MS/s and code 15 (tt): trap 59 uV off and gear 242 uV off, since gear's damping read the unsettled residues as more settled; the worst error there is 2.30 mV by the reference, 2.27 mV by trap and 2.09 mV by gear, and trap at the fine step agreed with the reference to 15 uV. The start-up run at slow_cold and -40 C: same settling time, final common mode 98 uV off by trap and 243 uV by gear, a fifth less CPU. Trap at 2 ns saved only 6 % more and moved residues by a further 10 uV, so the step stays at 1 ns. Over the stage bench at slow_cold trap gave 0.5473 mV against 0.5493, and at fast_hot 0.9406 against 0.9267; the calibration bench at tt kept the same codes, cycles and flags (0.9060 against 0.8801 mV, 20 MS/s 2.2345 against 2.0486 mV). All decks now take trap (``METHOD`` in ``navmdac/decks.py``).
+
+   The comparator bench's second search, from above about the first threshold, took four trials over 16 mV. In all 90 samples of the CI run of 148411e the two thresholds met within the 1 mV step (from above always read 0.5 mV higher, the bisection's own midpoint), so it now takes two trials over 4 mV, at the same 1 mV step, and falls back to the 256 mV search as before if its decisions all go one way. Two tt samples gave the same thresholds to the microvolt with 8 trials instead of 10, for a fifth less CPU.
+
+   Tried and not kept: ``noopiter`` on the psrr and loop decks gave the same figures for 5 to 7 % less time, too little to prove on every sample; ``gminsteps=10`` voided points; the loop bench's new construction with DAC sources in the drawn core's configuration gave the same margins at tt (76.91 and 84.46 deg) but cost 1.7 times the old deck, since its operating points need true gmin stepping. Each psrr operating point first fails plain Newton and dynamic gmin stepping before true gmin stepping finds it. A stage run spends about 12 s of its CPU expanding the kit's subcircuits, which no deck option changed.
+
+   Runs outside the sign-off's environment differ: ``signoff`` writes its own ``.spiceinit`` (``SPICE_USERINIT_DIR``), and the same psrr deck run by hand without it drew other mismatch values (slow_cold sample 1 at -8.6 mV common mode instead of -108.5 mV). The comparisons above ran with that set-up, except the eight tt conversions and the 2 ns run, which are nominal decks whose gear run by hand matched the CI run's raw file to 0.1 uV.
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 
