@@ -265,13 +265,16 @@ box("nwell", -0.2, min(low, high), row_end + 0.2, max(low, high))
 
 # capacitor array: 2 x 5 units in a ring of dummies, small CMFB caps below it
 UNIT = caps["cinp1"]["w"]
-PITCH_X, PITCH_Y = 12.5, 14.5
+# Pitches are the unit plus fixed gaps, so the array follows the unit. The row gap (4.65 um of capm) holds
+# the middle gap's four met2 wires with Magic's 1.34 um met3 keep-out from another capm on either side.
+PITCH_X, PITCH_Y = UNIT + 2.65, UNIT + 4.65
 ARRAY = ["ABGAB", "BAFBA"]
 ROLE = {"A": ("topp", "bottomp"), "B": ("topn", "bottomn"), "F": ("topp", "sensep"), "G": ("topn", "sensen")}
 array_x = row_end + 0.5 + (len(LINES) - 1) * SLOT + 2.0
+
 # The middle gap's met2 wires must pass over the channel's tracks.
-array_y = channel_top - 27.5
-gap_y = array_y + 2 * PITCH_Y
+gap_y = channel_top + 1.5
+array_y = gap_y - 2 * PITCH_Y
 met2_wires, met3_wires, met4_wires = {}, {}, {}
 
 
