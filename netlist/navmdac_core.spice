@@ -8,21 +8,19 @@
 * outputs. Both loops then pass through the core's pins, where the loop bench breaks them.
 xota topn topp voutp voutn cmc cmref ibn ibp vdd vss navmdac_ota
 
-* input caps, 4 x 300 fF per side, top plate on c0
-* The units are 1.5 times the first cut's 200 fF, which takes the sampling noise from 119 to 97 uV at
-* fast_hot and lowers the amplifier's share through the larger feedback load.
-xcinp1 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinp2 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinp3 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinp4 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinn1 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinn2 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinn3 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcinn4 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
+* input caps, 4 x 200 fF per side, top plate on c0
+xcinp1 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinp2 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinp3 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinp4 topp bottomp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinn1 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinn2 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinn3 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcinn4 topn bottomn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * feedback caps
-xcfbp topp sensep sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
-xcfbn topn sensen sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06
+xcfbp topp sensep sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfbn topn sensen sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * input sampling, ph1 and not cal
 * switch, about 450 ohm at slow_cold
