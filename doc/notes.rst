@@ -377,7 +377,9 @@ Noise (R6)
 
    Attempt 3: input and feedback caps 1.5 times larger (MIM units of 12.06 um, 4 x 300 fF and 300 fF a side), the amplifier unchanged. On the schematic: 194.2 uV at fast_hot (sampling 97.3, amplify state 168.0, code 8 the worse), 168.0 at tt and 138.5 at slow_cold. With the same draws the worst rejection moved from 46.67 to 46.74 dB at slow_cold, phase margin rose to 81.5 and 79.9 deg at slow_cold and fast_hot, function_short fell to 0.566 mV at tt, and the calibration bench kept code 1 at tt and fast_hot and code 5 at slow_cold, and every row met at its own corners (1.094 mV at tt and 20 MS/s; slow_cold, outside that row's corners, read 7.67 mV at 20 MS/s). Units of 1.25 times gave 200.7 uV, just short. The next stage in the bench stays at 4 x 200 fF, the plan's 0.8 pF: its sampling noise reaches this stage's input divided by the gain of 4, so a pipeline need not scale it up. With a next stage of equal size (1.6 pF in the amplify-state decks) the noise bench gave 174.6 uV at fast_hot, and the settling with that load was not run. The drawn core's capacitor array was drawn for 9.85 um units, and with 12.06 um units it failed DRC and LVS, so attempt 3 needs the array redrawn before it counts on the extracted core.
 
-   Capacitor array drawn at fixed pitches. The array's pitches (12.5 and 14.5 um) were set for 9.85 um units, so at 12.06 um neighbouring units overlapped: DRC found capm, met3 and via3 errors, the merged plates gave 6 caps in the layout against 8 in the schematic, the noise bench found no input caps and the short stage bench read 1,655 mV. The pitches are now the unit plus the old gaps (2.65 um across columns, 4.65 um across rows), and the middle gap is placed first, over the channel, with the array built from it. The core grew from 282.8 x 69.4 um (19,622 um2) to 298.2 x 78.2 um (23,332 um2). On the redrawn extracted core (``signoff run signoff/navmdac_core.toml`` and ``signoff sim`` of the noise and short stage benches, machine shared, 2026-12-24): DRC clean, LVS match, phase margin 78.44 deg worst (fast_hot, 0.5 pF; 76.31 before), noise 163.3, 135.0 and 188.9 uV at tt, slow_cold and fast_hot (179.0, 148.0 and 207.2 before), and function_short 0.529 mV at tt (0.632). The drawn core's loop runs took about 15 % more CPU. Attempt 3 is kept, and the row is met on the extracted core.
+   Capacitor array drawn at fixed pitches. The array's pitches (12.5 and 14.5 um) were set for 9.85 um units, so at 12.06 um neighbouring units overlapped: DRC found capm, met3 and via3 errors, the merged plates gave 6 caps in the layout against 8 in the schematic, the noise bench found no input caps and the short stage bench read 1,655 mV. The pitches are now the unit plus the old gaps (2.65 um across columns, 4.65 um across rows), and the middle gap is placed first, over the channel, with the array built from it. The core grew from 282.8 x 69.4 um (19,622 um2) to 298.2 x 78.2 um (23,332 um2). On the redrawn extracted core (``signoff run signoff/navmdac_core.toml`` and ``signoff sim`` of the noise and short stage benches, machine shared, 2026-12-24): DRC clean, LVS match, phase margin 78.44 deg worst (fast_hot, 0.5 pF; 76.31 before), noise 163.3, 135.0 and 188.9 uV at tt, slow_cold and fast_hot (179.0, 148.0 and 207.2 before), and function_short 0.529 mV at tt (0.632). The drawn core's loop runs took about 15 % more CPU.
+
+   But the redrawn core's extraction lists its devices in another order, so every mismatch sample draws anew, and supply rejection over the ten locked samples then missed: 37.39 dB at slow_cold (sample 10, code 15, +0.76 V), 42.12 dB at tt and 38.63 dB at fast_hot (sample 8), against 40.06, 44.1 and 41.1 dB on the committed core. The ten values spread about as before (medians near 49 dB, sigma 5.7 to 6.1 dB), and on the schematic with unchanged draws attempt 3 moved the worst sample by +0.07 dB, so the caps are not what lowered it. The row's worst of ten sits about 1.6 sigma below the median, and the committed core passes it with 0.06 dB to spare on its own draws, so supply rejection over mismatch, not noise, is the design's weaker figure. Attempt 3 was reverted (its layout change stays, since at 9.85 um units it draws the same array as before), and the noise row stays missed after three attempts. Raising the worst-case supply rejection comes before the caps can grow.
 
 Matched pairs in common centroid (R5), a first cut not committed
    A first cut of the drawing code read the model bins from the kit (both ends of a bin count and the last match in the file wins, so 2, 3 and 5 um pfets and 1, 3 and 5 um lvt nfets fall in the lower bin), folded odd pairs once more where the bin allows, and mirrored the diffusion breaks of equal pairs. It drew the input quad as two ABBA strips in 1.7 um fingers, mbp/mbn AABBBBAA and eight other pairs with one centroid, and left four one-finger pairs side by side (ncp/ncn, pmp/pmn, pdp/pdn and pcp/pcn, nekp/nekn), since splitting them moves whole mirror families into another bin. DRC and LVS passed, and the phase margin (76.83 and 84.41 deg at tt), the short stage bench (0.596 mV), start-up and the core's area (19,865 um2) moved little. Splitting the common-mode devices and their replica into 1 um fingers made five of ten psrr samples at slow_cold lose their operating point, and single 2 um fingers mended it (43.13 dB). But on that extraction 128 operating points of the psrr bench fell back to source stepping, which cost 2.2 times the CPU time, and with the full-swing psrr on top CI could not stay within its time. The cut is not committed, and R5 stays on ``signoff/pending``.
