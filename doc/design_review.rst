@@ -228,7 +228,7 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R3
      - Supply rejection was judged at balanced outputs only, where the output stage has the most headroom, and its common-mode guard had been widened from 100 to 150 mV for one slow_cold sample.
      - medium
-     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at ±0.76 V, 3 to 7 dB below the balanced point. The 109 mV sample is the circuit's: once the ladder's devices came after the core's in the deck, slow_cold sample 1 sat 108.5 mV low at code 0, as it had before the review, which points to the core drawing its old values again (66 mV at code 15), the amplifier's own common-mode balance, and a transient of another sample with the switched common-mode loop ended 40 mV further off than the DC construction shows (design notes). The circuit is not mended yet, so the guard stays at 150 mV and the item is on ``signoff/pending``.
+     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at ±0.76 V, 3 to 7 dB below the balanced point. The 109 mV sample is the circuit's: once the ladder's devices came after the core's in the deck, slow_cold sample 1 sat 108.5 mV low at code 0, as it had before the review, which points to the core drawing its old values again (66 mV at code 15), the amplifier's own common-mode balance, and a transient of another sample with the switched common-mode loop ended 40 mV further off than the DC construction shows (design notes). The circuit is not mended yet: doubling the common-mode devices and their replica drew the samples anew and lost the bench's operating points at slow_cold, and an estimate points at the output stage's quiescent-current mismatch instead. The guard stays at 150 mV and the item is on ``signoff/pending``.
      - psrr bench (supply_rejection); the transient in the design notes
    * - R4
      - The comparator bench drove the comparator's phase pins from eight ideal pulses and its bias from an ideal 10 µA, and the psrr and loop benches took vcm and the DAC levels from ideal sources, bypassing the ladder and its select gates.
@@ -243,7 +243,7 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R6
      - No bench gave the stage's noise.
      - medium
-     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV, and it is listed in ``signoff/pending``.
+     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV. Three attempts are recorded: twice the follower current (195.8 µV, schematic) cost supply rejection, and caps 1.5 times larger met the row on the redrawn core (188.9 µV) but its new mismatch draws took supply rejection under 40 dB, so both were backed out and the row is listed in ``signoff/pending``.
      - noise bench (own row noise)
    * - R7
      - At 20 MS/s the search found no code (flag high, trim 15 after 33 cycles), and trim 15 then met the stretch row at 2.05 mV. Nothing said so.
