@@ -268,5 +268,5 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R11
      - On a 2-core machine the Makefile gave each configuration one job, so one core idled once the core's configuration ended, and CI took 102 minutes of the 120 allowed.
      - high
-     - Below four cores the stage's configuration takes every core. The search runs take ngspice's default truncation tolerance back, which ngspice cuts from 7 to 1 whenever a deck holds an XSPICE device, and their time points fell by 44 % with the same codes and figures.
-     - ``.ci/run``, which prints both times. Not met: the run of record took more than 180 CPU-minutes, so it cannot finish within 100 minutes on 2 cores, and it was not run there (``signoff/pending``, ci_time)
+     - Below four cores the two configurations run one after the other, each on every core. The search runs take ngspice's default truncation tolerance back, which ngspice cuts from 7 to 1 whenever a deck holds an XSPICE device, and their time points fell by 44 % with the same codes and figures. Every transient deck runs by the trapezoidal method, which stayed as close or closer to fine-step references than gear with a quarter fewer Newton iterations, and the comparator's second search takes two trials instead of four at the same 1 mV step.
+     - ``.ci/run``, which prints both times: 86.9 minutes and 171.5 CPU-minutes on a fresh clone of c08bc28 under ``taskset -c 0,1``, and 24.7 minutes and 170.2 CPU-minutes on 8 cores (8db2c69, the same benches)
