@@ -387,6 +387,9 @@ Matched pairs in common centroid (R5), a first cut not committed
 Larger common-mode devices (R3), an attempt not committed
    On the first common-centroid cut above, ncp, ncn and their replica nref each became two fingers of 2 um (w=2 l=0.5 lvt, the old device's bin, twice the area), drawn as one ABCCBA strip with the three centroids at one point, and the amplify-state guard went back to 100 mV. Every change to the core's device list draws each mismatch sample anew, so slow_cold sample 1 then sat 11 to 15 mV high instead of 108.5 mV low, which is another draw and proves nothing about the fix. The psrr bench at slow_cold no longer found its operating points: samples 1 and 2 fell through source stepping to ngspice's transient operating point and gave -999 dB points, and no run of the ten samples finished. One cause was found in the construction. The refresh plates' source (bcmref in ``bench/amplify.inc``) has no floor, and a solution with cmc and cmref at -0.6 to -0.88 V turns on the ph1 refresh switch through its body and holds itself there (1.8 to 85 uA in the refresh inductor). A floor of 0.2 V removed that solution in the sample where it was seen, but whole runs still lost points (one at -849 mV common mode), with the input quad split or not, so the trigger was not found. The main extraction finds every point by gmin stepping. An estimate also puts the common-mode devices' own threshold mismatch at about 5.5 mV sigma, too little for 108.5 mV, so the likelier source is the output stage's quiescent-current mismatch, which at code 0 exceeds the range of the common-mode devices. A sweep of that sample's thresholds on the main extraction would decide it; it was not run. Nothing was committed, and cm_guard and matched_pairs stay on ``signoff/pending``. The pairs still drawn side by side cannot be split without leaving their bin: nekp/nekn (3.4 um lvt fingers, bin 29, 1.7 um is bin 45), pmp/pmn (4 um pfet, bin 24, 2 um is bin 42), pcp/pcn and pdp/pdn (6 um pfet, bin 15, 3 um is bin 33).
 
+Supply rejection over mismatch, an analysis
+   Supply rejection passes on the committed extracted core with 0.06 dB to spare, and a redraw that reshuffled the draws missed it (noise, attempt 3), so we traced it on the schematic (slow_cold sample 6, code 15, -0.76 V, 46.67 dB, the schematic's worst of ten) by putting each group of supply connections behind its own 0 V source and driving one at a time at 1 MHz. The hand-built deck gave the bench's figure exactly. The supply enters as a common-mode current through the amplifier's pfets. The largest paths are the pull-ups and the mirror that feeds the pull-downs, both gated by dp and dn, which follow vdd to only 0.94, and then the sources gated by ibp. Mismatch between the halves turns a few percent of that current into a difference. These terms are 5 to 25 times the result and cancel in part, so the figure follows the draw, which explains the spread of about 5.7 dB. The bias block, the ladder, the switches and the common-mode loop give under 4 % each, and the loop gain at 1 MHz is 34.3 dB. Twice the area for the pfet mirrors and pull-ups, the nfet mirrors and the common-mode devices, and four times for the pfet source unit (8/1), with the device list unchanged, raised the worst of ten from 46.67 to 49.36 dB at slow_cold and from 46.70 to 49.12 dB at fast_hot, for about 8 deg of phase margin (71.3 and 69.3 deg) and 1.3 uV of noise (``signoff sim`` with ``--schematic``). It was not drawn. The schematic's worst of ten sits 6.6 dB above the extracted core's on other draws, and that gap was not examined, so a fix must be judged on the extracted core.
+
 Search runs at the XSPICE truncation tolerance (R11)
    ngspice cuts trtol from 7 to 1 for the whole circuit as soon as a deck holds an A device, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). That is why the co-simulated search runs took about twice the time points of the fixed-code runs (design notes, time points doubled by the logic bridges). ``set xtrtol=7`` gives back the default. The search runs' raw files shrank by 43 to 44 % at tt and slow_cold, and the calibration bench kept the same codes in the same cycles with the same figures to the microvolt (tt: code 1 in 3 cycles, code 2 at the far end, 0.8801 and 0.8545 mV; slow_cold: code 8 in 17 cycles, code 7 at the far end, 0.8331 and 0.8881 mV).
 
