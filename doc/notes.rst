@@ -408,7 +408,7 @@ Trapezoidal integration and shorter comparator searches (R11)
    Runs outside the sign-off's environment differ: ``signoff`` writes its own ``.spiceinit`` (``SPICE_USERINIT_DIR``), and the same psrr deck run by hand without it drew other mismatch values (slow_cold sample 1 at -8.6 mV common mode instead of -108.5 mV). The comparisons above ran with that set-up, except the eight tt conversions and the 2 ns run, which are nominal decks whose gear run by hand matched the CI run's raw file to 0.1 uV.
 
 CI runs of 2026-12-24
-   With the trapezoidal method and the shorter comparator search, a fresh clone of c08bc28 under ``taskset -c 0,1`` (nproc 2, empty HOME, the other six cores carrying other runs) passed in 86.9 minutes and 171.5 CPU-minutes, as printed by ``.ci/run``: navmdac_core SIGNOFF PASS in about 8 minutes, then navmdac SIGNOFF OPEN with only the noise row open, every planted fault caught. A fresh clone of 8db2c69 (the same benches, with notes and the array's pitches drawn from the unit, which gives the same layout) on 8 cores, alone on the machine, passed in 24.7 minutes and 170.2 CPU-minutes with the same verdicts, against 34.0 and 231.6 for the run of 148411e. The faults were caught as before: crossing_swapped by function_short (2,016 mV), bias_resistor_long by model_gain (3.335 at slow_cold), cal_wrap by logic_bench (5 failures) and top_plate_crossed by LVS. Every figure moved by no more than the method change above: function 0.632, 0.547 and 0.941 mV, residue_error 0.906, 0.839 and 1.205 mV, 20 MS/s 2.2345 mV, model_agreement 0.345 mV worst, and the comparator, psrr, loop, noise, ladder and start-up figures as before to the stated digits. Both CI times are now within their aims (30 minutes and 180 CPU-minutes on 8 cores, 100 minutes on 2 cores), with about 10 CPU-minutes to spare, less than the 27 minutes by which two runs of the same code once differed. A second run on 8 cores (fresh clone of 4c4baa6, which changed only documents after 8db2c69) shared the machine with two other ngspice runs and took 29.5 minutes and 182.9 CPU-minutes, with the same verdicts and figures: with ten simulations on eight cores each one costs more CPU, so the CPU aim holds only while CI has the machine to itself, as it does when a submission lands.
+   With the trapezoidal method and the shorter comparator search, a fresh clone of c08bc28 under ``taskset -c 0,1`` (nproc 2, empty HOME, the other six cores carrying other runs) passed in 86.9 minutes and 171.5 CPU-minutes, as printed by ``.ci/run``: navmdac_core SIGNOFF PASS in about 8 minutes, then navmdac SIGNOFF OPEN with only the noise row open, every planted fault caught. A fresh clone of 8db2c69 (the same benches, with notes and the array's pitches drawn from the unit, which gives the same layout) on 8 cores, alone on the machine, passed in 24.7 minutes and 170.2 CPU-minutes with the same verdicts, against 34.0 and 231.6 for the run of 148411e. The faults were caught as before: crossing_swapped by function_short (2,016 mV), bias_resistor_long by model_gain (3.335 at slow_cold), cal_wrap by logic_bench (5 failures) and top_plate_crossed by LVS. Every figure moved by no more than the method change above: function 0.632, 0.547 and 0.941 mV, residue_error 0.906, 0.839 and 1.205 mV, 20 MS/s 2.2345 mV, model_agreement 0.345 mV worst, and the comparator, psrr, loop, noise, ladder and start-up figures as before to the stated digits. Those two runs were within every aim (30 minutes and 180 CPU-minutes on 8 cores, 100 minutes on 2 cores), the 8-core one with about 10 CPU-minutes to spare, less than the 27 minutes by which two runs of the same code once differed. A second run on 8 cores (fresh clone of 4c4baa6, which changed only documents after 8db2c69) shared the machine with two other ngspice runs and took 29.5 minutes and 182.9 CPU-minutes, with the same verdicts and figures: with eleven simulations on eight cores each one costs more CPU, so the CPU aim holds only while CI has the machine to itself, as it does when a submission lands. A third run (fresh clone of 040a602, notes only after 4c4baa6), alone on the machine, took 28.2 minutes and 192.2 CPU-minutes, again with identical figures and verdicts. Between two lone runs of the same benches the CPU time thus moved by 22 minutes, and the aim of 180 is met by some runs only, so ci_time is back on ``signoff/pending``. On 8 cores the Makefile runs up to nine simulations at once (the core's two, the stage's six and the calibration bench's second), where the 2-core run, with at most three on two cores, took 171.5. Fewer simulations at once on 8 cores is the next thing to measure, over several runs, since one run cannot show a cut smaller than that spread.
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 
