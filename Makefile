@@ -41,14 +41,12 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# The configurations run side by side and share the cores: the drawn core's six loop runs take a
-# quarter of them and the stage the rest, and the calibration bench runs two simulations at a time.
-# With about 19 simulations on 8 cores each one took a fifth more CPU time than with 8, and giving
-# the stage all 8 cost 39 more CPU-minutes and two more minutes (design notes, CI time). Below four
-# cores the two run one after the other, each on every core, so that no core idles once the core's
-# configuration has ended.
-CORE_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
-STAGE_JOBS := $(shell echo $$(( $(JOBS) - $(CORE_JOBS) > 0 ? $(JOBS) - $(CORE_JOBS) : 1 )))
+# No more ngspice runs than cores at any time: signoff counts a command bench as one job, so those benches
+# run one simulation at a time (BENCH_WORKERS=1). From four cores up the drawn core's configuration takes
+# one core beside the stage's; below four the two run one after the other, each on every core. The older
+# split (2 and 6 jobs on 8 cores, two simulations a command bench) reached 15 runs at once, and two runs of
+# the same benches then took 170 and 198 CPU-minutes (design notes, CI runs of 2026-12-24).
+STAGE_JOBS := $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )))
 
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -58,10 +56,10 @@ signoff:
 	status=0; \
 	if [ $(JOBS) -lt 4 ]; then \
 		signoff run signoff/navmdac_core.toml -j $(JOBS) > build/logs/navmdac_core.log 2>&1 || status=1; \
-		CALIBRATION_WORKERS=2 signoff run signoff/navmdac.toml -j $(JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
+		BENCH_WORKERS=1 signoff run signoff/navmdac.toml -j $(JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
 	else \
-		signoff run signoff/navmdac_core.toml -j $(CORE_JOBS) > build/logs/navmdac_core.log 2>&1 & core=$$!; \
-		CALIBRATION_WORKERS=2 signoff run signoff/navmdac.toml -j $(STAGE_JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
+		signoff run signoff/navmdac_core.toml -j 1 > build/logs/navmdac_core.log 2>&1 & core=$$!; \
+		BENCH_WORKERS=1 signoff run signoff/navmdac.toml -j $(STAGE_JOBS) > build/logs/navmdac.log 2>&1 || status=1; \
 		wait $$core || status=1; \
 	fi; \
 	cat build/logs/*.log; exit $$status

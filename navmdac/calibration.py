@@ -170,8 +170,8 @@ def run(setting):
         review(setting, [-conversions.FULL_SCALE] * lead + converted, [lead + cycle for cycle in measured])
         return
 
-    # Both searches run side by side. As each ends, the conversions at its code follow in runs of a few
-    # conversions, each run on its own; a code found at both temperatures is converted once. The case
+    # The two searches go first on the bench's workers. As each ends, the conversions at its code follow in
+    # runs of a few conversions; a code found at both temperatures is converted once. The case
     # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search.
     groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
     crossed = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12

@@ -29,12 +29,12 @@ METHOD = "trap"
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
 # 2.2 mV off the same conversion later in a run, on an earlier version of the stage. With one cycle
 # ahead, the stage bench's 22 errors at slow_cold now match those with two to 10 uV (design notes).
-# Two runs hold the 16 conversions of a code, side by side: each ngspice run of the stage takes about
-# 0.8 GB, and signoff already runs eight benches at once, so four runs a code (an earlier netlist)
-# ran 24 GB out of memory in CI. Four workers let the runs of a code found late at slow_cold start at once,
-# where two made them wait for the runs of the code found earlier at the other temperature end.
 LEAD_CYCLES = 1
-WORKERS = int(os.environ.get("CALIBRATION_WORKERS", "4"))
+
+# Simulations that one command bench runs side by side. signoff's own -j counts a command bench as one
+# job, so the Makefile sets this to keep the number of ngspice runs at or under the cores (design notes,
+# CI runs of 2026-12-24). Each stage run with the extracted core holds about 0.8 GB.
+WORKERS = int(os.environ.get("BENCH_WORKERS", "2"))
 
 SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
          "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")

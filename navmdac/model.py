@@ -20,7 +20,6 @@ TESTBENCH = ROOT / "tb/navmdac_model_tb.sv"
 LOGIC = ROOT / "rtl/navmdac_cal.sv"
 
 BLOCK_CODES = (0, 7, 15)
-BLOCK_WORKERS = 2
 BLOCK_STEP = 0.5e-9
 STAGE_RUNS = 2
 IDEAL_GAIN = 4.0
@@ -603,8 +602,8 @@ def stage_points(setting):
 
 
 def core_parameters(setting):
-    """The core runs at the block codes, two at a time, and the parameters fitted to them."""
-    with concurrent.futures.ThreadPoolExecutor(BLOCK_WORKERS) as pool:
+    """The core runs at the block codes and the parameters fitted to them."""
+    with concurrent.futures.ThreadPoolExecutor(decks.WORKERS) as pool:
         blocks = list(pool.map(lambda code: block_run(setting, code), BLOCK_CODES))
     parameters = fit_parameters(blocks)
     print("core runs (gain and offset as read, then divided by the part of the step the model covers)")
@@ -635,7 +634,7 @@ def run(setting):
     # transistor stage at that code, then the model on the same schedule
     groups = [points[index:index + len(points) // STAGE_RUNS] for index in range(0, len(points), len(points) // STAGE_RUNS)]
     levels = decks.levels_at(setting, setting.temp, kept.code, f"stage{kept.code}_levels")
-    with concurrent.futures.ThreadPoolExecutor(STAGE_RUNS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(min(STAGE_RUNS, decks.WORKERS)) as pool:
         runs = [pool.submit(decks.convert, setting, kept.code, levels, group, f"stage{kept.code}_{number}")
                 for number, group in enumerate(groups)]
         measured_runs = [future.result()[0] for future in runs]
