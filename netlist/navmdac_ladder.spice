@@ -96,17 +96,4 @@ xs7h2 dach sel7_b t15 vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=4 ad=9.86 a
 xs7l dacl sel7 t1 vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 ; switch, 250 ohm at slow_cold
 xs7l2 dacl sel7_b t1 vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74 ; switch, 250 ohm at slow_cold
 
-* wire
-cw2 t2 vss 5f
-cw4 t4 vss 5f
-cw6 t6 vss 5f
-cw8 t8 vss 10f
-cw10 t10 vss 5f
-cw12 t12 vss 5f
-cw14 t14 vss 5f
-cwcp calp vss 10f
-cwcn caln vss 10f
-cwdh dach vss 15f
-cwdl dacl vss 15f
-
 .ends navmdac_ladder
