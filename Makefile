@@ -17,13 +17,16 @@ build/gmid/.done: navmdac/gmid.py
 	test $$(ls build/gmid/*.csv | wc -l) -eq 12
 	touch $@
 
-layout: build/layout/navmdac_core.gds build/layout/navmdac_bias.gds
+layout: build/layout/navmdac_core.gds build/layout/navmdac_bias.gds build/layout/navmdac_ladder.gds
 
 build/layout/navmdac_core.gds: layout/navmdac_core.py layout/drawing.py netlist/navmdac_ota.spice netlist/navmdac_core.spice
 	$(PYTHON) layout/navmdac_core.py
 
 build/layout/navmdac_bias.gds: layout/navmdac_bias.py layout/drawing.py netlist/navmdac_bias.spice
 	$(PYTHON) layout/navmdac_bias.py
+
+build/layout/navmdac_ladder.gds: layout/navmdac_ladder.py layout/drawing.py netlist/navmdac_ladder.spice
+	$(PYTHON) layout/navmdac_ladder.py
 
 # committed bench inputs, rewritten from their generators and compared
 generated:
