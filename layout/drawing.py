@@ -1,6 +1,8 @@
 """Drawing code shared by the gdstk layout scripts: layers, netlists, transistor rows and the channel."""
 
+import functools
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -19,6 +21,10 @@ WIDEST = {"n": 5.0, "p": 7.5}
 BAR = 0.5
 SLOT = 0.7
 TRACK = 0.5
+
+
+# the kit's typical model files, whose bins hold for every corner
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_pr/spice"
 
 
 def snap(value):
@@ -122,23 +128,68 @@ def spread(counts, rotate):
     return order[1:] + order[:1] if rotate else order
 
 
+@functools.cache
+def model_bins(model):
+    """Length and width ranges (lmin, lmax, wmin, wmax) of a kit device's model bins, um."""
+    path = MODELS / f"{model}__tt.pm3.spice"
+    if not path.is_file():
+        sys.exit(f"no model file for {model}: {path}")
+    ranges = re.findall(r"lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)\s+wmin\s*=\s*(\S+)\s+wmax\s*=\s*(\S+)",
+                        path.read_text())
+    if not ranges:
+        sys.exit(f"no model bins in {path}")
+    return [tuple(float(value) * 1e6 for value in bounds) for bounds in ranges]
+
+
+def model_bin(model, width, length):
+    """The bin that ngspice picks, min <= value < max."""
+    for index, (lmin, lmax, wmin, wmax) in enumerate(model_bins(model)):
+        if lmin - 1e-6 <= length < lmax - 1e-6 and wmin - 1e-6 <= width < wmax - 1e-6:
+            return index
+    sys.exit(f"{model} w={width} l={length} lies in no model bin")
+
+
+def finger_width(unit, folds):
+    return math.floor(unit / folds * 200 + 1e-6) / 200
+
+
+def mirrored(counts):
+    """Every device's fingers, half each side of the middle in mirror order, so all share one centroid."""
+    left, remaining = [], [count // 2 for count in counts]
+    while any(remaining):
+        for index, count in enumerate(remaining):
+            take = min(2, count)
+            left += [index] * take
+            remaining[index] -= take
+    return left + left[::-1]
+
+
 def fingers_of(devices):
-    if len({(device["unit"], device["l"], device["model"]) for device in devices}) > 1:
+    if len({(device["unit"], device["l"], device["model"], device.get("folds")) for device in devices}) > 1:
         sys.exit(f"a strip holds devices of one size and kind only: {[device['name'] for device in devices]}")
     kind = "p" if "pfet" in devices[0]["model"] else "n"
+    unit, length, model = devices[0]["unit"], devices[0]["l"], devices[0]["model"]
+    parallel = [device["parallel"] for device in devices]
+
     # Fingers keep the schematic's unit width where they can, so mirrors and replicas see one model bin.
-    folds = math.ceil(devices[0]["unit"] / WIDEST[kind] - 1e-9)
-    width = math.floor(devices[0]["unit"] / folds * 200 + 1e-6) / 200
-    counts = [folds * device["parallel"] for device in devices]
-    count = counts[0]
+    folds = devices[0].get("folds") or math.ceil(unit / WIDEST[kind] - 1e-9)
+    width = finger_width(unit, folds)
+
+    # An odd count of fingers cannot share a centroid with its partner, so a matched pair takes one fold
+    # more where the narrower finger stays in the same model bin.
+    if (len(devices) == 2 and devices[0].get("matched") and parallel[0] == parallel[1] and folds * parallel[0] % 2
+            and "folds" not in devices[0]):
+        if model_bin(model, finger_width(unit, folds + 1), length) == model_bin(model, width, length):
+            folds += 1
+            width = finger_width(unit, folds)
+
+    counts = [folds * count for count in parallel]
     if len(devices) == 1:
-        order = [0] * count
+        order = [0] * counts[0]
+    elif len(set(counts)) == 1 and counts[0] % 2 == 0:
+        order = mirrored(counts)
     elif len(devices) == 2 and counts[0] == counts[1]:
-        pattern = [0, 1, 1, 0] if count == 2 else [0, 0, 1, 1, 1, 1, 0, 0] if count % 2 == 0 else [0, 1]
-        order = []
-        while len(order) < 2 * count:
-            order += pattern
-        order = order[:2 * count]
+        order = [0, 1] * counts[0]
     else:
         sources = {device["nodes"][2] for device in devices}
         drains = {device["nodes"][0] for device in devices}
@@ -174,6 +225,18 @@ def columns(fingers, pitch, lookahead=False):
     return cols, gates, islands
 
 
+def mirror_columns(fingers, pitch, lookahead=False):
+    """Columns of a strip in mirror order, planned from the middle out so its breaks are mirrored too."""
+    cols, gates, islands = columns(fingers[len(fingers) // 2:], pitch, lookahead)
+    middle = islands[-1][1]
+    cols = [(middle - x, net) for x, net in reversed(cols) if x > 0] + [(middle + x, net) for x, net in cols]
+    gates = [(middle - x, net) for x, net in reversed(gates)] + [(middle + x, net) for x, net in gates]
+    (start, stop), rest = islands[0], islands[1:]
+    islands = ([(middle - b, middle - a) for a, b in reversed(rest)] + [(middle - stop, middle + stop)]
+               + [(middle + a, middle + b) for a, b in rest])
+    return cols, gates, islands
+
+
 def plan_row(strips, parity, cursor=2.0, lookahead=False):
     """Strip geometry along x, before the row's height is known."""
     plans = []
@@ -181,7 +244,11 @@ def plan_row(strips, parity, cursor=2.0, lookahead=False):
         devices, kind, width, fingers = fingers_of(strip)
         length = devices[0]["l"]
         pitch = max(length + 0.30, 0.50)
-        cols, gates, islands = columns(fingers, pitch, lookahead)
+        names = [device["name"] for device in fingers]
+        if len(set(names)) > 1 and names == names[::-1]:
+            cols, gates, islands = mirror_columns(fingers, pitch, lookahead)
+        else:
+            cols, gates, islands = columns(fingers, pitch, lookahead)
         sd_nets = list(dict.fromkeys(net for _, net in cols))
         gate_nets = list(dict.fromkeys(net for _, net in gates))
         left = cursor + 0.5
@@ -192,7 +259,7 @@ def plan_row(strips, parity, cursor=2.0, lookahead=False):
         end = max(left + islands[-1][1] + 0.5, slots[-1] + 0.35)
         plans.append(dict(devices=devices, kind=kind, width=width, length=length, pitch=pitch, left=left,
                           cols=cols, gates=gates, islands=islands, sd=sd_nets, gate=gate_nets, slots=slots,
-                          x0=cursor, x1=end))
+                          x0=cursor, x1=end, fingers=[device["name"] for device in fingers]))
         cursor = end + 0.7
     return plans, cursor
 

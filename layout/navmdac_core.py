@@ -2,8 +2,8 @@
 
 import sys
 
-from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row,
-                     read_subckt, row_sizes, spans_of, tap_stubs)
+from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, model_bin, pack_tracks,
+                     plan_row, read_subckt, row_sizes, spans_of, tap_stubs)
 
 sheet = Sheet("navmdac_core")
 box, cut, stub = sheet.box, sheet.cut, sheet.stub
@@ -23,10 +23,21 @@ for device in core_devices:
 
 merged = merge_parallel(mos)
 
+# matched groups split as a whole
+# Their single fingers cannot be split without leaving their model bin, so the partner, the mirror outputs
+# and the replica are split the same way and the whole group moves to one bin together.
+SPLIT = {"mip": 2, "min": 2, "mfp": 2, "mfn": 2, "nep": 2, "nen": 2, "nop1": 2, "non1": 2, "ncp": 2, "ncn": 2,
+         "nref": 2}
+for name, folds in SPLIT.items():
+    merged[name][1]["folds"] = folds
+for device in ota_devices:
+    merged[device["name"]][1]["matched"] = True
+REPLICAS = [("ncp", "nref")]
+
 # floorplan: switches at the left, then bias, the amplifier with its inputs last, next to the capacitors
 NROW = [["nrop1", "nron1"], ["nrcp1", "nrcn1"], ["nrop2", "nron2"], ["nrcp2", "nrcn2"], ["ntinp", "ntinn"],
-        ["ncalp", "ncaln"], ["nxsp", "nxsn"], ["nxcp", "nxcn"], ["nb1"], ["nvcn"], ["nvcp"], ["nref"], ["nrk"],
-        ["ncp", "ncn"], ["nkp", "nkn"], ["nrst"], ["nop1", "non1"], ["nep", "nen"], ["nekp", "nekn"],
+        ["ncalp", "ncaln"], ["nxsp", "nxsn"], ["nxcp", "nxcn"], ["nb1"], ["nvcn"], ["nvcp"], ["nrk"],
+        ["ncp", "ncn", "nref"], ["nkp", "nkn"], ["nrst"], ["nop1", "non1"], ["nep", "nen"], ["nekp", "nekn"],
         ["mbp", "mbn"], ["mfp", "mfn"], ["mip", "min"], ["ntopp", "ntopn"]]
 PROW = [["prop1", "pron1"], ["prcp1", "prcn1"], ["prop2", "pron2"], ["prcp2", "prcn2"], ["ptinp", "ptinn"],
         ["pcalp", "pcaln"], ["pxsp", "pxsn"], ["pxcp", "pxcn"], ["pb1"], ["pbk"], ["pvcn"], ["pvcp"], ["pref"],
@@ -166,6 +177,28 @@ nplans, nend = plan_strips([[merged[name][1] for name in strip] for strip in NRO
 pplans, pend = plan_strips([[merged[name][1] for name in strip] for strip in PROW], 1, "p", reach)
 row_end = max(nend, pend) + 2.0
 nsize, psize = row_sizes(nplans), row_sizes(pplans)
+
+# mirrors (one gate and source) and replicas keep their fingers in one model bin
+finger = {device["name"]: (device["model"], plan["width"], device["l"]) for plan in nplans + pplans
+          for device in plan["devices"]}
+families = {}
+for first, device in {first: device for first, device in merged.values()}.items():
+    drain, gate, source, _ = device["nodes"]
+    families.setdefault((gate, source, device["model"], device["l"]), []).append(first)
+for group in list(families.values()) + [list(pair) for pair in REPLICAS]:
+    bins = {model_bin(*finger[name]) for name in group}
+    if len(bins) > 1:
+        sys.exit(f"matched devices in different model bins: {[(name, finger[name][1]) for name in group]}")
+
+# order and centroid spread of every matched group of the amplifier
+for plan in nplans + pplans:
+    names = [device["name"] for device in plan["devices"]]
+    if len(names) < 2 or not set(names) <= {device["name"] for device in ota_devices}:
+        continue
+    letters = "".join("ABC"[names.index(name)] for name in plan["fingers"])
+    centroids = [sum(x for (x, _), owner in zip(plan["gates"], plan["fingers"]) if owner == name)
+                 / plan["fingers"].count(name) for name in names]
+    print(f"{'/'.join(names)}: {letters}, w {plan['width']:g} um, centroids {max(centroids) - min(centroids):.3f} um apart")
 
 # supply taps reach their tracks at both row ends
 tap_slots = {"vss": [0.7, row_end - 1.4], "vdd": [1.4, row_end - 0.7]}
