@@ -198,7 +198,8 @@ for plan in nplans + pplans:
     letters = "".join("ABC"[names.index(name)] for name in plan["fingers"])
     centroids = [sum(x for (x, _), owner in zip(plan["gates"], plan["fingers"]) if owner == name)
                  / plan["fingers"].count(name) for name in names]
-    print(f"{'/'.join(names)}: {letters}, w {plan['width']:g} um, centroids {max(centroids) - min(centroids):.3f} um apart")
+    spread = max(centroids) - min(centroids)
+    print(f"{'/'.join(names)}: {letters}, fingers of {plan['width']:g} um, centroids {spread:.3f} um apart")
 
 # supply taps reach their tracks at both row ends
 tap_slots = {"vss": [0.7, row_end - 1.4], "vdd": [1.4, row_end - 0.7]}
