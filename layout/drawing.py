@@ -142,11 +142,13 @@ def model_bins(model):
 
 
 def model_bin(model, width, length):
-    """The bin that ngspice picks, min <= value < max."""
-    for index, (lmin, lmax, wmin, wmax) in enumerate(model_bins(model)):
-        if lmin - 1e-6 <= length < lmax - 1e-6 and wmin - 1e-6 <= width < wmax - 1e-6:
-            return index
-    sys.exit(f"{model} w={width} l={length} lies in no model bin")
+    """ngspice takes the last bin in the file whose ranges hold the size, ends included, so a 3 um pfet
+    falls in the bin of 2 to 3 um."""
+    held = [index for index, (lmin, lmax, wmin, wmax) in enumerate(model_bins(model))
+            if lmin - 1e-6 <= length <= lmax + 1e-6 and wmin - 1e-6 <= width <= wmax + 1e-6]
+    if not held:
+        sys.exit(f"{model} w={width} l={length} lies in no model bin")
+    return held[-1]
 
 
 def finger_width(unit, folds):
