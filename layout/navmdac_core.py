@@ -26,8 +26,7 @@ merged = merge_parallel(mos)
 # matched groups split as a whole
 # Their single fingers cannot be split without leaving their model bin, so the partner, the mirror outputs
 # and the replica are split the same way and the whole group moves to one bin together.
-SPLIT = {"mip": 2, "min": 2, "mfp": 2, "mfn": 2, "nep": 2, "nen": 2, "nop1": 2, "non1": 2, "ncp": 2, "ncn": 2,
-         "nref": 2}
+SPLIT = {"mip": 2, "min": 2, "mfp": 2, "mfn": 2, "nep": 2, "nen": 2, "nop1": 2, "non1": 2}
 for name, folds in SPLIT.items():
     merged[name][1]["folds"] = folds
 for device in ota_devices:
@@ -36,8 +35,8 @@ REPLICAS = [("ncp", "nref")]
 
 # floorplan: switches at the left, then bias, the amplifier with its inputs last, next to the capacitors
 NROW = [["nrop1", "nron1"], ["nrcp1", "nrcn1"], ["nrop2", "nron2"], ["nrcp2", "nrcn2"], ["ntinp", "ntinn"],
-        ["ncalp", "ncaln"], ["nxsp", "nxsn"], ["nxcp", "nxcn"], ["nb1"], ["nvcn"], ["nvcp"], ["nrk"],
-        ["ncp", "ncn", "nref"], ["nkp", "nkn"], ["nrst"], ["nop1", "non1"], ["nep", "nen"], ["nekp", "nekn"],
+        ["ncalp", "ncaln"], ["nxsp", "nxsn"], ["nxcp", "nxcn"], ["nb1"], ["nvcn"], ["nvcp"], ["nref"], ["nrk"],
+        ["ncp", "ncn"], ["nkp", "nkn"], ["nrst"], ["nop1", "non1"], ["nep", "nen"], ["nekp", "nekn"],
         ["mbp", "mbn"], ["mfp", "mfn"], ["mip", "min"], ["ntopp", "ntopn"]]
 PROW = [["prop1", "pron1"], ["prcp1", "prcn1"], ["prop2", "pron2"], ["prcp2", "prcn2"], ["ptinp", "ptinn"],
         ["pcalp", "pcaln"], ["pxsp", "pxsn"], ["pxcp", "pxcn"], ["pb1"], ["pbk"], ["pvcn"], ["pvcp"], ["pref"],
