@@ -24,8 +24,10 @@ for device in core_devices:
 merged = merge_parallel(mos)
 
 # matched groups split as a whole
-# Their single fingers cannot be split without leaving their model bin, so the partner, the mirror outputs
-# and the replica are split the same way and the whole group moves to one bin together.
+# Their single fingers cannot be split without leaving their model bin, so the partner and the mirror
+# outputs are split the same way and the whole group moves to one bin together. The common-mode devices
+# stay whole: in fingers of 1 um with their replica, half the psrr samples at slow_cold lost their
+# operating point at codes 0 and 7.
 SPLIT = {"mip": 2, "min": 2, "mfp": 2, "mfn": 2, "nep": 2, "nen": 2, "nop1": 2, "non1": 2}
 for name, folds in SPLIT.items():
     merged[name][1]["folds"] = folds
