@@ -166,6 +166,12 @@ def mirrored(counts):
     return left + left[::-1]
 
 
+def folds_of(device):
+    """Fingers of one copy, from the widest finger of its kind unless the floorplan sets them."""
+    kind = "p" if "pfet" in device["model"] else "n"
+    return device.get("folds") or math.ceil(device["unit"] / WIDEST[kind] - 1e-9)
+
+
 def fingers_of(devices):
     if len({(device["unit"], device["l"], device["model"], device.get("folds")) for device in devices}) > 1:
         sys.exit(f"a strip holds devices of one size and kind only: {[device['name'] for device in devices]}")
@@ -174,7 +180,7 @@ def fingers_of(devices):
     parallel = [device["parallel"] for device in devices]
 
     # Fingers keep the schematic's unit width where they can, so mirrors and replicas see one model bin.
-    folds = devices[0].get("folds") or math.ceil(unit / WIDEST[kind] - 1e-9)
+    folds = folds_of(devices[0])
     width = finger_width(unit, folds)
 
     # An odd count of fingers cannot share a centroid with its partner, so a matched pair takes one fold

@@ -1,9 +1,10 @@
 """Draw navmdac_core from its two schematic netlists and write build/layout/navmdac_core.gds."""
 
+import re
 import sys
 
-from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, model_bin, pack_tracks,
-                     plan_row, read_subckt, row_sizes, spans_of, tap_stubs)
+from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, folds_of, merge_parallel, model_bin,
+                     pack_tracks, plan_row, read_subckt, row_sizes, spans_of, tap_stubs)
 
 sheet = Sheet("navmdac_core")
 box, cut, stub = sheet.box, sheet.cut, sheet.stub
@@ -23,16 +24,33 @@ for device in core_devices:
 
 merged = merge_parallel(mos)
 
-# matched groups split as a whole
-# Their single fingers cannot be split without leaving their model bin, so the partner and the mirror
-# outputs are split the same way and the whole group moves to one bin together. The common-mode devices
-# stay whole: in fingers of 1 um with their replica, half the psrr samples at slow_cold lost their
-# operating point at codes 0 and 7.
-SPLIT = {"mip": 2, "min": 2, "mfp": 2, "mfn": 2, "nep": 2, "nen": 2, "nop1": 2, "non1": 2}
-for name, folds in SPLIT.items():
-    merged[name][1]["folds"] = folds
+
+
+def drawn(name):
+    """The merged device that a floorplan name stands for, the device itself or its numbered copies (mip1,
+    mip2)."""
+    if name in merged:
+        return merged[name]
+    firsts = {merged[other][0] for other in merged if re.fullmatch(rf"{name}\d+", other)}
+    if len(firsts) != 1:
+        sys.exit(f"floorplan name {name} stands for {len(firsts)} merged devices")
+    return merged[firsts.pop()]
+
+
 for device in ota_devices:
     merged[device["name"]][1]["matched"] = True
+
+# matched groups split as a whole
+# A pair of single fingers cannot be folded without leaving its model bin, so the pair, its partners on
+# the same gates and the mirror outputs are all split in two and move to the narrower bin together. Only
+# groups with an odd finger count are split. The common-mode devices stay whole: in fingers of 1 um with
+# their replica, half the psrr samples at slow_cold lost their operating point at codes 0 and 7.
+SPLIT = [["mip", "min", "mfp", "mfn"], ["nep", "nen", "nop1", "non1"]]
+for group in SPLIT:
+    devices = [drawn(name)[1] for name in group]
+    if any(folds_of(device) * device["parallel"] % 2 for device in devices):
+        for device in devices:
+            device["folds"] = 2 * folds_of(device)
 REPLICAS = [("ncp", "nref")]
 
 # floorplan: switches at the left, then bias, the amplifier with its inputs last, next to the capacitors
@@ -44,7 +62,7 @@ PROW = [["prop1", "pron1"], ["prcp1", "prcn1"], ["prop2", "pron2"], ["prcp2", "p
         ["pcalp", "pcaln"], ["pxsp", "pxsn"], ["pxcp", "pxcn"], ["pb1"], ["pbk"], ["pvcn"], ["pvcp"], ["pref"],
         ["prk"], ["pmp", "pmn"], ["pkp", "pkn"], ["prst"], ["pop1", "pon1"], ["pckp", "pckn"], ["pcp", "pcn"],
         ["pdp", "pdn"], ["pdkp", "pdkn"], ["pfp1", "pfn1"], ["ptopp", "ptopn"]]
-placed = {merged[name][0] for strip in NROW + PROW for name in strip}
+placed = {drawn(name)[0] for strip in NROW + PROW for name in strip}
 missing = {first for first, _ in merged.values()} - placed
 if missing:
     sys.exit(f"devices with no place in the floorplan: {sorted(missing)}")
@@ -170,12 +188,12 @@ def plan_strips(strips, parity, kind, reach):
 # rows each net reaches, from a first plan
 reach = {}
 for kind, parity, strips in (("n", 0, NROW), ("p", 1, PROW)):
-    for plan in plan_row([[merged[name][1] for name in strip] for strip in strips], parity)[0]:
+    for plan in plan_row([[drawn(name)[1] for name in strip] for strip in strips], parity)[0]:
         for net in plan["sd"] + plan["gate"]:
             reach.setdefault(net, set()).add(kind)
 
-nplans, nend = plan_strips([[merged[name][1] for name in strip] for strip in NROW], 0, "n", reach)
-pplans, pend = plan_strips([[merged[name][1] for name in strip] for strip in PROW], 1, "p", reach)
+nplans, nend = plan_strips([[drawn(name)[1] for name in strip] for strip in NROW], 0, "n", reach)
+pplans, pend = plan_strips([[drawn(name)[1] for name in strip] for strip in PROW], 1, "p", reach)
 row_end = max(nend, pend) + 2.0
 nsize, psize = row_sizes(nplans), row_sizes(pplans)
 
@@ -186,7 +204,7 @@ families = {}
 for first, device in {first: device for first, device in merged.values()}.items():
     drain, gate, source, _ = device["nodes"]
     families.setdefault((gate, source, device["model"], device["l"]), []).append(first)
-for group in list(families.values()) + [list(pair) for pair in REPLICAS]:
+for group in list(families.values()) + [[drawn(name)[0] for name in pair] for pair in REPLICAS]:
     bins = {model_bin(*finger[name]) for name in group}
     if len(bins) > 1:
         sys.exit(f"matched devices in different model bins: {[(name, finger[name][1]) for name in group]}")
