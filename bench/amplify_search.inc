@@ -36,9 +36,12 @@ alter vtrim0 dc = $&trim0_level
 * microvolts wide, so a slope taken outside it is flat. The search brackets the offset where the
 * outputs reach the target and closes in by false position, halving the value at an end that stays
 * (Illinois). It starts at the given offset and looks for the other end on the side that the first
-* point leaves open, 50 uV and 0.3 mV from the given offset and then 50 mV from zero. The output
+* point leaves open, 50 uV, 0.3 mV and 3 mV from the given offset and then 50 mV from zero. The output
 * difference falls as the offset grows, since topp drives the amplifier's inverting input, so an end
 * above the target is the low end.
+* The 3 mV end comes before the 50 mV one. Points 10 to 50 mV out put the outputs deep in the rails,
+* where some operating points settled with cmc and cmref 0.6 to 0.85 V below ground and others fell
+* back to source stepping.
 let have_low = 0
 let have_high = 0
 let reach = 0
@@ -50,12 +53,15 @@ while step < 26
       if step = 2
         let reach = 3e-4
       end
+      if step = 3
+        let reach = 3e-3
+      end
       let next = offset + reach
       if have_high > 0
         let next = offset - reach
       end
     end
-    if step = 3
+    if step = 4
       let next = 0.05
       if have_high > 0
         let next = -0.05
@@ -105,7 +111,7 @@ while step < 26
     if abs(dm_next) < 0.005
       let step = 26
     end
-    if step = 3
+    if step = 4
       if bracketed = 0
         let step = 26
       end
