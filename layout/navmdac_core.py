@@ -25,7 +25,6 @@ for device in core_devices:
 merged = merge_parallel(mos)
 
 
-
 def drawn(name):
     """The merged device that a floorplan name stands for, the device itself or its numbered copies (mip1,
     mip2)."""
