@@ -62,10 +62,6 @@ xsin2 bn gin_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xsan bn galt altn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, 8 kohm at slow_cold
 xsan2 bn galt_b altn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch, 8 kohm at slow_cold
 
-* wire
-cbp bp vss 3f
-cbn bn vss 3f
-
 * sampling capacitors
 xcp tp bp sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xcn tn bn sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
@@ -84,8 +80,12 @@ xpin dp tn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xpt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of icomp diode, 10 uA
 xpt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of icomp diode, 10 uA
 * 50 kohm loads give a gain near 8 and keep the drains 0.5 V below vdd
-xrlp vdd dp vss sky130_fd_pr__res_high_po w=0.35 l=49.2
-xrln vdd dn vss sky130_fd_pr__res_high_po w=0.35 l=49.2
+* Each load is two strips in series, so the layout can place them in common centroid. Their lengths
+* give the single 49.2 um strip's resistance within 0.02 %, the second head included.
+xrlp1 vdd dpr vss sky130_fd_pr__res_high_po w=0.35 l=24.11
+xrlp2 dpr dp vss sky130_fd_pr__res_high_po w=0.35 l=24.11
+xrln1 vdd dnr vss sky130_fd_pr__res_high_po w=0.35 l=24.11
+xrln2 dnr dn vss sky130_fd_pr__res_high_po w=0.35 l=24.11
 
 * latch
 xlap xa dp ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matching, offset divided by preamp gain
@@ -112,9 +112,5 @@ xbn1 bnm glat_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xbn2 outn lb bnm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; buffer, drives decode input and wire
 xbn3 outn lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; buffer, drives decode input and wire
 xbn4 outn glat_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; buffer, drives decode input and wire
-
-* wire
-cop outp vss 3f
-con outn vss 3f
 
 .ends navmdac_comp
