@@ -103,7 +103,8 @@ for name, nstrips, pstrips in (("top", TOP_N, TOP_P), ("bottom", BOTTOM_N, BOTTO
                         psize=row_sizes(pplans))
 
 # the left block: risers between the halves, then the capacitor column and the load column of the top half
-RISERS = ["vss", "glat", "glat_b", "grst", "grst_b", "bn", "bp"]
+# vss between the clock risers and the plates
+RISERS = ["glat", "glat_b", "grst", "grst_b", "vss", "bn", "bp"]
 riser_x = {net: 1.0 + index * SLOT for index, net in enumerate(RISERS)}
 UNIT = caps["cp"]["w"]
 cap_x0 = riser_x["bp"] + 1.6
@@ -161,23 +162,47 @@ top_pending += [(net, x) for net, x in line_x.items()]
 top_pending += [(LOAD[p]["net"], strip_x(p) + WIDTH / 2) for p in (1, 3)]
 top_pending += [(net, x) for net, x in top_ports.items()]
 bottom_pending = pending_of(bottom, bottom_x)
-bottom_pending += [(net, riser_x[net]) for net in RISERS[1:]]
+bottom_pending += [(net, riser_x[net]) for net in RISERS if net != "vss"]
 bottom_pending += [(net, x) for net, x in bottom_ports.items()]
 for pending in (top_pending, bottom_pending):
     nets = {net for net, _ in pending}
     pending += [(net, x) for net in SHARED if net in nets for x in edges]
 
 
-def tracks(pending):
+# The quiet pairs lie next to the first row, each pair between vss shields, and both halves of a pair
+# span the same length. Every other track is then beyond them, so a stub that crosses one half of a
+# pair crosses the other too.
+QUIET = {"top": [("tp", "tn"), ("dp", "dn"), ("xa", "xb"), ("la", "lb")], "bottom": [("bp", "bn")]}
+
+
+def tracks(half, pending, pairs):
     spans = spans_of(pending)
-    track_of, count = pack_tracks({net: spans[net] for net in spans if net not in SHARED})
+    for first, second in pairs:
+        low, high = min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1])
+        spans[first] = spans[second] = (low, high)
+    quiet = {net for pair in pairs for net in pair}
+    track_of, shields, count = {}, [], 0
+    for pair in pairs:
+        shields.append(count)
+        track_of.update({net: count + 1 + index for index, net in enumerate(pair)})
+        count += 1 + len(pair)
+    shields.append(count)
+    count += 1
+    packed, used = pack_tracks({net: spans[net] for net in spans if net not in SHARED and net not in quiet
+                                and net != "vss"})
+    track_of.update({net: count + index for net, index in packed.items()})
+    count += used
     shared = [net for net in SHARED if net in spans]
     track_of.update({net: count + index for index, net in enumerate(shared)})
-    return spans, track_of, count + len(shared)
+    lows = [spans[net][0] for net in quiet] + half["taps"]["vss"]
+    highs = [spans[net][1] for net in quiet] + half["taps"]["vss"]
+    spans["vss"] = (min(lows), max(highs))
+    half["spans"], half["track_of"], half["shields"] = spans, track_of, shields
+    half["count"] = count + len(shared)
 
 
-top["spans"], top["track_of"], top["count"] = tracks(top_pending)
-bottom["spans"], bottom["track_of"], bottom["count"] = tracks(bottom_pending)
+tracks(top, top_pending, QUIET["top"])
+tracks(bottom, bottom_pending, QUIET["bottom"])
 
 # heights: bottom vss rail at 0, vdd rail between the halves, top vss rail, each on a multiple of the row
 nsize, psize = bottom["nsize"], bottom["psize"]
@@ -199,8 +224,17 @@ vss_top = math.ceil((vss_top - vdd_y) / ROW - 1e-9) * ROW + vdd_y
 top["nframe"] = Frame(sheet, vss_top + nsize[3], -1)
 rails = {"vss": [0.0, vss_top], "vdd": [vdd_y]}
 
-for half in (top, bottom):
+for half, far in ((top, 0), (bottom, -1)):
     half["track_y"] = {net: half["channel"] + 0.16 + index * TRACK for net, index in half["track_of"].items()}
+    half["shield_y"] = [half["channel"] + 0.16 + index * TRACK for index in half["shields"]]
+    # the vss taps' stubs run to the shield farthest from the nfet row and join every shield on the way
+    half["track_y"]["vss"] = half["shield_y"][far]
+    for x in half["taps"]["vss"]:
+        for y in half["shield_y"]:
+            cut("via2", x, y, 0.2)
+    low, high = half["spans"]["vss"]
+    for y in half["shield_y"]:
+        box("met2", low - 0.3, y - 0.16, high + 0.3, y + 0.16)
     for net, (low, high) in half["spans"].items():
         y = half["track_y"][net]
         if net in SHARED:
@@ -256,7 +290,7 @@ x = riser_x["vss"]
 box("met3", x - 0.185, -0.185, x + 0.185, vss_top + 0.185)
 rail_drop(x, 0.0)
 rail_drop(x, vss_top)
-for net in RISERS[1:]:
+for net in (net for net in RISERS if net != "vss"):
     x = riser_x[net]
     low = bottom["track_y"][net]
     high = top["track_y"][net] if net in top["track_y"] else cap_centre[1 if net == "bp" else 2] + UNIT / 4
