@@ -49,12 +49,12 @@ if set(SHARED + BOTTOM_PORTS + TOP_PORTS + ["vdd", "vss"]) != set(ports):
 
 
 # preamplifier pair: each device split in two fingers, drawn A B | B A between dummies
-def half(name):
+def split(name):
     device = merged[name][1]
     return dict(device, w=device["w"] / 2, unit=device["unit"] / 2, parallel=1)
 
 
-pair_p, pair_n = half("pip"), half("pin")
+pair_p, pair_n = split("pip"), split("pin")
 DUMMY = dict(name="dummy", nodes=["vss"] * 4, model=pair_p["model"], w=pair_p["unit"], l=pair_p["l"],
              unit=pair_p["unit"], parallel=1)
 
@@ -102,8 +102,8 @@ for name, nstrips, pstrips in (("top", TOP_N, TOP_P), ("bottom", BOTTOM_N, BOTTO
     halves[name] = dict(nplans=nplans, pplans=pplans, end=max(nend, pend) + 2.0, nsize=row_sizes(nplans),
                         psize=row_sizes(pplans))
 
-# the left block: risers between the halves, then the capacitor column and the load column of the top half
-# vss between the clock risers and the plates
+# the left block: risers between the halves (vss between the clock risers and the plates), then the
+# capacitor column and the load column of the top half
 RISERS = ["glat", "glat_b", "grst", "grst_b", "vss", "bn", "bp"]
 riser_x = {net: 1.0 + index * SLOT for index, net in enumerate(RISERS)}
 UNIT = caps["cp"]["w"]
@@ -390,4 +390,12 @@ for half, slots, edge in ((bottom, bottom_ports, low), (top, top_ports, high)):
         label_y = edge + (0.3 if edge == low else -0.3)
         sheet.cell.add(gdstk.Label(net, (snap(x), snap(label_y)), layer=METAL3_LABEL[0], texttype=METAL3_LABEL[1]))
 
+# centroids of the matched groups, x in um
+gates = {}
+for strip_plan in top["nplans"]:
+    for x, net in strip_plan["gates"]:
+        gates.setdefault(net, []).append(top_x + strip_plan["left"] + x)
+pair_offset = sum(gates["tp"]) / len(gates["tp"]) - sum(gates["tn"]) / len(gates["tn"])
+load_offset = (strip_x(0) + strip_x(3) - strip_x(1) - strip_x(2)) / 2
+print(f"preamplifier pair centroid offset {pair_offset:.3f} um, loads {load_offset:.3f} um")
 sheet.write(f", {bottom['count']} tracks below and {top['count']} above, rails at 0, {vdd_y:.2f} and {vss_top:.2f} um")
