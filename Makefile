@@ -17,7 +17,7 @@ build/gmid/.done: navmdac/gmid.py
 	test $$(ls build/gmid/*.csv | wc -l) -eq 12
 	touch $@
 
-layout: build/layout/navmdac_core.gds build/layout/navmdac_bias.gds build/layout/navmdac_ladder.gds
+layout: build/layout/navmdac_core.gds build/layout/navmdac_bias.gds build/layout/navmdac_ladder.gds build/layout/navmdac_comp.gds
 
 build/layout/navmdac_core.gds: layout/navmdac_core.py layout/drawing.py netlist/navmdac_ota.spice netlist/navmdac_core.spice
 	$(PYTHON) layout/navmdac_core.py
@@ -27,6 +27,9 @@ build/layout/navmdac_bias.gds: layout/navmdac_bias.py layout/drawing.py netlist/
 
 build/layout/navmdac_ladder.gds: layout/navmdac_ladder.py layout/drawing.py netlist/navmdac_ladder.spice
 	$(PYTHON) layout/navmdac_ladder.py
+
+build/layout/navmdac_comp.gds: layout/navmdac_comp.py layout/drawing.py netlist/navmdac_comp.spice
+	$(PYTHON) layout/navmdac_comp.py
 
 # committed bench inputs, rewritten from their generators and compared
 generated:
