@@ -84,13 +84,13 @@ def read_subckt(path, name):
     ports = body[0].split()
     devices = []
     for line in body[1:]:
-        words = line.split("$")[0].split()
+        words = line.split(";")[0].split("$")[0].split()
         if words and words[0].lower().startswith("x"):
             params = dict(word.split("=") for word in words if "=" in word)
             nodes = [word for word in words[1:] if "=" not in word]
             devices.append(dict(name=words[0][1:], nodes=nodes[:-1], model=nodes[-1],
                                 w=float(params.get("w", 0)), l=float(params.get("l", 0)),
-                                m=int(params.get("m", 1))))
+                                m=int(params.get("m", 1)), nf=int(params.get("nf", 1))))
     return ports, devices
 
 
