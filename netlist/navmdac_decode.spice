@@ -280,21 +280,4 @@ xl0fn2 l0n q0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xl0on d0 q0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; output, logic load and wire
 xl0op d0 q0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; output, logic load and wire
 
-* wire
-cwsel1 sel1 vss 10f
-cwsel1b sel1_b vss 10f
-cwsel3 sel3 vss 10f
-cwsel3b sel3_b vss 10f
-cwsel5 sel5 vss 10f
-cwsel5b sel5_b vss 10f
-cwsel7 sel7 vss 10f
-cwsel7b sel7_b vss 10f
-cwxs xs vss 15f
-cwxsb xs_b vss 15f
-cwxc xc vss 15f
-cwxcb xc_b vss 15f
-cwd2 d2 vss 5f
-cwd1 d1 vss 5f
-cwd0 d0 vss 5f
-
 .ends navmdac_decode

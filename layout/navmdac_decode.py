@@ -1,0 +1,155 @@
+"""Draw navmdac_decode from its schematic netlist and write build/layout/navmdac_decode.gds."""
+
+import math
+import re
+import sys
+
+import gdstk
+
+from drawing import ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row, read_subckt, \
+    row_sizes, snap, spans_of, tap_stubs
+
+sheet = Sheet("navmdac_decode")
+box = sheet.box
+METAL1_LABEL = (68, 5)
+TIE_PITCH = 20.0
+
+ports, devices = read_subckt(ROOT / "netlist/navmdac_decode.spice", "navmdac_decode")
+mos = {device["name"]: device for device in devices if "fet" in device["model"]}
+if len(mos) != len(devices):
+    sys.exit("the decode must hold transistors only")
+for device in mos.values():
+    device["folds"] = device["nf"]
+merged = merge_parallel(mos)
+
+# inputs leave at the left edge, outputs at the right
+LEFT_PORTS = ["th1", "th2", "th3", "th4", "th5", "th6", "th7", "ph2", "ph2_b", "cal", "cal_b", "test"]
+RIGHT_PORTS = [net for net in ports if net not in LEFT_PORTS + ["vdd", "vss"]]
+if set(LEFT_PORTS) - set(ports):
+    sys.exit("every left port must be a port of the decode")
+
+
+# gates in netlist order, the nfets and pfets of one gate starting at the same x
+def gate_of(name):
+    found = re.match(r"(.+?)[np]\d*$", name)
+    if not found:
+        sys.exit(f"{name} does not name its kind")
+    return found.group(1)
+
+
+gates = {}
+for name in mos:
+    first, device = merged[name]
+    if first == name:
+        kind = "p" if "pfet" in device["model"] else "n"
+        gates.setdefault(gate_of(name), {"n": [], "p": []})[kind].append(device)
+
+
+def size_of(device):
+    return device["unit"], device["l"], device["model"], device["folds"]
+
+
+def strips_of(group):
+    """Neighbours of one size that share a source or drain go in one strip."""
+    strips = []
+    for device in group:
+        last = strips[-1] if strips else None
+        shared = last and set(device["nodes"][0:3:2]) & set(last[-1]["nodes"][0:3:2])
+        if last and size_of(last[-1]) == size_of(device) and shared:
+            last.append(device)
+        else:
+            strips.append([device])
+    return strips
+
+
+# where each net is used, to find the stack nodes that need no bar
+uses = {}
+for device in mos.values():
+    for net in device["nodes"][:3]:
+        uses.setdefault(net, set()).add(device["name"])
+gate_nets = {device["nodes"][1] for device in mos.values()}
+ports = set(ports)
+
+
+def place(strip, parity, cursor):
+    """One strip; a stack node inside its diffusion keeps no contact, bar or track."""
+    (plan,), _ = plan_row([strip], parity, cursor, lookahead=True)
+    names = {device["name"] for device in strip}
+    ends = {x for island in plan["islands"] for x in island}
+    counts = {}
+    for x, net in plan["cols"]:
+        counts[net] = counts.get(net, 0) + 1
+    stack = {net for x, net in plan["cols"]
+             if counts[net] == 1 and x not in ends and uses[net] <= names and net not in ports | gate_nets}
+    plan["cols"] = [(x, net) for x, net in plan["cols"] if net not in stack]
+    plan["sd"] = [net for net in plan["sd"] if net not in stack]
+    first = math.ceil((cursor + 0.35) / SLOT)
+    first += (first - parity) % 2
+    plan["slots"] = [(first + 2 * i) * SLOT for i in range(len(plan["sd"]) + len(plan["gate"]))]
+    plan["x1"] = max(plan["left"] + plan["islands"][-1][1] + 0.5, plan["slots"][-1] + 0.35)
+    return plan
+
+
+# rows: every TIE_PITCH a gap takes a vss and a vdd stub from the taps to the channel
+nplans, pplans = [], []
+ties = {"vss": [0.7], "vdd": [1.4]}
+cursor, last_tie = 2.0, 0.0
+for index, group in enumerate(gates.values()):
+    ends = {}
+    for kind, plans, parity in (("n", nplans, 0), ("p", pplans, 1)):
+        at = cursor
+        for strip in strips_of(group[kind]):
+            plans.append(place(strip, parity, at))
+            at = plans[-1]["x1"] + 0.7
+        ends[kind] = at
+    cursor = max(ends.values())
+    if cursor - last_tie > TIE_PITCH and index < len(gates) - 1:
+        edge = cursor - 0.7 + 0.35
+        ties["vss"].append(math.ceil(edge / (2 * SLOT)) * 2 * SLOT)
+        ties["vdd"].append(math.ceil((edge - SLOT) / (2 * SLOT)) * 2 * SLOT + SLOT)
+        last_tie = max(ties["vss"][-1], ties["vdd"][-1])
+        cursor = last_tie + 0.35
+row_end = snap(cursor - 0.7 + 2.0)
+ties["vss"].append(row_end - 1.4)
+ties["vdd"].append(row_end - 0.7)
+nsize, psize = row_sizes(nplans), row_sizes(pplans)
+edges = (-0.2, row_end + 0.2)
+
+# the channel
+nframe = Frame(sheet, -nsize[3], 1)
+channel = nframe.y(nsize[4]) + 0.6
+pending = [(net, slot) for plan in nplans + pplans for net, slot in zip(plan["sd"] + plan["gate"], plan["slots"])]
+pending += [(net, x) for net, xs in ties.items() for x in xs]
+pending += [(net, edges[0]) for net in LEFT_PORTS] + [(net, edges[1]) for net in RIGHT_PORTS]
+spans = spans_of(pending)
+track_of, count = pack_tracks(spans)
+track_y = {net: channel + 0.16 + index * TRACK for net, index in track_of.items()}
+for net, (low, high) in spans.items():
+    box("met2", max(low - 0.3, edges[0]), track_y[net] - 0.16, min(high + 0.3, edges[1]), track_y[net] + 0.16)
+channel_top = channel + count * TRACK + 0.6
+pframe = Frame(sheet, channel_top + psize[4], -1)
+
+for plans, frame, size, kind in ((nplans, nframe, nsize, "n"), (pplans, pframe, psize, "p")):
+    for net, y, x in draw_row(plans, frame, size[0], kind, size[1], size[2], size[3], row_end):
+        sheet.stub(x, y, track_y[net])
+    net = "vss" if kind == "n" else "vdd"
+    tap_stubs(sheet, frame, size, ties[net], track_y[net])
+
+# the pfet well
+low, high = pframe.y(psize[3] - 0.6), pframe.y(psize[0] + 0.5)
+box("nwell", edges[0], min(low, high), edges[1], max(low, high))
+
+# rails over the taps, out to both edges
+for net, frame, size in (("vss", nframe, nsize), ("vdd", pframe, psize)):
+    y = frame.y(size[3])
+    box("met1", edges[0], y - 0.24, edges[1], y + 0.24)
+    sheet.cell.add(gdstk.Label(net, (snap(edges[0] + 0.3), snap(y)), layer=METAL1_LABEL[0],
+                               texttype=METAL1_LABEL[1]))
+
+# labels on the port tracks at their edge
+for net in LEFT_PORTS:
+    sheet.label(net, edges[0] + 0.3, track_y[net])
+for net in RIGHT_PORTS:
+    sheet.label(net, edges[1] - 0.3, track_y[net])
+
+sheet.write(f", {count} tracks, {len(nplans)} nfet and {len(pplans)} pfet strips")
