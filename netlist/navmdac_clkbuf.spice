@@ -15,8 +15,6 @@ xmn_p1_d ph1 p1_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305
 xmp_p1_d ph1 p1_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_p1_e ph1_b p1_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_p1_e ph1_b p1_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-cph1 ph1 vss 20f $ wire
-cph1_b ph1_b vss 20f $ wire
 
 * ph1e and ph1e_b
 xmn_p1e_a p1e_a p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input stage
@@ -31,8 +29,6 @@ xmn_p1e_d ph1e p1e_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.
 xmp_p1e_d ph1e p1e_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_p1e_e ph1e_b p1e_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_p1e_e ph1e_b p1e_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-cph1e ph1e vss 20f $ wire
-cph1e_b ph1e_b vss 20f $ wire
 
 * ph2 and ph2_b
 xmn_p2_a p2_a p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input stage
@@ -47,8 +43,6 @@ xmn_p2_d ph2 p2_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305
 xmp_p2_d ph2 p2_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_p2_e ph2_b p2_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_p2_e ph2_b p2_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-cph2 ph2 vss 20f $ wire
-cph2_b ph2_b vss 20f $ wire
 
 * ph2e and ph2e_b
 xmn_p2e_a p2e_a p2e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input stage
@@ -63,8 +57,6 @@ xmn_p2e_d ph2e p2e_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.
 xmp_p2e_d ph2e p2e_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_p2e_e ph2e_b p2e_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_p2e_e ph2e_b p2e_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-cph2e ph2e vss 20f $ wire
-cph2e_b ph2e_b vss 20f $ wire
 
 * cal_buf and cal_buf_b
 xmn_cal_a cal_a cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input stage
@@ -79,8 +71,6 @@ xmn_cal_d cal_buf cal_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as
 xmp_cal_d cal_buf cal_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_cal_e cal_buf_b cal_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_cal_e cal_buf_b cal_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-ccal_buf cal_buf vss 20f $ wire
-ccal_buf_b cal_buf_b vss 20f $ wire
 
 * track_in = p1 and not cal, track_cal = p1 and cal
 * The NAND replaces the input inverter, so both keep the phase delay of ph1.
@@ -98,8 +88,6 @@ xmn_trin_d track_in trin_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305
 xmp_trin_d track_in trin_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_trin_e track_in_b trin_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_trin_e track_in_b trin_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-ctrack_in track_in vss 20f $ wire
-ctrack_in_b track_in_b vss 20f $ wire
 
 * track_cal and track_cal_b
 xmn_trcal_a1 trcal_a p1 trcal_a_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input NAND, stack doubled
@@ -116,8 +104,6 @@ xmn_trcal_d track_cal trcal_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.
 xmp_trcal_d track_cal trcal_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmn_trcal_e track_cal_b trcal_t vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
 xmp_trcal_e track_cal_b trcal_t vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, 0.3 ns edges into 150 fF at slow_cold
-ctrack_cal track_cal vss 20f $ wire
-ctrack_cal_b track_cal_b vss 20f $ wire
 
 * strobe
 xmn_st_a st_a cal_strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input stage
@@ -128,6 +114,5 @@ xmn_st_c st_c st_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xmp_st_c st_c st_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ predriver
 xmn_st_d strobe st_c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ driver, same as the phases
 xmp_st_d strobe st_c vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ driver, same as the phases
-cstrobe strobe vss 20f $ wire
 
 .ends navmdac_clkbuf
