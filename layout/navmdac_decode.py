@@ -49,10 +49,10 @@ def place(strip, parity, cursor, private):
     return plan
 
 
-def draw_logic(cell, left_ports, gate_of):
-    """An nfet row, the channel and a pfet row, the gates in netlist order, each gate's nfets and pfets from
-    one x. Ports in left_ports leave on the channel at the left edge, the others at the right, vdd and vss on
-    the rails."""
+def draw_logic(cell, left_ports, gate_of, rank=None):
+    """An nfet row, the channel and a pfet row, the gates in netlist order or by rank, each gate's nfets and
+    pfets from one x. Ports in left_ports leave on the channel at the left edge, the others at the right, vdd
+    and vss on the rails."""
     sheet = Sheet(cell)
     box = sheet.box
     ports, devices = read_subckt(ROOT / f"netlist/{cell}.spice", cell)
@@ -74,6 +74,8 @@ def draw_logic(cell, left_ports, gate_of):
         if first == name:
             kind = "p" if "pfet" in device["model"] else "n"
             gates.setdefault(gate_of(name), {"n": [], "p": []})[kind].append(device)
+    if rank:
+        gates = dict(sorted(gates.items(), key=lambda item: rank(item[0])))
 
     # nets on sources and drains only and inside the cell, candidates for an uncontacted stack node
     private = {}
@@ -157,6 +159,15 @@ def decode_gate(name):
     return found.group(1)
 
 
+def decode_rank(gate):
+    """The chain first, then the code bits and their latches, so th7 and d2..d0 stay short, and the switch
+    drivers last, next to their outputs at the right edge."""
+    for index, initials in enumerate(["ab", "vwe", "l", "t", "fgu", "y", "d"]):
+        if gate[0] in initials:
+            return index
+    sys.exit(f"gate {gate} has no place in the decode's order")
+
+
 if __name__ == "__main__":
     draw_logic("navmdac_decode", ["th1", "th2", "th3", "th4", "th5", "th6", "th7", "ph2", "ph2_b", "cal", "cal_b",
-                                  "test"], decode_gate)
+                                  "test"], decode_gate, decode_rank)
