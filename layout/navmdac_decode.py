@@ -160,7 +160,7 @@ def decode_gate(name):
 
 
 def decode_rank(gate):
-    """The chain first, then the code bits and their latches, so th7 and d2..d0 stay short, and the switch
+    """The chain first, then the code bits and their latches, so th7 stays short, and the switch
     drivers last, next to their outputs at the right edge."""
     for index, initials in enumerate(["ab", "vwe", "l", "t", "fgu", "y", "d"]):
         if gate[0] in initials:
