@@ -17,7 +17,8 @@ build/gmid/.done: navmdac/gmid.py
 	test $$(ls build/gmid/*.csv | wc -l) -eq 12
 	touch $@
 
-layout: build/layout/navmdac_core.gds build/layout/navmdac_bias.gds build/layout/navmdac_ladder.gds build/layout/navmdac_comp.gds
+layout: build/layout/navmdac_core.gds build/layout/navmdac_bias.gds build/layout/navmdac_ladder.gds build/layout/navmdac_comp.gds \
+	build/layout/navmdac_decode.gds build/layout/navmdac_clkbuf.gds
 
 build/layout/navmdac_core.gds: layout/navmdac_core.py layout/drawing.py netlist/navmdac_ota.spice netlist/navmdac_core.spice
 	$(PYTHON) layout/navmdac_core.py
@@ -30,6 +31,12 @@ build/layout/navmdac_ladder.gds: layout/navmdac_ladder.py layout/drawing.py netl
 
 build/layout/navmdac_comp.gds: layout/navmdac_comp.py layout/drawing.py netlist/navmdac_comp.spice
 	$(PYTHON) layout/navmdac_comp.py
+
+build/layout/navmdac_decode.gds: layout/navmdac_decode.py layout/drawing.py netlist/navmdac_decode.spice
+	$(PYTHON) layout/navmdac_decode.py
+
+build/layout/navmdac_clkbuf.gds: layout/navmdac_clkbuf.py layout/navmdac_decode.py layout/drawing.py netlist/navmdac_clkbuf.spice
+	$(PYTHON) layout/navmdac_clkbuf.py
 
 # committed bench inputs, rewritten from their generators and compared
 generated:

@@ -25,6 +25,7 @@ xbstrobe strobe_gen 0 0 vdd vdd cal_strobe sky130_fd_sc_hd__buf_2
 xcal 0 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 xclk p1 p1e p2 p2e cal_strobe cal ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b track_in track_in_b track_cal track_cal_b
 + strobe cal_buf cal_buf_b vdd 0 navmdac_clkbuf
+.include clock_wires.inc
 
 * gate loads of the phases in the stage
 * The core, the decode and the other six comparators hang on each phase line, so each line carries
@@ -71,6 +72,7 @@ rinn inn_source inn 200
 
 * ladder with its selects open, and the top comparator
 xladder vrefp vrefn t2 t4 t6 t8 t10 t12 t14 calp caln 0 vdd 0 vdd 0 vdd 0 vdd dach dacl vdd 0 navmdac_ladder
+.include ladder_wires.inc
 cdach dach 0 0.8p
 cdacl dacl 0 0.8p
 xcomp inp inn t14 t2 inp inn cal_buf cal_buf_b ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b strobe icomp outp outn

@@ -9,3 +9,4 @@ vrefn_source refn_source 0 {vrefn}
 rrefn refn_source vrefn 20
 xladder vrefp vrefn t2 t4 t6 t8 t10 t12 t14 calp caln 0 vdd 0 vdd 0 vdd vdd 0 dach dacl vdd 0
 + navmdac_ladder
+.include ladder_wires.inc

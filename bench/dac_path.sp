@@ -15,6 +15,7 @@ vpre pre 0 pwl(0 {vdd} 1n {vdd} 1.3n 0)
 vpre_b pre_b 0 pwl(0 0 1n 0 1.3n {vdd})
 xladder vrefp vrefn t2 t4 t6 t8 t10 t12 t14 calp caln 0 vdd 0 vdd 0 vdd sel sel_b dach dacl vdd 0
 + navmdac_ladder
+.include ladder_wires.inc
 
 * crossing gates of the core, straight and closed
 xnxsp dach vdd bottomp 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -37,11 +37,13 @@ xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
 
 xclk p1 p1e p2 p2e 0 cal ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b track_in track_in_b track_cal track_cal_b
 + strobe cal_buf cal_buf_b vdd 0 navmdac_clkbuf
+.include clock_wires.inc
 xbias trim3 trim2 trim1 trim0 ibn ibp icomp vdd_bias 0 navmdac_bias
 
 * Code 4 closes sel1 and the straight crossing for the whole of ph2, as the decode does.
 xladder vrefp vrefn t2 t4 t6 t8 t10 t12 t14 calp caln ph2 ph2_b 0 vdd 0 vdd 0 vdd dach dacl vdd 0
 + navmdac_ladder
+.include ladder_wires.inc
 xcore vinp vinn dach dacl calp caln t8 voutp voutn voutp voutn ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b
 + track_in track_in_b track_cal track_cal_b ph2 ph2_b 0 vdd ibn ibp vdd 0 navmdac_core
 

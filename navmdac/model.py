@@ -467,6 +467,7 @@ xphases p1 p1e p2 p2e cal_strobe sample sample_b top top_b navmdac_phases level=
 xcal vdd 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 xclk p1 p1e p2 p2e cal_strobe cal ph1 ph1_b ph1e ph1e_b ph2 ph2_b ph2e ph2e_b track_in track_in_b track_cal track_cal_b
 + strobe cal_buf cal_buf_b vdd 0 navmdac_clkbuf
+.include {ROOT}/bench/clock_wires.inc
 
 * taps 14 and 2 through the ladder, the stage input on the midpoint
 vtap_high tap_high_level 0 {bottom + 14 * span / 16:.6f}
