@@ -160,11 +160,10 @@ let dm_error = abs(v(voutp) - v(voutn) - target)
 let idm = i(ltopp) - i(ltopn)
 let icm = i(lrefreshcp) + i(lrefreshcn)
 * The common-mode loop is closed at DC here, so the output common mode is the amplifier's own
-* balance. In slow_cold sample 1 it sits 108.5 mV low at code 0 (66 mV at code 15), the circuit's own
-* offset and not the bench's, and the guard stays at 150 mV until the common-mode devices are mended
-* (design notes). It leaves out the charge error that the switched loop adds on the sense caps, so a
-* railed loop, hundreds of millivolts off, is what the guard is for.
-if cm_error > 0.15
+* balance, which mismatch moves by about 7 mV (sigma, schematic, 30 samples at slow_cold). It leaves
+* out the charge error that the switched loop adds on the sense caps, so a railed loop, hundreds of
+* millivolts off, is what the guard is for.
+if cm_error > 0.1
   let op_good = 0
 end
 * Near balance some samples have two operating points a few millivolts apart in the output
