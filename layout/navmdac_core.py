@@ -3,7 +3,7 @@
 import re
 import sys
 
-from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, folds_of, merge_parallel, model_bin,
+from drawing import (BAR, ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, model_bin,
                      pack_tracks, plan_row, read_subckt, row_sizes, spans_of, tap_stubs)
 
 sheet = Sheet("navmdac_core")
@@ -39,17 +39,6 @@ def drawn(name):
 for device in ota_devices:
     merged[device["name"]][1]["matched"] = True
 
-# matched groups split as a whole
-# A pair of single fingers cannot be folded without leaving its model bin, so the pair, its partners on
-# the same gates and the mirror outputs are all split in two and move to the narrower bin together. Only
-# groups with an odd finger count are split. The common-mode devices stay whole: in fingers of 1 um with
-# their replica, half the psrr samples at slow_cold lost their operating point at codes 0 and 7.
-SPLIT = [["mip", "min", "mfp", "mfn"], ["nep", "nen", "nop1", "non1"]]
-for group in SPLIT:
-    devices = [drawn(name)[1] for name in group]
-    if any(folds_of(device) * device["parallel"] % 2 for device in devices):
-        for device in devices:
-            device["folds"] = 2 * folds_of(device)
 REPLICAS = [("ncp", "nref")]
 
 # floorplan: switches at the left, then bias, the amplifier with its inputs last, next to the capacitors
