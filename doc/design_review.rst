@@ -228,22 +228,22 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R3
      - Supply rejection was judged at balanced outputs only, where the output stage has the most headroom, and its common-mode guard had been widened from 100 to 150 mV for one slow_cold sample.
      - medium
-     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at ±0.76 V, 3 to 7 dB below the balanced point. The 109 mV sample is the circuit's: once the ladder's devices came after the core's in the deck, slow_cold sample 1 sat 108.5 mV low at code 0, as it had before the review, which points to the core drawing its old values again (66 mV at code 15), the amplifier's own common-mode balance, and a transient of another sample with the switched common-mode loop ended 40 mV further off than the DC construction shows (design notes). The circuit is not mended yet: doubling the common-mode devices and their replica drew the samples anew and lost the bench's operating points at slow_cold, and an estimate points at the output stage's quiescent-current mismatch instead. The guard stays at 150 mV and the item is on ``signoff/pending``.
-     - psrr bench (supply_rejection); the transient in the design notes
+     - The psrr bench judges the outputs at 0 and at ±0.76 V at codes 0, 7 and 15, and prints the worst. The worst point is at ±0.76 V, 3 to 7 dB below the balanced point. The 109 mV sample was the circuit's own common-mode balance: at code 0, where every current is lowest, the common-mode devices ran out of range in some draws (one schematic draw in thirty sat 237 mV low). They now carry twice their replica's current in four fingers a side, and the pull-up sources twice theirs, with the pfet mirrors in two fingers of their size. Over thirty schematic draws at slow_cold the output common mode at code 0 spread 7.1 mV (sigma) instead of 43.3 mV, and on the extracted core every locked draw sat within 33 mV, so the guard is back at 100 mV. Supply rejection on the locked draws rose to 47.4, 43.1 and 45.1 dB at tt, slow_cold and fast_hot (44.1, 40.1 and 41.1 before) (design notes).
+     - psrr bench (supply_rejection, with its common-mode guard at 100 mV); thirty schematic draws a variant in the design notes
    * - R4
      - The comparator bench drove the comparator's phase pins from eight ideal pulses and its bias from an ideal 10 µA, and the psrr and loop benches took vcm and the DAC levels from ideal sources, bypassing the ladder and its select gates.
      - medium
-     - The comparator bench takes its phases from navmdac_phases through the kit's buffers and navmdac_clkbuf, with the stage's gate loads on each line, and its bias from navmdac_bias with the other six tails. The psrr, loop and noise benches share one amplify-state construction (``bench/amplify.inc``) with the ladder and its selects held (``bench/dac_ladder.inc``), and one offset search. The drawn core's own configuration keeps sources for its DAC levels until the ladder is drawn, since a configuration of drawn blocks refuses a row on a block without a layout. The next-stage network in ``bench/harness.inc`` keeps its sources and says that it is the bench's load model.
+     - The comparator bench takes its phases from navmdac_phases through the kit's buffers and navmdac_clkbuf, with the stage's gate loads on each line, and its bias from navmdac_bias with the other six tails. The psrr, loop and noise benches share one amplify-state construction (``bench/amplify.inc``) with the ladder and its selects held (``bench/dac_ladder.inc``), and one offset search. The drawn core's own configuration runs the same loop bench on the drawn and extracted ladder. The next-stage network in ``bench/harness.inc`` keeps its sources and says that it is the bench's load model.
      - comparator bench (comparator_threshold), psrr bench (supply_rejection), loop bench (phase_margin, cm_phase_margin)
    * - R5
      - Matched pairs with an odd finger count were drawn side by side (ABAB), so the input quad and mbp/mbn had their centroids a finger apart.
      - medium
-     - Not fixed in this build. A first cut drew 12 of the 16 pairs with one centroid and met DRC, LVS and the core's rows, but its extraction made the psrr bench's operating points fall back to source stepping at 2.2 times the CPU time, which CI could not absorb with the full-swing psrr (design notes). It is not committed, and the item is on ``signoff/pending``.
-     - DRC and LVS of the drawn core, and its rows on the new extraction, once drawn
+     - Every matched pair of the amplifier is drawn with one centroid in two or more equal fingers a side (ABBA or AABBBBAA), each finger in the model bin of its schematic device: the five pairs of one finger a side got a second finger of their own size in the resizing of R3, and the schematic lists the input quad and the nfet mirror in the fingers that are drawn. The search of the amplify-state benches tries a 3 mV end before its 50 mV one, which keeps its operating points out of the rails and cut the source-stepping fallbacks that a first cut had met. Still open: the common-mode devices' replica sits beside their centroid, not inside it (``signoff/pending``).
+     - DRC and LVS of the drawn core; the core's rows on its extraction (design notes, matched pairs)
    * - R6
      - No bench gave the stage's noise.
      - medium
-     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV. Three attempts are recorded: twice the follower current (195.8 µV, schematic) cost supply rejection, and caps 1.5 times larger met the row on the redrawn core (188.9 µV) but its new mismatch draws took supply rejection under 40 dB, so both were backed out and the row is listed in ``signoff/pending``.
+     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV. Four attempts are recorded: twice the follower current (195.8 µV, schematic) cost supply rejection, caps 1.5 times larger met the row on the redrawn core (188.9 µV) but its new mismatch draws took supply rejection under 40 dB, and the same caps on the resized amplifier of R3 lost psrr operating points at tt and fast_hot, so all were backed out. With the resized amplifier the row reads 210.5 µV at fast_hot and is listed in ``signoff/pending``.
      - noise bench (own row noise)
    * - R7
      - At 20 MS/s the search found no code (flag high, trim 15 after 33 cycles), and trim 15 then met the stretch row at 2.05 mV. Nothing said so.

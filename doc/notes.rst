@@ -363,7 +363,7 @@ Supply rejection at full swing and on the ladder (R3, R4)
 
    With the ladder ahead of the core in the deck, the new draws put the worst output common mode at 25.8 mV from vcm (slow_cold sample 3, code 0). A transient of that sample with the stage's own switched common-mode loop (same devices in the same order, phases from pulse sources, inputs on the DAC levels) ended 64.3 mV low, still creeping 0.07 mV a cycle, with cmc - cmref at -24.7 mV against -25.8 mV in the bench, and -3.5 mV without mismatch. The DC construction therefore misses about 40 mV that the switched loop adds as a charge error on the sense caps. In the first CI run with the shared construction (below), the ladder's devices came after the core's in the deck, and slow_cold sample 1 sat 108.5 mV low at code 0 (76 mV at code 7, 66 mV at code 15), as it had before the review (109 mV), which points to the core drawing its old values again. That offset is the amplifier's own common-mode balance with that sample's mismatch, and the switched loop can only add to it, so it is the circuit's. With the guard at 100 mV the sample voided code 0 and supply_rejection read -999 dB there; at codes 7 and 15 it gave 51.5 dB and more. The common-mode devices (ncp, ncn and their replica nref, single fingers of 2 um) are the likely source, and larger devices the fix, which needs the core redrawn. Until then the guard stays at 150 mV and the item is listed.
 
-   The drawn core's own configuration keeps its loop deck (``bench/loop_core.sp``), with DAC levels from sources, until the ladder is drawn, since a configuration of drawn blocks refuses a row on a block without a layout. The new construction with sources in place of the ladder was tried there first, and its operating points fell to source stepping from code 1 up and voided every code after code 0 at tt, so the construction that the core was signed off with stays.
+   The drawn core's own configuration kept its loop deck (``bench/loop_core.sp``), with DAC levels from sources, until the ladder was drawn, since a configuration of drawn blocks refuses a row on a block without a layout. The new construction with sources in place of the ladder was tried there first, and its operating points fell to source stepping from code 1 up and voided every code after code 0 at tt. With the ladder drawn (below), that configuration runs ``bench/loop.sp`` on the extracted ladder, and loop_core.sp with its second copy of the offset search is gone. On the extracted core and ladder the phase margin was 76.03 and 84.09 deg at tt (76.91 and 84.46 on the old deck), 77.88 and 84.53 deg at slow_cold and 75.21 and 83.92 deg at fast_hot (76.31 and 84.38), with no fallback to source stepping, for 269, 301 and 315 CPU-seconds a corner against 294 at tt and 233 at fast_hot on the old deck (single runs on a shared machine).
 
 Comparator through the real clock buffers and bias (R4)
    The comparator bench now takes its phases from navmdac_phases through kit buffers and navmdac_clkbuf, with the switch gates of the core, the decode and the other comparators on each line, and its bias from navmdac_bias with the other six tails. Over 30 samples it gave 8.5 mV at tt (6.5 mV before), 9.5 mV at slow_cold and 16.5 mV at fast_hot (19.5 mV before). The deck grew from about 80 to about 300 transistors, and a sample from about 5 to 38 CPU-seconds. Runs stopped at 155 ns, where the latch has decided, and a second search narrowed to 16 mV about the first brought it to about 20 CPU-seconds, with the same 30 figures at tt. The calibration strobe, which the stage benches run during conversion, moves the threshold of tt sample 1 from 2.5 mV to 8.5 mV. Extra breakpoints at its edges without the strobe and a relative tolerance of 1e-4 left the figures alone, so the effect is the circuit's, and its cause was not found.
@@ -381,14 +381,70 @@ Noise (R6)
 
    But the redrawn core's extraction lists its devices in another order, so every mismatch sample draws anew, and supply rejection over the ten locked samples then missed: 37.39 dB at slow_cold (sample 10, code 15, +0.76 V), 42.12 dB at tt and 38.63 dB at fast_hot (sample 8), against 40.06, 44.1 and 41.1 dB on the committed core. The ten values spread about as before (medians near 49 dB, sigma 5.7 to 6.1 dB), and on the schematic with unchanged draws attempt 3 moved the worst sample by +0.07 dB, so the caps are not what lowered it. The row's worst of ten sits about 1.6 sigma below the median, and the committed core passes it with 0.06 dB to spare on its own draws, so supply rejection over mismatch, not noise, is the design's weaker figure. Attempt 3 was reverted (its layout change stays, since at 9.85 um units it draws the same array as before), and the noise row stays missed after three attempts. Raising the worst-case supply rejection comes before the caps can grow.
 
-Matched pairs in common centroid (R5), a first cut not committed
-   A first cut of the drawing code read the model bins from the kit (both ends of a bin count and the last match in the file wins, so 2, 3 and 5 um pfets and 1, 3 and 5 um lvt nfets fall in the lower bin), folded odd pairs once more where the bin allows, and mirrored the diffusion breaks of equal pairs. It drew the input quad as two ABBA strips in 1.7 um fingers, mbp/mbn AABBBBAA and eight other pairs with one centroid, and left four one-finger pairs side by side (ncp/ncn, pmp/pmn, pdp/pdn and pcp/pcn, nekp/nekn), since splitting them moves whole mirror families into another bin. DRC and LVS passed, and the phase margin (76.83 and 84.41 deg at tt), the short stage bench (0.596 mV), start-up and the core's area (19,865 um2) moved little. Splitting the common-mode devices and their replica into 1 um fingers made five of ten psrr samples at slow_cold lose their operating point, and single 2 um fingers mended it (43.13 dB). But on that extraction 128 operating points of the psrr bench fell back to source stepping, which cost 2.2 times the CPU time, and with the full-swing psrr on top CI could not stay within its time. The cut is not committed, and R5 stays on ``signoff/pending``.
+Matched pairs in common centroid (R5)
+   A first cut of the drawing code read the model bins from the kit (both ends of a bin count and the last match in the file wins, so 2, 3 and 5 um pfets and 1, 3 and 5 um lvt nfets fall in the lower bin), folded odd pairs once more where the bin allows, and mirrored the diffusion breaks of equal pairs. It drew the input quad as two ABBA strips in 1.7 um fingers, mbp/mbn AABBBBAA and eight other pairs with one centroid, and left four one-finger pairs side by side (ncp/ncn, pmp/pmn, pdp/pdn and pcp/pcn, nekp/nekn), since splitting them moves whole mirror families into another bin. DRC and LVS passed, and the phase margin (76.83 and 84.41 deg at tt), the short stage bench (0.596 mV), start-up and the core's area (19,865 um2) moved little. Splitting the common-mode devices and their replica into 1 um fingers made five of ten psrr samples at slow_cold lose their operating point, and single 2 um fingers mended it (43.13 dB). But on that extraction 128 operating points of the psrr bench fell back to source stepping, which cost 2.2 times the CPU time, and with the full-swing psrr on top CI could not stay within its time. The cut was not committed then.
+
+   Brought onto the capacitor array drawn at fixed pitches, the same cut was geometrically identical to the first, with DRC and LVS clean. Its extraction did not reproduce the 2.2 times: the psrr bench cost 1.07 times the main extraction's before the search change below and the same after it, with 27 fallbacks to source stepping at slow_cold. Printing each step of the search by hand (with signoff's own ``.spiceinit``, so that the draws match) showed where they came from. The search's 50 mV end and the false-position steps after it (-23 and -10 mV) put the outputs in the rails, where operating points settled with cmc and cmref 0.6 to 0.85 V below ground, the false solution above, and nearby points fell back to source stepping. The search now tries an end 3 mV from its start before the 50 mV one. On the main extraction that moved the ten slow_cold figures by 0.043 dB at most and cut the bench's CPU time by 11 %, and on the common-centroid extraction it cut the fallbacks to 21. The rest come near balance, where each ``op`` and the ``ac`` start from scratch, and the control language cannot start a point from the previous solution. The 0.2 V floor on bcmref (below) made another false state in that extraction (both outputs near 0.09 V, -809 mV common mode, cmc held at the floor), and a -0.3 V floor made source stepping itself fail, so no floor was kept. Larger ``itl1`` and ``itl2`` voided a point, and ``noopiter`` changed nothing. With the new search the cut gave 40.23 dB at slow_cold and 40.03 dB at fast_hot over the locked samples, phase margin 76.83 and 84.41 deg at tt, noise 179.5 uV at tt and function_short 0.620 mV, and it was committed with the five pairs of one finger a side still drawn AB.
+
+   The amplifier's resizing below (common-mode balance over thirty draws) gives those five pairs two or more fingers a side of their own size, so every pair of the amplifier is now drawn with one centroid:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pairs
+        - Order
+        - Finger width (um)
+      * - mip/min, mfp/mfn, nep/nen, nkp/nkn, nekp/nekn, pmp/pmn, pckp/pckn, pcp/pcn, pdp/pdn, pdkp/pdkn, pfp/pfn
+        - ABBA
+        - 1.7, 1.7, 2, 4.25, 3.4, 4, 6, 6, 6, 6, 4
+      * - ncp/ncn, nop/non, mbp/mbn, pkp/pkn, pop/pon
+        - AABBBBAA
+        - 2, 2, 3.5, 7.5, 6
+
+   The first cut split the input quad and the nfet mirror nep/nop into fingers of half their schematic width, all of each loop together, so that no pair spanned two model bins, but the extracted fingers then sat in another bin than the schematic's single devices. The schematic now lists those fingers (two of 1.7/0.35 for each quad device, two of 2/0.5 for nep and four for each nop side), which draws the same layout to the polygon and gives the same extraction, and the drawing code no longer splits groups. The common-mode devices' replica nref sits in a strip of its own beside their centroid, so R5 stays listed for it. The bin numbers quoted in these notes are those of the kit's typical model files under libs.ref, which the drawing code reads; the decks' combined model file numbers the same devices differently (a 3.4 um lvt finger is its bin 22).
 
 Larger common-mode devices (R3), an attempt not committed
    On the first common-centroid cut above, ncp, ncn and their replica nref each became two fingers of 2 um (w=2 l=0.5 lvt, the old device's bin, twice the area), drawn as one ABCCBA strip with the three centroids at one point, and the amplify-state guard went back to 100 mV. Every change to the core's device list draws each mismatch sample anew, so slow_cold sample 1 then sat 11 to 15 mV high instead of 108.5 mV low, which is another draw and proves nothing about the fix. The psrr bench at slow_cold no longer found its operating points: samples 1 and 2 fell through source stepping to ngspice's transient operating point and gave -999 dB points, and no run of the ten samples finished. One cause was found in the construction. The refresh plates' source (bcmref in ``bench/amplify.inc``) has no floor, and a solution with cmc and cmref at -0.6 to -0.88 V turns on the ph1 refresh switch through its body and holds itself there (1.8 to 85 uA in the refresh inductor). A floor of 0.2 V removed that solution in the sample where it was seen, but whole runs still lost points (one at -849 mV common mode), with the input quad split or not, so the trigger was not found. The main extraction finds every point by gmin stepping. An estimate also puts the common-mode devices' own threshold mismatch at about 5.5 mV sigma, too little for 108.5 mV, so the likelier source is the output stage's quiescent-current mismatch, which at code 0 exceeds the range of the common-mode devices. A sweep of that sample's thresholds on the main extraction would decide it; it was not run. Nothing was committed, and cm_guard and matched_pairs stay on ``signoff/pending``. The pairs still drawn side by side cannot be split without leaving their bin: nekp/nekn (3.4 um lvt fingers, bin 29, 1.7 um is bin 45), pmp/pmn (4 um pfet, bin 24, 2 um is bin 42), pcp/pcn and pdp/pdn (6 um pfet, bin 15, 3 um is bin 33).
 
 Supply rejection over mismatch, an analysis
    Supply rejection passes on the committed extracted core with 0.06 dB to spare, and a redraw that reshuffled the draws missed it (noise, attempt 3), so we traced it on the schematic (slow_cold sample 6, code 15, -0.76 V, 46.67 dB, the schematic's worst of ten) by putting each group of supply connections behind its own 0 V source and driving one at a time at 1 MHz. The hand-built deck gave the bench's figure exactly. The supply enters as a common-mode current through the amplifier's pfets. The largest paths are the pull-ups and the mirror that feeds the pull-downs, both gated by dp and dn, which follow vdd to only 0.94, and then the sources gated by ibp. Mismatch between the halves turns a few percent of that current into a difference. These terms are 5 to 25 times the result and cancel in part, so the figure follows the draw, which explains the spread of about 5.7 dB. The bias block, the ladder, the switches and the common-mode loop give under 4 % each, and the loop gain at 1 MHz is 34.3 dB. Twice the area for the pfet mirrors and pull-ups, the nfet mirrors and the common-mode devices, and four times for the pfet source unit (8/1), with the device list unchanged, raised the worst of ten from 46.67 to 49.36 dB at slow_cold and from 46.70 to 49.12 dB at fast_hot, for about 8 deg of phase margin (71.3 and 69.3 deg) and 1.3 uV of noise (``signoff sim`` with ``--schematic``). It was not drawn. The schematic's worst of ten sits 6.6 dB above the extracted core's on other draws, and that gap was not examined, so a fix must be judged on the extracted core.
+
+Common-mode balance and supply rejection over thirty draws (R3, R5)
+   The locked rows see ten draws a corner, and every change to the core's device list draws them anew, so a fix judged on them alone is a lottery. We judged the amplifier's variants on the schematic over thirty draws at slow_cold (``signoff sim signoff/navmdac.toml psrr --corner slow_cold --schematic --samples 10`` with ``--seed`` 1, 2 and 3, or the default seed and 2 and 3 for the design as it was), reading the worst rejection of each draw and the output common mode at code 0. On the extraction as it was, thirty draws at slow_cold (the locked ten and seeds 2 and 3) gave a median of 49.5 dB, a sigma of 4.8 dB and a worst of 36.5 dB (seed 3), so that core missed the row on one of three draws of ten.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant (schematic, slow_cold, 30 draws)
+        - Common mode at code 0, sigma and worst (mV)
+        - Rejection median, sigma and worst (dB)
+      * - design as it was
+        - 43.3, -237 (one draw voided by the 150 mV guard)
+        - 49.9, 3.0, 44.2
+      * - common-mode devices and their replica doubled (F)
+        - 23.7, -74
+        - 48.8, 4.2, 41.0
+      * - common-mode devices at twice the current, pull-downs at three quarters (B)
+        - 9.4, -23
+        - 48.3, 5.5, 35.6
+      * - common-mode devices and pull-up sources at twice the current (C)
+        - 14.0, -39
+        - 48.3, 5.0, 37.3
+      * - pfet mirror family and pull-down cascodes doubled (G)
+        - 19.6, -39
+        - 53.4, 4.8, 37.3
+      * - G and F together (H)
+        - 14.5, -27
+        - 54.3, 3.8, 44.2
+      * - G and C together (K)
+        - 7.1, -13
+        - 49.6, 3.6, 43.2
+
+   The output common mode at code 0 is set by how far the common-mode devices must move from their replica to balance the pull-ups against the pull-downs, and at code 0, where every current is lowest, the committed devices (12 µA at code 15) run out of range in some draws. Doubling their current (B, C, K) cut the spread by three to six times, and doubling the pfet mirrors (G) halved it, since their mismatch feeds the pull-downs. The pfet mirror family in two fingers of today's size keeps every current and ratio and lowers their overdrive, which gave the best rejection at slow_cold. At fast_hot over thirty draws H gave a median of 50.5 dB and a worst of 37.8 dB against 51.9 and 40.7 dB for the design as it was, and on its extraction one tt draw lost its operating points at code 15: the output difference jumps by about 100 mV across the top plates' offset, so no point lies within the guard's 50 mV (retries at offsets 0.5 and 1 µV to either side landed on the same two states). H was not kept.
+
+   K, now committed, puts the pfet mirrors pdp, pcp and their pull-ups pop in two and four fingers of 6/0.35, the pull-down cascodes nekp in two of 3.4/0.35, the pull-up sources pmp in two of 4/0.5 (24 µA at code 15, 12 before) and the common-mode devices ncp in four of 2/0.5 against a replica nref of two (24 µA, 12 before), so that every matched pair of the amplifier has two or more equal fingers a side and no device leaves its model bin. The quiescent current of each output branch rises from 60 to 72 µA at code 15. With every pair drawn in common centroid, the extracted core gave on the locked draws: supply rejection 47.39 dB at tt, 43.09 dB at slow_cold and 45.05 dB at fast_hot, with the common-mode guard back at 100 mV and every output common mode within 33 mV of vcm; phase margin of the drawn core 73.35 deg worst (fast_hot, 0.5 pF); function_short 0.681 mV at tt; noise 210.46 uV at fast_hot (``signoff sim`` of each bench, 2026-12-24). The models configuration's loop gave 73.31 deg worst (fast_hot, 0.5 pF) and a common-mode margin of 88.40 deg. Design review R3 is closed by it, and R5 but for the replica's place.
+
+   Noise, attempt 4: the input and feedback caps of attempt 3 on K. DRC and LVS passed (core 23,716 um2), and the slow_cold samples gave 46.29 dB worst over seven, but at fast_hot two samples and at tt one lost their operating points (-999 dB points at code 15 and at code 0, -0.76 V), and fast_hot sample 1 read 40.18 dB. It was stopped there and not kept, and its noise was not measured. The noise row stays missed at fast_hot (210.46 uV with K).
 
 Search runs at the XSPICE truncation tolerance (R11)
    ngspice cuts trtol from 7 to 1 for the whole circuit as soon as a deck holds an A device, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). That is why the co-simulated search runs took about twice the time points of the fixed-code runs (design notes, time points doubled by the logic bridges). ``set xtrtol=7`` gives back the default. The search runs' raw files shrank by 43 to 44 % at tt and slow_cold, and the calibration bench kept the same codes in the same cycles with the same figures to the microvolt (tt: code 1 in 3 cycles, code 2 at the far end, 0.8801 and 0.8545 mV; slow_cold: code 8 in 17 cycles, code 7 at the far end, 0.8331 and 0.8881 mV).
@@ -409,6 +465,50 @@ Trapezoidal integration and shorter comparator searches (R11)
 
 CI runs of 2026-12-24
    With the trapezoidal method and the shorter comparator search, a fresh clone of c08bc28 under ``taskset -c 0,1`` (nproc 2, empty HOME, the other six cores carrying other runs) passed in 86.9 minutes and 171.5 CPU-minutes, as printed by ``.ci/run``: navmdac_core SIGNOFF PASS in about 8 minutes, then navmdac SIGNOFF OPEN with only the noise row open, every planted fault caught. A fresh clone of 8db2c69 (the same benches, with notes and the array's pitches drawn from the unit, which gives the same layout) on 8 cores, alone on the machine, passed in 24.7 minutes and 170.2 CPU-minutes with the same verdicts, against 34.0 and 231.6 for the run of 148411e. The faults were caught as before: crossing_swapped by function_short (2,016 mV), bias_resistor_long by model_gain (3.335 at slow_cold), cal_wrap by logic_bench (5 failures) and top_plate_crossed by LVS. Every figure moved by no more than the method change above: function 0.632, 0.547 and 0.941 mV, residue_error 0.906, 0.839 and 1.205 mV, 20 MS/s 2.2345 mV, model_agreement 0.345 mV worst, and the comparator, psrr, loop, noise, ladder and start-up figures as before to the stated digits. Those two runs were within every aim (30 minutes and 180 CPU-minutes on 8 cores, 100 minutes on 2 cores), the 8-core one with about 10 CPU-minutes to spare, less than the 27 minutes by which two runs of the same code once differed. A second run on 8 cores (fresh clone of 4c4baa6, which changed only documents after 8db2c69) shared the machine with two other ngspice runs and took 29.5 minutes and 182.9 CPU-minutes, with the same verdicts and figures: with eleven simulations on eight cores each one costs more CPU, so the CPU aim holds only while CI has the machine to itself, as it does when a submission lands. A third run (fresh clone of 040a602, notes only after 4c4baa6), alone on the machine, took 28.2 minutes and 192.2 CPU-minutes, again with identical figures and verdicts. Between two lone runs of the same benches the CPU time thus moved by 22 minutes, and the aim of 180 is met by some runs only, so ci_time is back on ``signoff/pending``. On 8 cores the Makefile runs up to nine simulations at once (the core's two, the stage's six and the calibration bench's second), where the 2-core run, with at most three on two cores, took 171.5. Fewer simulations at once on 8 cores is the next thing to measure, over several runs, since one run cannot show a cut smaller than that spread.
+
+The ladder, the comparator, the decode and the clock buffers drawn
+   Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). The benches of the models configuration still simulate their schematics.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Size (um)
+        - Area (um2)
+        - Extracted devices
+        - Wire (fF)
+      * - navmdac_ladder
+        - 554.9 x 51.0
+        - 28,295
+        - 138
+        - 1,450
+      * - navmdac_comp
+        - 105.35 x 63.3
+        - 6,670
+        - 87
+        - 1,018
+      * - navmdac_decode
+        - 432.6 x 34.2
+        - 14,791
+        - 244
+        - 2,483
+      * - navmdac_clkbuf
+        - 242.2 x 34.2
+        - 8,280
+        - 96
+        - 1,366
+
+   The ladder is one serpentine row of its 64 strips, in the order 1 to 16, 16 to 1, 1 to 16, 16 to 1, so every segment's four strips are centred on the row's middle and a linear gradient in either direction cancels in every tap, with a dummy tied to vss at each end. The odd taps run in a 13-track channel above the string with the select gates above it, the even taps on seven tracks below. The reference lines are metal 4, 17.5 um (vrefn) and 10 um (vrefp) wide; from the label to the farthest head they come to 1.01 and 0.86 ohm with their vias, under 1 % of a segment (1.25 ohm), by the kit's sheet values, since extraction here is capacitance only. Neighbouring tap tracks run side by side for about 400 um and couple 40 to 50 fF, which the flash will see once the models configuration takes the drawn ladder. The select gates were first drawn in narrow fingers: 136 extracted devices took the loop bench from 95 to 179 s a run, since every finger is a device of its own. Fingers of 17 um, as in the schematic, broke the latch-up rules LU.2 and LU.3 (diffusion over 15 um from its tap), so they are 11.3 um (72 devices).
+
+   The comparator holds its clock half (input switches, clock pass gates) below the vdd rail and its analog half above, with vss, vdd and vss rails at 0, 32.64 and 62.56 um, so seven abut at a 105.35 um pitch (three abutted copies are DRC clean). The preamplifier pair is two 2 um fingers a side between dummies (AB BA), and each 49.2 um load became two series strips of 24.11 um (48,763 against 48,770 ohm at tt), drawn dummy, A1, B2, B1, A2, dummy, both with their centroids together. The sampling caps are stacked between dummies and the latch is mirror-symmetric. The first clean cut failed the comparator bench at tt: every decision went one way, because the top plates saw unequal clock neighbours (tp 2.77 fF to grst_b where tn had none, bn 4.93 fF to a grst_b riser against 0.41 fF on bp), so the auto-zero release kicked them tens of millivolts apart. Each quiet pair now runs next to the first row of its channel between vss shields with both halves of equal length, and a vss riser separates the clock risers from the plate risers. Over three tt samples the extracted comparator gave 5.5, 3.5 and 8.0 mV against 3.5, 3.5 and 1.0 mV for its schematic (other draws, since the device list changed) in about the same CPU time. DRC also found the resistor marker too narrow (rpm.1a), merged tap contacts from two rows on offset pitches (ct.1_b) and a met3 notch, each mended.
+
+   The decode and the clock buffers are an nfet row, a met2 channel and a pfet row, each device with the schematic's finger count, ports on channel tracks at the cell's edges and rails at both ends. The stage has one supply, so they have no quiet supply to keep apart from. Floating-point rounding in a tie position moved strips by 0.7 um between two builds of the same script, which a 1e-6 tolerance fixed. The drawing code's netlist reader now drops ``;`` remarks and keeps ``nf``; the other layouts came out the same to the polygon.
+
+   LVS refuses ideal elements, so the estimated wire loads left the four schematics (11 in the ladder, 4 in the comparator, 15 each in the decode and the clock buffers). Those that stood for the runs between blocks (the clock lines, the selects and crossings, the code bits, the taps and the DAC lines) now sit in the stage netlist's wire loads, and the benches that assemble blocks themselves take the same values from ``bench/clock_wires.inc`` and ``bench/ladder_wires.inc``; the comparator's own 3 fF on its preamplifier and latch outputs are in its extraction only. The short stage bench gave 0.617 mV at tt with the estimates in the blocks, 0.627 mV without them, and 0.808 mV with the decode and the clock buffers extracted, for 31 % more CPU time at slow_cold (0.442 against 0.460 mV there), which is why the models configuration keeps their schematics for now.
+
+Decision moment of the model's comparator with the stage's bias and ladder, an attempt
+   The model bench's short run of the top comparator takes its bias from an ideal 10 uA and its taps from sources through 450 ohm. With the bias block (trim 0, the comparator bench's loads) and the ladder's taps in their place, and the phases as the stage decks drive them, a run cost 10 CPU-seconds instead of 5, and the decision moment moved from -0.008 to 0.273 ns at slow_cold and from 0.414 to 0.461 ns at fast_hot. The model's search at slow_cold then kept code 7, where the transistor calibration keeps code 8 (model_agreement 0.36 mV at slow_cold and 0.34 mV at fast_hot, both met). With the comparator bench's whole surroundings (kit buffers on the phases as well) it read 0.273 ns at tt, 0.32 ns at slow_cold and 0.508 ns at fast_hot, with the same code 7. A later moment makes the model more lenient than the transistors at the boundary between codes 7 and 8, so another term of the model or of the run's stimulus is off by about 0.3 ns. The cut was not kept and the stand-ins stay listed.
+
 Range crossings
    ``make crossings`` runs each block's shortest bench (stage_short, comparator, psrr, loop, startup) at the crossings of the specification's ranges, with the specification's limits, from ``crossings/navmdac_crossings.toml``, which CI does not run. All nine crossings were run on the extracted core (bias and other blocks from their schematics, two mismatch samples where a row has samples; ``python3 crossings/crossings.py -j 3 --samples 2`` with the ladder change, 2026-12-23). The psrr bench first gave no figure in sample 1 at seven of the nine crossings (bench failures, floating-plate search at the microvolt scale). After its change it was rerun alone at all nine (``python3 crossings/crossings.py --bench psrr --samples 2``), and its row below comes from that run. Every row was met:
 

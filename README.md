@@ -16,11 +16,22 @@ navmdac is a self-calibrating 3-bit residue stage for a 9-bit pipelined ADC on S
             navmdac_cal (SystemVerilog) -- trim[3:0] --> bias (constant-gm, start-up, trim)
 ```
 
-Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. The amplifier core (`navmdac_core`: amplifier, capacitor network, switches and common-mode feedback) is drawn by `layout/navmdac_core.py` and the bias block by `layout/navmdac_bias.py`, both on the shared code in `layout/drawing.py`. The core's extraction (capacitance only) stands in every bench that instantiates it. The bias block is simulated from its schematic, since its extraction gives each of its 446 units a device of its own and cost a quarter of every transient run (design notes), and both drawn cells are judged by DRC and LVS in `signoff/navmdac_core.toml`.
+Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. Six blocks are drawn by gdstk scripts under `layout/` on the shared code in `layout/drawing.py`, and each passes DRC, LVS and extraction in `signoff/navmdac_core.toml`:
+
+| Block | Script | Size (µm) | Area (µm²) | In the stage's benches |
+|---|---|---|---|---|
+| amplifier core (amplifier, capacitor network, switches, common-mode feedback) | `layout/navmdac_core.py` | 287.7 × 69.4 | 19,963 | extracted (capacitance only) |
+| bias with trim | `layout/navmdac_bias.py` | 387.0 × 35.9 | 13,909 | schematic |
+| reference ladder and DAC selects | `layout/navmdac_ladder.py` | 554.9 × 51.0 | 28,295 | schematic; extracted in the drawn core's loop bench |
+| comparator (the flash places seven) | `layout/navmdac_comp.py` | 105.35 × 63.3 | 6,670 | schematic |
+| decode | `layout/navmdac_decode.py` | 432.6 × 34.2 | 14,791 | schematic |
+| clock buffers | `layout/navmdac_clkbuf.py` | 242.2 × 34.2 | 8,280 | schematic |
+
+The core's extraction stands in every bench that instantiates it. The other blocks are simulated from their schematics in the stage's benches: the bias block's extraction gives each of its 446 units a device of its own and cost a quarter of every transient run, and the extracted decode and clock buffers cost about 31 % more CPU time in a stage run (design notes). The schematics carry no wire estimates, since LVS refuses ideal elements; the estimated wiring between blocks sits in the stage netlist. The stage itself is not drawn yet, so there is no macro, LEF or stage LVS (`signoff/pending`).
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
-The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows (left). Matched pairs with an even finger count are interdigitated, but the pairs of one or three fingers are drawn side by side (ABAB), among them the input quad (xmip, xmin, xmfp, xmfn) and the follower sinks mbp and mbn, so their centroids are a finger apart. Common-centroid pairs are an open item of the design review (R5). The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
+The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows (left), and every matched pair of the amplifier is drawn with one centroid in two or more equal fingers a side (ABBA or AABBBBAA), among them the input quad (xmip, xmin, xmfp, xmfn), the follower sinks, the mirrors and the common-mode devices; only the common-mode devices' replica sits beside their centroid instead of inside it. The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
 
 ## Results
 
@@ -68,7 +79,7 @@ At 20 MS/s (the specification's stretch row, tt only) the search finds no code t
 
 ```
 make sim        # the stage bench at typical; prints codes and residues
-make layout     # draws the core and the bias block into build/layout/
+make layout     # draws the core, bias, ladder, comparator, decode and clock buffers into build/layout/
 make test       # builds from source, runs pytest, the logic test and signoff on every configuration
 make crossings  # each block's shortest bench at the range crossings, outside CI (build/crossings/table.md)
 make mismatch   # the ladder bench and the calibration bench over five mismatch samples at slow_cold and fast_hot, outside CI
@@ -91,7 +102,7 @@ The stage's ports, timing rules and calibration logic are described in the datas
 | `tb/` | SystemVerilog testbenches: the directed logic test, the logic bench around the model, the reset test, the model bench's and the records' benches |
 | `bench/` | ngspice decks and included harness; generated inputs say so in their first line |
 | `navmdac/` | Python: gm/ID sweeps, conversion schedules, measurement, the stage decks shared by the command benches, the stage, swing, calibration, model, ladder, noise, logic and flow benches, and the datasheet generator |
-| `layout/` | the gdstk scripts of the core and the bias block and their shared drawing code |
+| `layout/` | the gdstk scripts of the six drawn blocks and their shared drawing code |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the calibration logic |
 | `crossings/` | configurations and scripts of the runs outside CI (range crossings, mismatch) |
 | `tests/` | pytest cases, planted faults in `tests/faults/` |
