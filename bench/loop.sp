@@ -33,8 +33,8 @@ let k = 0
 while code_now < 16
   let code_value = code_now
 
-  * outputs at rest, each code from the offset of the code before
-  .include amplify_search.inc
+  * outputs at rest
+  .include amplify_point.inc
 
   * differential loop
   alter vprobep ac = 1

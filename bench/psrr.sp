@@ -4,8 +4,8 @@ navmdac core differential supply rejection in the amplify state at 1 MHz, trim c
 
 .param vdd=1.8 vrefp=1.3 vrefn=0.5 cload=1.1p
 
-* Tighter than the default 1e-3, so that the operating points of the search are smooth in the
-* offset at the microvolt scale of the amplifier's open-loop gain.
+* Tighter than the default 1e-3, so that the operating point resolves the top plates' offset at the
+* microvolt scale of the amplifier's open-loop gain.
 .option klu reltol=1e-4
 .control
 set num_threads=1
@@ -14,9 +14,6 @@ let worst = 1000
 let code_value = 0
 let target = 0
 let offset = 0
-let offset_zero = 0
-let offset_high = 0
-let offset_low = 0
 let rejection = 0
 let offset_mv = 0
 let cm_mv = 0
@@ -24,62 +21,26 @@ let cm_mv = 0
 * The worst of codes 0, 7 and 15 came within 0.11 dB of the worst of all sixteen in each of ten
 * mismatch samples (extracted core, tt), so the ends and the middle stand for the rest. The outputs
 * are taken at rest and at the ends of the residue's swing, +-0.76 V, where the output stage has the
-* least headroom. Code 7 is left out at +-0.76 V: in every locked sample that gave a figure (29 of
-* 30) the worst point was at code 15 or code 0 at +-0.76 V, and each point costs about five operating
-* points (design notes).
-let skip = 0
+* least headroom.
 foreach code_now 0 7 15
   foreach target_now 0 0.76 -0.76
     let code_value = $code_now
     let target = $target_now
-    let skip = 0
-    if code_value = 7
-      if target <> 0
-        let skip = 1
-      end
-    end
-    if skip = 0
-      * Each search starts from the offset of the code before at the same target. The first code's
-      * ends start 0.23 mV per volt from its own balance, as the outputs moved in two tt samples.
-      if target = 0
-        let offset = offset_zero
-      end
-      if target > 0
-        let offset = offset_high
-      end
-      if target < 0
-        let offset = offset_low
-      end
-      if code_value = 0
-        if target <> 0
-          let offset = offset_zero - target*2.3e-4
-        end
-      end
-      .include amplify_search.inc
-      if target = 0
-        let offset_zero = offset
-      end
-      if target > 0
-        let offset_high = offset
-      end
-      if target < 0
-        let offset_low = offset
-      end
+    .include amplify_point.inc
 
+    let rejection = -999
+    ac lin 1 1meg 1meg
+    let rejection = db(mag(v(vdd))/mag(v(voutp) - v(voutn)))
+
+    * a wrong operating point voids the point
+    if op_good < 1
       let rejection = -999
-      ac lin 1 1meg 1meg
-      let rejection = db(mag(v(vdd))/mag(v(voutp) - v(voutn)))
-
-      * a wrong operating point voids the point
-      if op_good < 1
-        let rejection = -999
-      end
-      let offset_mv = offset*1000
-      let cm_mv = cm_offset*1000
-      echo "code $code_now, output $target_now V: rejection $&rejection dB, top plates $&offset_mv mV apart, common mode $&cm_mv mV"
-      if rejection < worst
-        let worst = rejection
-      end
+    end
+    let offset_mv = offset*1000
+    let cm_mv = cm_offset*1000
+    echo "code $code_now, output $target_now V: rejection $&rejection dB, top plates $&offset_mv mV apart, common mode $&cm_mv mV"
+    if rejection < worst
+      let worst = rejection
     end
   end
 end
