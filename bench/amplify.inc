@@ -27,14 +27,18 @@ xcore t8 t8 dach dacl calp caln t8 voutp voutn sensep sensen 0 vdd 0 vdd vdd 0 v
 * that p1 leaves on them, vcm - cmref, so their inner plates follow the output common mode less that
 * charge. That closes the common-mode loop at DC as the refresh does over many cycles, and the
 * outputs are free. The top plates are held at two levels whose difference follows the output
-* difference's error from its target a hundred times over, a loop closed at DC only, so the outputs sit
-* within a few tens of microvolts of the target in one operating point. The tanh bounds the difference
-* to 100 mV, since an unbounded loop let Newton settle with the plates tens of volts apart. Plates held
-* at the p1 levels would take the amplifier's offset current (17 uA in one mismatch sample), and the
-* supply would modulate that current into the output.
+* difference's error from its target a thousand times over (loop_level), a loop closed at DC only, so
+* the outputs sit within a few microvolts of the target in one operating point. The tanh bounds the loop's
+* part to 100 mV, since an unbounded loop let Newton settle with the plates tens of volts apart. The
+* noise bench keeps its own solver, on which that loop found no operating point, so it opens the loop
+* and searches the plates' spread instead (amplify_search.inc). Plates held at the p1 levels would take
+* the amplifier's offset current (17 uA in one mismatch sample), and the supply would modulate that
+* current into the output.
 vtarget target_level 0 0
-btopp top_p_level 0 v = 0.9 + 0.05*tanh(1000*(v(voutp) - v(voutn) - v(target_level)))
-btopn top_n_level 0 v = 0.9 - 0.05*tanh(1000*(v(voutp) - v(voutn) - v(target_level)))
+vloop loop_level 0 1000
+vspread spread_level 0 0
+btopp top_p_level 0 v = 0.9 + v(spread_level)/2 + 0.05*tanh(v(loop_level)*(v(voutp) - v(voutn) - v(target_level)))
+btopn top_n_level 0 v = 0.9 - v(spread_level)/2 - 0.05*tanh(v(loop_level)*(v(voutp) - v(voutn) - v(target_level)))
 bcmref cmref_level 0 v = (v(voutp) + v(voutn))/2 - v(t8) + v(xcore.cmref)
 ltopp xcore.topp top_p_level 1g
 ltopn xcore.topn top_n_level 1g

@@ -22,7 +22,7 @@ let offset_mv = 0
 * results, so both codes run at every corner and the worse one counts.
 foreach code_now 1 8
   let code_value = $code_now
-  .include amplify_point.inc
+  .include amplify_search.inc
   let cm_mv = cm_offset*1000
   let offset_mv = offset*1000
   echo "code $code_now: top plates $&offset_mv mV apart, common mode $&cm_mv mV"
