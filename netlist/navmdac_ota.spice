@@ -35,19 +35,29 @@ xnref rn cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=
 xnref2 rn cmref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level-shift followers, flipped so their current stays fixed
-* 2 x 12 uA
+* Each follower runs at twice the input device's current in twice its width, so the quad's bias ratio
+* holds and the followers' share of the amplifier noise halves.
+* 4 x 12 uA
 xpfp1 xp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfp2 xp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfp3 xp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfp4 xp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfn1 xn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpfn2 xn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 15, 24 uA
+xpfn3 xn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpfn4 xn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 15, 2 x 24 uA
 xmfp xp inp sp vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xmfp2 xp inp sp vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmfp3 xp inp sp vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmfp4 xp inp sp vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xmfn xn inn sn vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xmfn2 xn inn sn vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
-* gm/ID 15, 48 uA
-xmbp sp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmbn sn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmfn3 xn inn sn vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xmfn4 xn inn sn vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* gm/ID 15, 72 uA
+xmbp sp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmbn sn xn vss vss sky130_fd_pr__nfet_01v8_lvt w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * cross-coupled input devices
 * gm/ID 15, 24 uA
