@@ -243,8 +243,8 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R6
      - No bench gave the stage's noise.
      - medium
-     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV. Four attempts are recorded: twice the follower current (195.8 µV, schematic) cost supply rejection, caps 1.5 times larger met the row on the redrawn core (188.9 µV) but its new mismatch draws took supply rejection under 40 dB, and the same caps on the resized amplifier of R3 lost psrr operating points at tt and fast_hot, so all were backed out. With the resized amplifier the row reads 210.5 µV at fast_hot and is listed in ``signoff/pending``.
-     - noise bench (own row noise)
+     - A noise bench runs .noise on the core in its amplify state, integrates the output noise from 1 kHz to 10 GHz, refers it to the input through the gain of 4, and adds 2kT/C of the drawn input caps at the corner's cap value. It is an estimate, because ngspice has no periodic noise analysis. The poly resistors contribute 10 to 16 µV. The own row (at most 200 µV at every corner) misses at fast_hot, where the caps' sampling noise at 85 °C and the low cap corner is 119 µV and the amplifier's 168 µV. Five attempts are recorded: twice the follower current (195.8 µV, schematic) cost supply rejection, caps 1.5 times larger met the row on the redrawn core (188.9 µV) but its new mismatch draws took supply rejection under 40 dB, and the same caps on the resized amplifier of R3 lost psrr operating points. Attempt 5 puts the followers at twice the current on the resized amplifier, with the amplify-state benches finding each point in one operating point: 195.4 µV at fast_hot on the extracted core, so the row is met, with supply rejection at fast_hot 0.11 dB above its limit on the locked draws (design notes).
+     - noise bench (own row noise), CI run of record
    * - R7
      - At 20 MS/s the search found no code (flag high, trim 15 after 33 cycles), and trim 15 then met the stretch row at 2.05 mV. Nothing said so.
      - medium

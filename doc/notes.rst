@@ -442,9 +442,15 @@ Common-mode balance and supply rejection over thirty draws (R3, R5)
 
    The output common mode at code 0 is set by how far the common-mode devices must move from their replica to balance the pull-ups against the pull-downs, and at code 0, where every current is lowest, the committed devices (12 µA at code 15) run out of range in some draws. Doubling their current (B, C, K) cut the spread by three to six times, and doubling the pfet mirrors (G) halved it, since their mismatch feeds the pull-downs. The pfet mirror family in two fingers of today's size keeps every current and ratio and lowers their overdrive, which gave the best rejection at slow_cold. At fast_hot over thirty draws H gave a median of 50.5 dB and a worst of 37.8 dB against 51.9 and 40.7 dB for the design as it was, and on its extraction one tt draw lost its operating points at code 15: the output difference jumps by about 100 mV across the top plates' offset, so no point lies within the guard's 50 mV (retries at offsets 0.5 and 1 µV to either side landed on the same two states). H was not kept.
 
-   K, now committed, puts the pfet mirrors pdp, pcp and their pull-ups pop in two and four fingers of 6/0.35, the pull-down cascodes nekp in two of 3.4/0.35, the pull-up sources pmp in two of 4/0.5 (24 µA at code 15, 12 before) and the common-mode devices ncp in four of 2/0.5 against a replica nref of two (24 µA, 12 before), so that every matched pair of the amplifier has two or more equal fingers a side and no device leaves its model bin. The quiescent current of each output branch rises from 60 to 72 µA at code 15. With every pair drawn in common centroid, the extracted core gave on the locked draws: supply rejection 47.39 dB at tt, 43.09 dB at slow_cold and 45.05 dB at fast_hot, with the common-mode guard back at 100 mV and every output common mode within 33 mV of vcm; phase margin of the drawn core 73.35 deg worst (fast_hot, 0.5 pF); function_short 0.681 mV at tt; noise 210.46 uV at fast_hot (``signoff sim`` of each bench, 2026-12-24). The models configuration's loop gave 73.31 deg worst (fast_hot, 0.5 pF) and a common-mode margin of 88.40 deg. Design review R3 is closed by it, and R5 but for the replica's place.
+   K, committed and then given the followers of noise attempt 5 (below), puts the pfet mirrors pdp, pcp and their pull-ups pop in two and four fingers of 6/0.35, the pull-down cascodes nekp in two of 3.4/0.35, the pull-up sources pmp in two of 4/0.5 (24 µA at code 15, 12 before) and the common-mode devices ncp in four of 2/0.5 against a replica nref of two (24 µA, 12 before), so that every matched pair of the amplifier has two or more equal fingers a side and no device leaves its model bin. The quiescent current of each output branch rises from 60 to 72 µA at code 15. With every pair drawn in common centroid, the extracted core gave on the locked draws: supply rejection 47.39 dB at tt, 43.09 dB at slow_cold and 45.05 dB at fast_hot, with the common-mode guard back at 100 mV and every output common mode within 33 mV of vcm; phase margin of the drawn core 73.35 deg worst (fast_hot, 0.5 pF); function_short 0.681 mV at tt; noise 210.46 uV at fast_hot (``signoff sim`` of each bench, 2026-12-24). The models configuration's loop gave 73.31 deg worst (fast_hot, 0.5 pF) and a common-mode margin of 88.40 deg. Design review R3 is closed by it, and R5 but for the replica's place.
 
-   Noise, attempt 4: the input and feedback caps of attempt 3 on K. DRC and LVS passed (core 23,716 um2), and the slow_cold samples gave 46.29 dB worst over seven, but at fast_hot two samples and at tt one lost their operating points (-999 dB points at code 15 and at code 0, -0.76 V), and fast_hot sample 1 read 40.18 dB. It was stopped there and not kept, and its noise was not measured. The noise row stays missed at fast_hot (210.46 uV with K).
+   Noise, attempt 4: the input and feedback caps of attempt 3 on K. DRC and LVS passed (core 23,716 um2), and the slow_cold samples gave 46.29 dB worst over seven, but at fast_hot two samples and at tt one lost their operating points (-999 dB points at code 15 and at code 0, -0.76 V), and fast_hot sample 1 read 40.18 dB. It was stopped there and not kept, and its noise was not measured. With K alone the noise row read 210.46 uV at fast_hot.
+
+
+Amplify state in one operating point (R3, R11)
+   The psrr and loop benches searched the top plates' offset for the output difference at its target, about five operating points a point, each from scratch, and on some extractions the search landed between two states or in the rails (noise attempts 4 and 5 below lost most of their points that way). The top plates now follow the output difference's error a thousand times over through a bounded loop (``bench/amplify.inc``: 0.05 tanh(1000 e) a plate), closed at DC only, since the plates reach it through their 1 GH inductors, which are open from 1 kHz up. One operating point then puts the outputs within a few microvolts of the target (``bench/amplify_point.inc``). Without the bound, Newton settled at ±0.76 V with the plates tens of volts apart. The noise bench keeps the default solver, on which the closed loop found no operating point at all (the plates at the bound, common mode -298 mV), so it opens the loop and keeps the offset search (``bench/amplify_search.inc``); both share one guard file. On the committed extraction the new construction gave 43.08, 47.44 and 44.75 dB at slow_cold, tt and fast_hot against 43.09, 47.39 and 45.05 dB from the search (CI run of 6bc2569), the differences being the search's 5 mV window at ±0.76 V, and the noise bench the same 182.31 and 210.46 uV. A psrr corner took about 187 CPU-seconds instead of about 420, and with one operating point a point the bench now judges code 7 at ±0.76 V too.
+
+   Noise, attempt 5: the followers at twice the input devices' current in twice their width (four 1.7/0.35 fingers and four 4/0.5 sources a side, sinks from 14 to 21 um), as in attempt 2, on the resized amplifier and with the new construction. On the extracted core: noise 169.24, 140.80 and 195.41 uV at tt, slow_cold and fast_hot, so the row is met; supply rejection over the locked draws 43.70, 45.33 and 40.11 dB (fast_hot sample 1, code 15, -0.76 V), output common mode within 11.5 mV; drawn core's phase margin 74.60 deg worst (``signoff sim`` of each bench, 2026-12-24). With the offset search the same extraction lost most psrr points, which is what moved the benches to the construction above. The supply current rises by about 48 uA. Over thirty schematic draws at fast_hot supply rejection has a median of 50.7 dB, a sigma of 5.6 dB and a worst of 37.2 dB (two draws under 40 dB), against 51.9, 4.8 and 40.7 dB for the design before the resizing (which did not judge code 7 at ±0.76 V), so the locked row passes at fast_hot with 0.11 dB to spare and another draw of ten would miss it about one time in two. That margin is the design's weakest, and raising supply rejection at fast_hot is the next work on the amplifier.
 
 Search runs at the XSPICE truncation tolerance (R11)
    ngspice cuts trtol from 7 to 1 for the whole circuit as soon as a deck holds an A device, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). That is why the co-simulated search runs took about twice the time points of the fixed-code runs (design notes, time points doubled by the logic bridges). ``set xtrtol=7`` gives back the default. The search runs' raw files shrank by 43 to 44 % at tt and slow_cold, and the calibration bench kept the same codes in the same cycles with the same figures to the microvolt (tt: code 1 in 3 cycles, code 2 at the far end, 0.8801 and 0.8545 mV; slow_cold: code 8 in 17 cycles, code 7 at the far end, 0.8331 and 0.8881 mV).
