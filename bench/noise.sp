@@ -18,8 +18,8 @@ let offset = 0
 let cm_mv = 0
 let offset_mv = 0
 
-* Calibration keeps code 1 at tt and fast_hot and code 8 at slow_cold, and benches share no
-* results, so both codes run at every corner and the worse one counts.
+* Codes 1 and 8 are the codes that calibration kept before the amplifier's resizing. Benches share
+* no results, so both run at every corner and the worse one counts.
 foreach code_now 1 8
   let code_value = $code_now
   .include amplify_search.inc

@@ -269,4 +269,4 @@ With both configurations signed off, a review of the netlists, benches, layout s
      - On a 2-core machine the Makefile gave each configuration one job, so one core idled once the core's configuration ended, and CI took 102 minutes of the 120 allowed.
      - high
      - Below four cores the two configurations run one after the other, each on every core. The search runs take ngspice's default truncation tolerance back, which ngspice cuts from 7 to 1 whenever a deck holds an XSPICE device, and their time points fell by 44 % with the same codes and figures. Every transient deck runs by the trapezoidal method, which stayed as close or closer to fine-step references than gear with a quarter fewer Newton iterations, and the comparator's second search takes two trials instead of four at the same 1 mV step.
-     - ``.ci/run``, which prints both times: 86.9 minutes and 171.5 CPU-minutes on a fresh clone of c08bc28 under ``taskset -c 0,1``, within 100 minutes. On 8 cores three runs of the same benches took 24.7 to 29.5 minutes and 170.2 to 192.2 CPU-minutes, so the 180 CPU-minutes are not met reliably (``signoff/pending``, ci_time)
+     - ``.ci/run``, which prints both times: 86.9 minutes and 171.5 CPU-minutes on a fresh clone of c08bc28 under ``taskset -c 0,1``, and 70.3 minutes and 137.8 CPU-minutes for 6bc2569 once no more simulations than cores ran at once (21.9 minutes and 150.2 CPU-minutes on 8 cores). The run of record, 67c5128, took 33.7 minutes and 192.0 CPU-minutes on 8 cores, over the aims, because the drawn core's loop bench slowed with the amplify state in one operating point (``signoff/pending``, ci_time)

@@ -472,6 +472,14 @@ Trapezoidal integration and shorter comparator searches (R11)
 CI runs of 2026-12-24
    With the trapezoidal method and the shorter comparator search, a fresh clone of c08bc28 under ``taskset -c 0,1`` (nproc 2, empty HOME, the other six cores carrying other runs) passed in 86.9 minutes and 171.5 CPU-minutes, as printed by ``.ci/run``: navmdac_core SIGNOFF PASS in about 8 minutes, then navmdac SIGNOFF OPEN with only the noise row open, every planted fault caught. A fresh clone of 8db2c69 (the same benches, with notes and the array's pitches drawn from the unit, which gives the same layout) on 8 cores, alone on the machine, passed in 24.7 minutes and 170.2 CPU-minutes with the same verdicts, against 34.0 and 231.6 for the run of 148411e. The faults were caught as before: crossing_swapped by function_short (2,016 mV), bias_resistor_long by model_gain (3.335 at slow_cold), cal_wrap by logic_bench (5 failures) and top_plate_crossed by LVS. Every figure moved by no more than the method change above: function 0.632, 0.547 and 0.941 mV, residue_error 0.906, 0.839 and 1.205 mV, 20 MS/s 2.2345 mV, model_agreement 0.345 mV worst, and the comparator, psrr, loop, noise, ladder and start-up figures as before to the stated digits. Those two runs were within every aim (30 minutes and 180 CPU-minutes on 8 cores, 100 minutes on 2 cores), the 8-core one with about 10 CPU-minutes to spare, less than the 27 minutes by which two runs of the same code once differed. A second run on 8 cores (fresh clone of 4c4baa6, which changed only documents after 8db2c69) shared the machine with two other ngspice runs and took 29.5 minutes and 182.9 CPU-minutes, with the same verdicts and figures: with eleven simulations on eight cores each one costs more CPU, so the CPU aim holds only while CI has the machine to itself, as it does when a submission lands. A third run (fresh clone of 040a602, notes only after 4c4baa6), alone on the machine, took 28.2 minutes and 192.2 CPU-minutes, again with identical figures and verdicts. Between two lone runs of the same benches the CPU time thus moved by 22 minutes, and the aim of 180 is met by some runs only, so ci_time is back on ``signoff/pending``. On 8 cores the Makefile runs up to nine simulations at once (the core's two, the stage's six and the calibration bench's second), where the 2-core run, with at most three on two cores, took 171.5. Fewer simulations at once on 8 cores is the next thing to measure, over several runs, since one run cannot show a cut smaller than that spread.
 
+
+CI runs with no more simulations than cores
+   signoff counts a command bench as one job, and the stage, calibration, swing and model benches ran two simulations each, so on 8 cores the old split (the core's configuration on 2 jobs, the stage's on 6) reached 14 and 15 simulations at once for minutes at a time, read from the run folders of the CI run of 040a602. The command benches now take their simulation count from ``BENCH_WORKERS``, which the Makefile sets to 1, and the drawn core's configuration runs on one job beside the stage's on the rest, so there are never more simulations than cores. A fresh clone of 6bc2569 (empty HOME, 8 cores, alone) then passed in 21.9 minutes and 150.2 CPU-minutes, against 24.7 to 29.2 minutes and 170.2 to 197.8 CPU-minutes for four runs of the old split, with navmdac SIGNOFF OPEN (only the noise row open), navmdac_core SIGNOFF PASS and the four planted faults caught. The same commit under ``taskset -c 0,1`` (nproc 2), with the other cores partly busy, passed in 70.3 minutes and 137.8 CPU-minutes.
+
+   In the run of record calibration keeps code 2 at tt, 7 at slow_cold and 1 at fast_hot (cross-temperature codes 2, 9 and 1), where it kept 1, 8 and 1 before the resizing. The noise bench still runs codes 1 and 8, so the row is not yet judged at the codes kept at tt and slow_cold, and that is listed.
+
+   The run of record, a fresh clone of 67c5128 (the followers of noise attempt 5 and the amplify state in one operating point), alone on 8 cores, ended SIGNOFF PASS on both configurations, with every planted fault caught (crossing_swapped by function_short, bias_resistor_long by model_gain, cal_wrap by logic_bench, top_plate_crossed by LVS), but took 33.7 minutes and 192.0 CPU-minutes. Summed from the run folders, the drawn core's loop bench took 59.6 minutes of simulation against 23.0 in the run of 6bc2569, and the models configuration's loop 11.3 against 5.1, since each of their operating points now fails dynamic gmin stepping and needs true gmin stepping; the psrr bench fell only from 16.3 to 14.9 minutes, since it now judges nine points a code set instead of seven. The CI time is back on ``signoff/pending``. A weaker plate loop (a gain of 100 in place of 1000) is the first thing to try for the loop bench's operating points.
+
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). The benches of the models configuration still simulate their schematics.
 
