@@ -238,7 +238,7 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R5
      - Matched pairs with an odd finger count were drawn side by side (ABAB), so the input quad and mbp/mbn had their centroids a finger apart.
      - medium
-     - Every matched pair of the amplifier is drawn with one centroid in two or more equal fingers a side (ABBA or AABBBBAA), each finger in the model bin of its schematic device: the five pairs of one finger a side got a second finger of their own size in the resizing of R3, and the schematic lists the input quad and the nfet mirror in the fingers that are drawn. The search of the amplify-state benches tries a 3 mV end before its 50 mV one, which keeps its operating points out of the rails and cut the source-stepping fallbacks that a first cut had met. Still open: the common-mode devices' replica sits beside their centroid, not inside it (``signoff/pending``).
+     - Every matched pair of the amplifier is drawn with one centroid in two or more equal fingers a side in mirrored orders (ABBA, AABBBBAA, AABBABBABBAA), each finger in the model bin of its schematic device: the five pairs of one finger a side got a second finger of their own size in the resizing of R3, and the schematic lists the input quad and the nfet mirror in the fingers that are drawn. The search of the amplify-state benches tries a 3 mV end before its 50 mV one, which keeps its operating points out of the rails and cut the source-stepping fallbacks that a first cut had met. Still open: the common-mode devices' replica sits beside their centroid, not inside it (``signoff/pending``).
      - DRC and LVS of the drawn core; the core's rows on its extraction (design notes, matched pairs)
    * - R6
      - No bench gave the stage's noise.

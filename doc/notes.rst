@@ -386,7 +386,7 @@ Matched pairs in common centroid (R5)
 
    Brought onto the capacitor array drawn at fixed pitches, the same cut was geometrically identical to the first, with DRC and LVS clean. Its extraction did not reproduce the 2.2 times: the psrr bench cost 1.07 times the main extraction's before the search change below and the same after it, with 27 fallbacks to source stepping at slow_cold. Printing each step of the search by hand (with signoff's own ``.spiceinit``, so that the draws match) showed where they came from. The search's 50 mV end and the false-position steps after it (-23 and -10 mV) put the outputs in the rails, where operating points settled with cmc and cmref 0.6 to 0.85 V below ground, the false solution above, and nearby points fell back to source stepping. The search now tries an end 3 mV from its start before the 50 mV one. On the main extraction that moved the ten slow_cold figures by 0.043 dB at most and cut the bench's CPU time by 11 %, and on the common-centroid extraction it cut the fallbacks to 21. The rest come near balance, where each ``op`` and the ``ac`` start from scratch, and the control language cannot start a point from the previous solution. The 0.2 V floor on bcmref (below) made another false state in that extraction (both outputs near 0.09 V, -809 mV common mode, cmc held at the floor), and a -0.3 V floor made source stepping itself fail, so no floor was kept. Larger ``itl1`` and ``itl2`` voided a point, and ``noopiter`` changed nothing. With the new search the cut gave 40.23 dB at slow_cold and 40.03 dB at fast_hot over the locked samples, phase margin 76.83 and 84.41 deg at tt, noise 179.5 uV at tt and function_short 0.620 mV, and it was committed with the five pairs of one finger a side still drawn AB.
 
-   The amplifier's resizing below (common-mode balance over thirty draws) gives those five pairs two or more fingers a side of their own size, so every pair of the amplifier is now drawn with one centroid:
+   The amplifier's resizing below (common-mode balance over thirty draws) gives those five pairs two or more fingers a side of their own size, so every pair of the amplifier is now drawn with one centroid (as drawn with the followers of noise attempt 5 below):
 
    .. list-table::
       :header-rows: 1
@@ -394,12 +394,15 @@ Matched pairs in common centroid (R5)
       * - Pairs
         - Order
         - Finger width (um)
-      * - mip/min, mfp/mfn, nep/nen, nkp/nkn, nekp/nekn, pmp/pmn, pckp/pckn, pcp/pcn, pdp/pdn, pdkp/pdkn, pfp/pfn
+      * - mip/min, nep/nen, nkp/nkn, nekp/nekn, pmp/pmn, pckp/pckn, pcp/pcn, pdp/pdn, pdkp/pdkn
         - ABBA
-        - 1.7, 1.7, 2, 4.25, 3.4, 4, 6, 6, 6, 6, 4
-      * - ncp/ncn, nop/non, mbp/mbn, pkp/pkn, pop/pon
+        - 1.7, 2, 4.25, 3.4, 4, 6, 6, 6, 6
+      * - mfp/mfn, pfp/pfn, ncp/ncn, nop/non, pkp/pkn, pop/pon
         - AABBBBAA
-        - 2, 2, 3.5, 7.5, 6
+        - 1.7, 4, 2, 2, 7.5, 6
+      * - mbp/mbn
+        - AABBABBABBAA
+        - 3.5
 
    The first cut split the input quad and the nfet mirror nep/nop into fingers of half their schematic width, all of each loop together, so that no pair spanned two model bins, but the extracted fingers then sat in another bin than the schematic's single devices. The schematic now lists those fingers (two of 1.7/0.35 for each quad device, two of 2/0.5 for nep and four for each nop side), which draws the same layout to the polygon and gives the same extraction, and the drawing code no longer splits groups. The common-mode devices' replica nref sits in a strip of its own beside their centroid, so R5 stays listed for it. The bin numbers quoted in these notes are those of the kit's typical model files under libs.ref, which the drawing code reads; the decks' combined model file numbers the same devices differently (a 3.4 um lvt finger is its bin 22).
 

@@ -31,7 +31,7 @@ The core's extraction stands in every bench that instantiates it. The other bloc
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
-The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows (left), and every matched pair of the amplifier is drawn with one centroid in two or more equal fingers a side (ABBA or AABBBBAA), among them the input quad (xmip, xmin, xmfp, xmfn), the follower sinks, the mirrors and the common-mode devices; only the common-mode devices' replica sits beside their centroid instead of inside it. The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
+The 4C and C units of both sides sit in one common-centroid array inside a ring of dummies (right). The amplifier's nfets and pfets are in two rows (left), and every matched pair of the amplifier is drawn with one centroid in two or more equal fingers a side in mirrored orders (ABBA, AABBBBAA, AABBABBABBAA), among them the input quad (xmip, xmin, xmfp, xmfn), the follower sinks, the mirrors and the common-mode devices; only the common-mode devices' replica sits beside their centroid instead of inside it. The routing channel between the rows is stacked by kind: every clock serves one row only, and each quiet pair (summing nodes, sense, refresh caps, bottom plates) runs between vss shields, so both sides see the same neighbours.
 
 ## Results
 
