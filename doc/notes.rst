@@ -481,7 +481,7 @@ CI runs with no more simulations than cores
 
    In the run of record calibration keeps code 2 at tt, 7 at slow_cold and 1 at fast_hot (cross-temperature codes 2, 9 and 1), where it kept 1, 8 and 1 before the resizing. The noise bench still runs codes 1 and 8, so the row is not yet judged at the codes kept at tt and slow_cold, and that is listed.
 
-   The run of record, a fresh clone of 67c5128 (the followers of noise attempt 5 and the amplify state in one operating point), alone on 8 cores, ended SIGNOFF PASS on both configurations, with every planted fault caught (crossing_swapped by function_short, bias_resistor_long by model_gain, cal_wrap by logic_bench, top_plate_crossed by LVS), but took 33.7 minutes and 192.0 CPU-minutes. Summed from the run folders, the drawn core's loop bench took 59.6 minutes of simulation against 23.0 in the run of 6bc2569, and the models configuration's loop 11.3 against 5.1, since each of their operating points now fails dynamic gmin stepping and needs true gmin stepping; the psrr bench fell only from 16.3 to 14.9 minutes, since it now judges nine points a code set instead of seven. The CI time is back on ``signoff/pending``. A weaker plate loop (a gain of 100 in place of 1000) is the first thing to try for the loop bench's operating points.
+   The run of record, a fresh clone of 67c5128 (the followers of noise attempt 5 and the amplify state in one operating point), alone on 8 cores, ended SIGNOFF PASS on both configurations, with every planted fault caught (crossing_swapped by function_short, bias_resistor_long by model_gain, cal_wrap by logic_bench, top_plate_crossed by LVS), but took 33.7 minutes and 192.0 CPU-minutes. Summed from the run folders, the drawn core's loop bench took 59.6 minutes of simulation against 23.0 in the run of 6bc2569, and the models configuration's loop 11.3 against 5.1, since each of their operating points now fails dynamic gmin stepping and needs true gmin stepping; the psrr bench fell only from 16.3 to 14.9 minutes, since it now judges nine points a code set instead of seven. A second run of the same code (fresh clone of 197b4d1, documents and one comment changed) again ended SIGNOFF PASS on both configurations with every fault caught, but took 39.8 minutes and 237.3 CPU-minutes, with every bench 30 to 40 % slower than in the run of 67c5128 (the calibration bench 44.9 against 32.8 minutes of simulation, the stage bench 23.4 against 16.6), so the machine's own speed moves a run by more than the schedule's cut. The CI time is back on ``signoff/pending``. A weaker plate loop (a gain of 100 in place of 1000) is the first thing to try for the loop bench's operating points.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). The benches of the models configuration still simulate their schematics.
