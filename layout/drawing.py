@@ -48,6 +48,18 @@ class Sheet:
         self.cut("via2", x, y0, 0.2)
         self.cut("via2", x, y1, 0.2)
 
+    def capacitor(self, cx, cy, size):
+        """A MIM unit: capm on its met3 bottom plate, met4 top plate, a via3 array between."""
+        half = size / 2
+        self.box("capm", cx - half, cy - half, cx + half, cy + half)
+        self.box("met3", cx - half - 0.14, cy - half - 0.14, cx + half + 0.14, cy + half + 0.14)
+        self.box("met4", cx - half, cy - half, cx + half, cy + half)
+        count = int((size - 0.28 - 0.2) / 0.8) + 1
+        first = -(count - 1) * 0.4
+        for i in range(count):
+            for j in range(count):
+                self.cut("via3", cx + first + i * 0.8, cy + first + j * 0.8, 0.2)
+
     def label(self, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[0], texttype=LABEL[1]))
 

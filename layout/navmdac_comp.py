@@ -1,12 +1,11 @@
 """Draw navmdac_comp from its schematic netlist and write build/layout/navmdac_comp.gds."""
 
 import math
-import re
 import sys
 
 import gdstk
 
-from drawing import ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row, row_sizes, snap, \
+from drawing import ROOT, SLOT, TRACK, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row, read_subckt, row_sizes, snap, \
     spans_of, tap_stubs
 
 sheet = Sheet("navmdac_comp")
@@ -15,22 +14,7 @@ ROW = 2.72
 METAL1_LABEL, METAL3_LABEL = (68, 5), (70, 5)
 
 
-def read_comp():
-    # The devices carry ';' remarks, which the shared reader would take for nodes.
-    text = re.sub(r"\n\+", " ", (ROOT / "netlist/navmdac_comp.spice").read_text())
-    body = text.split(".subckt navmdac_comp")[1].split(".ends")[0].splitlines()
-    devices = []
-    for line in body[1:]:
-        words = line.split(";")[0].split("$")[0].split()
-        if words and words[0].lower().startswith("x"):
-            params = dict(word.split("=") for word in words if "=" in word)
-            nodes = [word for word in words[1:] if "=" not in word]
-            devices.append(dict(name=words[0][1:], nodes=nodes[:-1], model=nodes[-1], w=float(params["w"]),
-                                l=float(params["l"]), m=1))
-    return body[0].split(), devices
-
-
-ports, devices = read_comp()
+ports, devices = read_subckt(ROOT / "netlist/navmdac_comp.spice", "navmdac_comp")
 mos = {device["name"]: device for device in devices if "fet" in device["model"]}
 merged = merge_parallel(mos)
 caps = {device["name"]: device for device in devices if "cap_mim" in device["model"]}
@@ -303,22 +287,10 @@ for net in (net for net in RISERS if net != "vss"):
 
 
 # sampling capacitors: dummy, cp, cn, dummy from the vdd rail up
-def capacitor(cx, cy, size):
-    half_size = size / 2
-    box("capm", cx - half_size, cy - half_size, cx + half_size, cy + half_size)
-    box("met3", cx - half_size - 0.14, cy - half_size - 0.14, cx + half_size + 0.14, cy + half_size + 0.14)
-    box("met4", cx - half_size, cy - half_size, cx + half_size, cy + half_size)
-    count = int((size - 0.28 - 0.2) / 0.8) + 1
-    first = -(count - 1) * 0.4
-    for i in range(count):
-        for j in range(count):
-            cut("via3", cx + first + i * 0.8, cy + first + j * 0.8, 0.2)
-
-
 cx = cap_x0 + UNIT / 2
 plate = UNIT / 2 + 0.14
 for index, cy in cap_centre.items():
-    capacitor(cx, cy, UNIT)
+    sheet.capacitor(cx, cy, UNIT)
     if index in (0, 3):
         # dummy: plates shorted beside the array and tied to the nearer rail
         box("met3", cx + plate, cy - 1.0, cx + plate + 0.6, cy + 1.0)

@@ -319,18 +319,6 @@ array_y = gap_y - 2 * PITCH_Y
 met2_wires, met3_wires, met4_wires = {}, {}, {}
 
 
-def capacitor(cx, cy, size):
-    half = size / 2
-    box("capm", cx - half, cy - half, cx + half, cy + half)
-    box("met3", cx - half - 0.14, cy - half - 0.14, cx + half + 0.14, cy + half + 0.14)
-    box("met4", cx - half, cy - half, cx + half, cy + half)
-    count = int((size - 0.28 - 0.2) / 0.8) + 1
-    first = -(count - 1) * 0.4
-    for i in range(count):
-        for j in range(count):
-            cut("via3", cx + first + i * 0.8, cy + first + j * 0.8, 0.2)
-
-
 def wire(wires, net, y, x):
     wires.setdefault((net, round(y, 3)), []).append(x)
 
@@ -339,7 +327,7 @@ for row in range(4):
     for column in range(7):
         cx = array_x + (column + 0.5) * PITCH_X
         cy = array_y + (row + 0.5) * PITCH_Y
-        capacitor(cx, cy, UNIT)
+        sheet.capacitor(cx, cy, UNIT)
         plate = UNIT / 2 + 0.14
         if row in (0, 3) or column in (0, 6):
             # dummy: plates shorted and joined round the ring, which is tied to vss
@@ -385,7 +373,7 @@ x = array_x + 1.0
 for name, top, bottom in SMALL:
     size = caps[name]["w"]
     cx, cy = x + size / 2 + 0.14, small_y - size / 2 - 0.14
-    capacitor(cx, cy, size)
+    sheet.capacitor(cx, cy, size)
     slot = SMALL_BOTTOMS.index(bottom)
     y = small_y + 0.8 + slot * BAR
     box("met3", cx - 0.185, small_y, cx + 0.185, y + 0.165)

@@ -5,7 +5,7 @@ import sys
 
 import gdstk
 
-from drawing import ROOT, TRACK, WIDEST, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row, row_sizes, snap, \
+from drawing import ROOT, TRACK, WIDEST, Frame, Sheet, draw_row, merge_parallel, pack_tracks, plan_row, read_subckt, row_sizes, snap, \
     spans_of, tap_stubs
 
 sheet = Sheet("navmdac_ladder")
@@ -16,22 +16,7 @@ METAL3, METAL4 = 0.047, 0.047
 VIA = {"via1": 4.5, "via2": 3.41, "via3": 3.41}
 
 
-def read_ladder():
-    # The select gates carry ';' remarks, which the shared reader would take for nodes.
-    text = re.sub(r"\n\+", " ", (ROOT / "netlist/navmdac_ladder.spice").read_text())
-    body = text.split(".subckt navmdac_ladder")[1].split(".ends")[0].splitlines()
-    devices = []
-    for line in body[1:]:
-        words = line.split(";")[0].split("$")[0].split()
-        if words and words[0].lower().startswith("x"):
-            params = dict(word.split("=") for word in words if "=" in word)
-            nodes = [word for word in words[1:] if "=" not in word]
-            devices.append(dict(name=words[0][1:], nodes=nodes[:-1], model=nodes[-1], w=float(params["w"]),
-                                l=float(params["l"]), m=1))
-    return body[0].split(), devices
-
-
-ports, devices = read_ladder()
+ports, devices = read_subckt(ROOT / "netlist/navmdac_ladder.spice", "navmdac_ladder")
 strips = [device for device in devices if "res_high_po" in device["model"]]
 mos = {device["name"]: device for device in devices if "fet" in device["model"]}
 merged = merge_parallel(mos)
