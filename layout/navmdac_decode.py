@@ -160,14 +160,14 @@ def decode_gate(name):
 
 
 def decode_rank(gate):
-    """The chain first, then the code bits and their latches, so th7 stays short, and the switch
-    drivers last, next to their outputs at the right edge."""
-    for index, initials in enumerate(["ab", "vwe", "l", "t", "fgu", "y", "d"]):
+    """The chain first, then the code bits, terms and forced codes, so th7 stays short, then the latches and
+    each select's ph2 gate beside its drivers, so ph2 comes in at the right edge and stays short."""
+    for index, initials in enumerate(["ab", "vwe", "t", "fgu", "l", "yd"]):
         if gate[0] in initials:
-            return index
+            return index, "1357sc".find(gate[1]) if index == 5 else 0
     sys.exit(f"gate {gate} has no place in the decode's order")
 
 
 if __name__ == "__main__":
-    draw_logic("navmdac_decode", ["th1", "th2", "th3", "th4", "th5", "th6", "th7", "ph2", "ph2_b", "cal", "cal_b",
-                                  "test"], decode_gate, decode_rank)
+    draw_logic("navmdac_decode", ["th1", "th2", "th3", "th4", "th5", "th6", "th7", "cal", "cal_b", "test"], decode_gate,
+               decode_rank)
