@@ -32,10 +32,10 @@ if set(SHARED + BOTTOM_PORTS + TOP_PORTS + ["vdd", "vss"]) != set(ports):
     sys.exit("every port needs a place at the cell's edge")
 
 
-# preamplifier pair: each device split in two fingers, drawn A B | B A between dummies
+# preamplifier pair: a finger of each copy per strip, drawn A B | B A between dummies
 def split(name):
     device = merged[name][1]
-    return dict(device, w=device["w"] / 2, unit=device["unit"] / 2, parallel=1)
+    return dict(device, w=device["unit"], parallel=1)
 
 
 pair_p, pair_n = split("pip"), split("pin")
@@ -43,7 +43,8 @@ DUMMY = dict(name="dummy", nodes=["vss"] * 4, model=pair_p["model"], w=pair_p["u
              unit=pair_p["unit"], parallel=1)
 
 # floorplan: the analog half above the vdd rail, the clock half below it
-TOP_N = [["dummy"], ["pip", "pin"], ["pin", "pip"], ["dummy"], ["pt1"], ["stp", "stn"], ["lt"], ["lap", "lan"],
+# The reset switches and the latch pair sit right after the preamplifier, to keep tp, tn, dp and dn short.
+TOP_N = [["dummy"], ["pip", "pin"], ["pin", "pip"], ["dummy"], ["stp", "stn"], ["lap", "lan"], ["lt"], ["pt1"],
          ["lna", "lnb"], ["bp3", "bp4"], ["bn4", "bn3"]]
 TOP_P = [["stp2", "stn2"], ["lr3", "lr4"], ["lpa", "lpb"], ["lr1", "lr2"], ["bp2", "bp1"], ["bn1", "bn2"]]
 BOTTOM_N = [["srp", "sip", "sap"], ["srn", "sin", "san"], ["mr1", "mr3", "mz1", "mz3"], ["mr5", "mr7", "mz5", "mz7"],
@@ -157,6 +158,9 @@ for pending in (top_pending, bottom_pending):
 # span the same length. Every other track is then beyond them, so a stub that crosses one half of a
 # pair crosses the other too.
 QUIET = {"top": [("tp", "tn"), ("dp", "dn"), ("xa", "xb"), ("la", "lb")], "bottom": [("bp", "bn")]}
+# A shield also goes between the halves of the preamplifier's pairs, whose coupling counts twice in the
+# differential mode.
+SPLIT = [("tp", "tn"), ("dp", "dn")]
 
 
 def tracks(half, pending, pairs):
@@ -167,9 +171,12 @@ def tracks(half, pending, pairs):
     quiet = {net for pair in pairs for net in pair}
     track_of, shields, count = {}, [], 0
     for pair in pairs:
-        shields.append(count)
-        track_of.update({net: count + 1 + index for index, net in enumerate(pair)})
-        count += 1 + len(pair)
+        for index, net in enumerate(pair):
+            if index == 0 or pair in SPLIT:
+                shields.append(count)
+                count += 1
+            track_of[net] = count
+            count += 1
     shields.append(count)
     count += 1
     packed, used = pack_tracks({net: spans[net] for net in spans if net not in SHARED and net not in quiet
@@ -204,15 +211,19 @@ channel_top = top["channel"] + top["count"] * TRACK + 0.6
 load_bottom = vdd_y + 1.2
 vss_top = max(channel_top + nsize[4] - nsize[3], load_bottom + TOTAL + 0.4)
 vss_top = math.ceil((vss_top - vdd_y) / ROW - 1e-9) * ROW + vdd_y
-# the top channel's spare height goes between the channel and the nfet row
 top["nframe"] = Frame(sheet, vss_top + nsize[3], -1)
 rails = {"vss": [0.0, vss_top], "vdd": [vdd_y]}
 
-for half, far in ((top, 0), (bottom, -1)):
-    half["track_y"] = {net: half["channel"] + 0.16 + index * TRACK for net, index in half["track_of"].items()}
-    half["shield_y"] = [half["channel"] + 0.16 + index * TRACK for index in half["shields"]]
+# Each channel's quiet pairs lie next to its nfet row, which holds most of their devices. The top channel
+# is counted down from that row, so its spare height goes to the pfet row's few stubs.
+bottom["first"], bottom["step"] = bottom["channel"] + 0.16, TRACK
+top["first"], top["step"] = top["nframe"].y(nsize[4]) - 0.6 - 0.16, -TRACK
+
+for half in (top, bottom):
+    half["track_y"] = {net: half["first"] + index * half["step"] for net, index in half["track_of"].items()}
+    half["shield_y"] = [half["first"] + index * half["step"] for index in half["shields"]]
     # the vss taps' stubs run to the shield farthest from the nfet row and join every shield on the way
-    half["track_y"]["vss"] = half["shield_y"][far]
+    half["track_y"]["vss"] = half["shield_y"][-1]
     for x in half["taps"]["vss"]:
         for y in half["shield_y"]:
             cut("via2", x, y, 0.2)

@@ -75,17 +75,23 @@ xstn tn grst dp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 p
 xstn2 tn grst_b dp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset switch, small for low injection
 
 * preamplifier
+* In calibration the latch fires while the residue is still rising, so dp and dn must follow it through
+* the drawn wire on them. 20 uA a side into 25 kohm gives a time constant that the wire can afford.
 xpip dn tp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 16, 10 uA
+xpip2 dn tp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 16, 10 uA
 xpin dp tn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 16, 10 uA
+xpin2 dp tn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 16, 10 uA
 xpt1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of icomp diode, 10 uA
 xpt2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of icomp diode, 10 uA
-* 50 kohm loads give a gain near 8 and keep the drains 0.5 V below vdd
-* Each load is two strips in series, so the layout can place them in common centroid. Their lengths
-* give the single 49.2 um strip's resistance within 0.02 %, the second head included.
-xrlp1 vdd dpr vss sky130_fd_pr__res_high_po w=0.35 l=24.11
-xrlp2 dpr dp vss sky130_fd_pr__res_high_po w=0.35 l=24.11
-xrln1 vdd dnr vss sky130_fd_pr__res_high_po w=0.35 l=24.11
-xrln2 dnr dn vss sky130_fd_pr__res_high_po w=0.35 l=24.11
+xpt3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of icomp diode, 10 uA
+xpt4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of icomp diode, 10 uA
+* 25 kohm loads give a gain near 8 and keep the drains 0.5 V below vdd
+* Each load is two strips in series, so the layout can place them in common centroid. Two 11.57 um
+* strips give 24.95 kohm at tt, heads included.
+xrlp1 vdd dpr vss sky130_fd_pr__res_high_po w=0.35 l=11.57
+xrlp2 dpr dp vss sky130_fd_pr__res_high_po w=0.35 l=11.57
+xrln1 vdd dnr vss sky130_fd_pr__res_high_po w=0.35 l=11.57
+xrln2 dnr dn vss sky130_fd_pr__res_high_po w=0.35 l=11.57
 
 * latch
 xlap xa dp ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matching, offset divided by preamp gain
