@@ -57,7 +57,7 @@ cw_ibn ibn 0 8f
 cw_ibp ibp 0 8f
 
 * gate load of the other six comparators' tails, and the icomp wire in the stage and the flash
-xtails vdd icomp 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtails vdd icomp 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 cw_icomp icomp 0 10f
 
 * input

@@ -48,7 +48,7 @@ xcore vinp vinn dach dacl calp caln t8 voutp voutn voutp voutn ph1 ph1_b ph1e ph
 + track_in track_in_b track_cal track_cal_b ph2 ph2_b 0 vdd ibn ibp vdd 0 navmdac_core
 
 * gate load of the seven comparator tails
-xtails vdd icomp 0 0 sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xtails vdd icomp 0 0 sky130_fd_pr__nfet_01v8 w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 cw_icomp icomp 0 5f
 cw_ibn ibn 0 8f
 cw_ibp ibp 0 8f

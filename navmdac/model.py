@@ -290,8 +290,8 @@ vsupply supply 0 {{vdd}}
 rsupply supply vdd 1
 {buffers}
 xbias trim3 trim2 trim1 trim0 ibn ibp icomp vdd 0 navmdac_bias
-* the comparators' 14 tail gates on icomp
-cgates_icomp icomp 0 0.25p
+* the comparators' 28 tail gates on icomp
+cgates_icomp icomp 0 0.5p
 cw_ibn ibn 0 8f
 cw_ibp ibp 0 8f
 
