@@ -2,11 +2,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid generated layout test pytest signoff sim clean crossings mismatch
+.PHONY: all build gmid generated layout units test pytest signoff sim clean crossings mismatch
 
 all: build
 
-build: gmid rtl generated layout
+build: gmid rtl generated layout units
 
 gmid: build/gmid/.done
 
@@ -37,6 +37,16 @@ build/layout/navmdac_decode.gds: layout/navmdac_decode.py layout/drawing.py netl
 
 build/layout/navmdac_clkbuf.gds: layout/navmdac_clkbuf.py layout/navmdac_decode.py layout/drawing.py netlist/navmdac_clkbuf.spice
 	$(PYTHON) layout/navmdac_clkbuf.py
+
+# The bias is drawn from 446 unit transistors, which its extraction lists one by one. The sign-off
+# simulates them merged into one instance for each set of parallel units, as its schematic has them
+# (m=), with every extracted capacitor kept: the drawn core's loop bench took 293 against 684
+# CPU-seconds at tt with the same margins to 0.01 degree (design notes).
+units: build/extracted/navmdac_bias_units.spice
+
+build/extracted/navmdac_bias_units.spice: build/layout/navmdac_bias.gds navmdac/units.py
+	signoff extract layout/extract.toml navmdac_bias
+	$(PYTHON) -m navmdac.units build/extracted/navmdac_bias.spice $@
 
 # committed bench inputs, rewritten from their generators and compared
 generated:
