@@ -21,20 +21,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORE_SUFFIX = " (drawn core alone)"
 
-# where each bench's figures come from
+# where each bench's figures come from; "extracted" means every drawn block in the bench as extracted
 SOURCE = {
-    "stage": "extracted core",
-    "stage_short": "extracted core",
-    "swing": "extracted core",
-    "ladder": "schematic",
-    "noise": "extracted core, .noise estimate",
-    "model_fit": "extracted core",
-    "calibration": "extracted core, logic co-simulated",
-    "psrr": "extracted core",
-    "loop": "extracted core",
-    "startup": "extracted core",
-    "comparator": "schematic",
-    "model": "model against extracted core",
+    "stage": "extracted",
+    "stage_short": "extracted",
+    "swing": "extracted",
+    "ladder": "extracted",
+    "noise": "extracted, .noise estimate",
+    "model_fit": "extracted",
+    "calibration": "extracted, logic co-simulated",
+    "psrr": "extracted",
+    "loop": "extracted",
+    "startup": "extracted",
+    "comparator": "extracted",
+    "model": "model against extracted stage",
     "logic": "model and RTL (Icarus)",
     "flow": "routed logic (OpenROAD)",
 }
@@ -174,17 +174,24 @@ def write_readme(path, lines):
 
 
 def calibration_table(folder):
+    """Code, bias, cycles and flag of each corner's search and of its search at the far temperature end,
+    then the same for each mismatch sample that the run holds."""
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Corner", "     - Code kept", "     - Amplifier bias current", "     - Cycles to done",
-             "     - Code kept at the far temperature end"]
+             "   * - Corner", "     - Code kept", "     - Amplifier bias current", "     - Cycles to done", "     - Flag",
+             "     - Code kept at the far temperature end", "     - Flag at the far end"]
+    runs = [(corner, folder / "calibration" / corner) for corner in CORNERS]
     for corner in CORNERS:
-        log = folder / "calibration" / corner / "command.log"
+        samples = sorted(folder.glob(f"calibration/{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        runs += [(f"{corner} sample {path.name.rsplit('_', 1)[1]}", path) for path in samples]
+    for name, run in runs:
+        log = run / "command.log"
         if not log.exists():
             raise DatasheetError(f"{log} is missing")
         found = figures(log.read_text())
         try:
-            lines += [f"   * - {corner}", f"     - {found['code']:.0f}", f"     - {found['bias_ua']:.1f} uA",
-                      f"     - {found['cycles']:.0f}", f"     - {found['cross_code']:.0f}"]
+            lines += [f"   * - {name}", f"     - {found['code']:.0f}", f"     - {found['bias_ua']:.1f} uA",
+                      f"     - {found['cycles']:.0f}", f"     - {found['flag']:.0f}", f"     - {found['cross_code']:.0f}",
+                      f"     - {found['cross_flag']:.0f}"]
         except KeyError as missing:
             raise DatasheetError(f"{log} has no {missing}") from None
     return lines

@@ -69,7 +69,7 @@ def test_readme_table_names_the_run_and_each_corner():
     values = {("residue_error", "tt"): 0.88, ("residue_error", "slow_cold sample 2"): 1.21}
     lines = datasheet.readme_table([MAXIMUM], values, "the CI run of today")
     assert "the CI run of today" in lines[0] and lines[-1] == datasheet.README_END
-    assert "| residue_error | ≤ 6.4 mV | 0.88 | 1.21 | n/a | extracted core, logic co-simulated |" in lines
+    assert "| residue_error | ≤ 6.4 mV | 0.88 | 1.21 | n/a | extracted, logic co-simulated |" in lines
 
 
 def test_readme_block_is_replaced_once(tmp_path):
@@ -86,3 +86,31 @@ def test_readme_table_marks_a_miss():
     values = {("residue_error", "tt"): 7.2, ("residue_error", "slow_cold"): 1.0}
     lines = datasheet.readme_table([MAXIMUM], values, "a run")
     assert "| residue_error | ≤ 6.4 mV | 7.2 (missed) | 1 | n/a |" in lines[-2]
+
+
+def write_calibration(folder, name, code, flag=0):
+    run = folder / "calibration" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(f"cycles = {2 * code + 3}\nflag = {flag}\ncode = {code}\ncross_cycles = 5\n"
+                                     f"cross_flag = 0\ncross_code = 2\nbias_ua = 25.2\n")
+
+
+def test_calibration_table_lists_corners_then_their_samples_in_order(tmp_path):
+    for corner, code in zip(datasheet.CORNERS, (2, 9, 1)):
+        write_calibration(tmp_path, corner, code)
+    for sample, code in ((10, 12), (2, 7)):
+        write_calibration(tmp_path, f"slow_cold_sample_{sample}", code, flag=int(sample == 10))
+    lines = datasheet.calibration_table(tmp_path)
+    names = [line.split("- ", 1)[1] for line in lines if line.startswith("   * - ")]
+    assert names[1:] == ["tt", "slow_cold", "fast_hot", "slow_cold sample 2", "slow_cold sample 10"]
+    last = lines[-7:]
+    assert last[0] == "   * - slow_cold sample 10" and last[1] == "     - 12" and last[4] == "     - 1"
+
+
+def test_calibration_table_needs_the_flags(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_calibration(tmp_path, corner, 2)
+    log = tmp_path / "calibration" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("cross_flag = 0\n", ""))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.calibration_table(tmp_path)

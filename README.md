@@ -18,16 +18,16 @@ navmdac is a self-calibrating 3-bit residue stage for a 9-bit pipelined ADC on S
 
 Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that `navmdac/gmid.py` sweeps from the kit's devices. The calibration logic is `rtl/navmdac_cal.sv`. Six blocks are drawn by gdstk scripts under `layout/` on the shared code in `layout/drawing.py`, and each passes DRC, LVS and extraction in `signoff/navmdac_core.toml`:
 
-| Block | Script | Size (µm) | Area (µm²) | In the stage's benches |
-|---|---|---|---|---|
-| amplifier core (amplifier, capacitor network, switches, common-mode feedback) | `layout/navmdac_core.py` | 292.6 × 69.4 | 20,303 | extracted (capacitance only) |
-| bias with trim | `layout/navmdac_bias.py` | 387.0 × 35.9 | 13,909 | schematic |
-| reference ladder and DAC selects | `layout/navmdac_ladder.py` | 554.9 × 51.0 | 28,295 | schematic; extracted in the drawn core's loop bench |
-| comparator (the flash places seven) | `layout/navmdac_comp.py` | 105.35 × 63.3 | 6,670 | schematic |
-| decode | `layout/navmdac_decode.py` | 432.6 × 34.2 | 14,791 | schematic |
-| clock buffers | `layout/navmdac_clkbuf.py` | 242.2 × 34.2 | 8,280 | schematic |
+| Block | Script | Size (µm) | Area (µm²) |
+|---|---|---|---|
+| amplifier core (amplifier, capacitor network, switches, common-mode feedback) | `layout/navmdac_core.py` | 292.6 × 69.4 | 20,303 |
+| bias with trim | `layout/navmdac_bias.py` | 387.0 × 35.9 | 13,909 |
+| reference ladder and DAC selects | `layout/navmdac_ladder.py` | 554.9 × 51.0 | 28,295 |
+| comparator (the flash places seven) | `layout/navmdac_comp.py` | 105.35 × 63.3 | 6,670 |
+| decode | `layout/navmdac_decode.py` | 451.8 × 34.2 | 15,448 |
+| clock buffers | `layout/navmdac_clkbuf.py` | 257.6 × 28.7 | 7,390 |
 
-The core's extraction stands in every bench that instantiates it. The other blocks are simulated from their schematics in the stage's benches: the bias block's extraction gives each of its 446 units a device of its own and cost a quarter of every transient run, and the extracted decode and clock buffers cost about 31 % more CPU time in a stage run (design notes). The schematics carry no wire estimates, since LVS refuses ideal elements; the estimated wiring between blocks sits in the stage netlist. The stage itself is not drawn yet, so there is no macro, LEF or stage LVS (`signoff/pending`).
+Every bench simulates each drawn block that it instantiates from its extraction (capacitance only). The bias block's 446 unit transistors are merged into their parallel sets first, as its schematic has them, with every extracted capacitor kept (`python3 -m navmdac.units`, run by `make units`), because one device a unit cost a quarter of every transient run's CPU time. LVS refuses ideal elements, so the schematics carry no wire estimates, and the estimated wiring between blocks sits in the stage netlist. The stage itself is not drawn yet, so there is no macro, LEF or stage LVS (`signoff/pending`).
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
