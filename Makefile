@@ -38,15 +38,18 @@ build/layout/navmdac_decode.gds: layout/navmdac_decode.py layout/drawing.py netl
 build/layout/navmdac_clkbuf.gds: layout/navmdac_clkbuf.py layout/navmdac_decode.py layout/drawing.py netlist/navmdac_clkbuf.spice
 	$(PYTHON) layout/navmdac_clkbuf.py
 
-# The bias is drawn from 446 unit transistors, which its extraction lists one by one. The sign-off
-# simulates them merged into one instance for each set of parallel units, as its schematic has them
-# (m=), with every extracted capacitor kept: the drawn core's loop bench took 293 against 684
-# CPU-seconds at tt with the same margins to 0.01 degree (design notes).
-units: build/extracted/navmdac_bias_units.spice
+# The bias is drawn from 446 unit transistors and the clock buffers' and decode's drivers from 5 um fingers,
+# which Magic's extraction lists one by one. The sign-off simulates each set of parallel units or fingers
+# as one instance with m=, as the schematics have them, with every extracted capacitor kept: with the bias
+# merged, the drawn core's loop bench took 293 against 684 CPU-seconds at tt with the same margins to
+# 0.01 degree (design notes).
+UNITS := navmdac_bias navmdac_clkbuf navmdac_decode
 
-build/extracted/navmdac_bias_units.spice: build/layout/navmdac_bias.gds navmdac/units.py
-	signoff extract layout/extract.toml navmdac_bias
-	$(PYTHON) -m navmdac.units build/extracted/navmdac_bias.spice $@
+units: $(UNITS:%=build/extracted/%_units.spice)
+
+build/extracted/%_units.spice: build/layout/%.gds navmdac/units.py layout/extract.toml
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m navmdac.units build/extracted/$*.spice $@
 
 # committed bench inputs, rewritten from their generators and compared
 generated:
