@@ -18,7 +18,7 @@ First review
    * - D1
      - The calibration strobe came only 7 ns after the DAC switches closed, so a pass needed tau < 5.05 ns while the amplifier was sized for 7 ns. At slow_cold tau grows about 1.2 times and every code fails.
      - high
-     - In calibration the decode forces its select and crossing within 1 ns of p2 and the DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 10 ns. Code 15 is sized for tau <= 4.6 ns at slow_cold, and the top comparator aims at 20 mV worst offset.
+     - In calibration the decode forces its select and crossing within 1 ns of p2 (0.66 ns, complements 0.72 ns, at slow_cold with every drawn block extracted) and the DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 10 ns and reaches the comparator 0.34 ns later. Code 15 is sized for tau <= 4.6 ns at slow_cold, and the top comparator aims at 20 mV worst offset.
      - calibration bench at every corner (calibration_found, residue_error); the run with +-60 mV forced at the top comparator's input at slow_cold and fast_hot, in the design notes
    * - D2
      - A first pass at code 15 was raised by one and wrapped to 0, leaving a third of the current and 7 to 27 mV of residue error while the flag stayed low.
@@ -99,7 +99,7 @@ The second pass worked cases through the sequences. Each case was then run on th
 Changes since the reviews
 -------------------------
 
-Two changes to the plan came out of runs, and each was worked through the same way.
+Three changes to the plan came out of runs, and each was worked through the same way.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,11 @@ Two changes to the plan came out of runs, and each was worked through the same w
      - high
      - The outputs are reset to each other. The common-mode loop holds them in p1. The feedback caps then keep a common-mode charge only.
      - stage bench at every corner (function)
+   * - C3
+     - Extracted, the heavy phase lines delayed the crossing to 1.84 ns after p2, and a slow comparator preamplifier raised the calibration flag at slow_cold.
+     - high
+     - Drivers sized for the drawn lines, preamplifier at twice the current.
+     - calibration mismatch rows
 
 Review of the first build
 -------------------------

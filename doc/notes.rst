@@ -27,6 +27,13 @@ Trim legs of uneven widths
 Trim mirror in triode
    The nmos output mirror of the bias ran in triode at the top codes, because its cascode gate was set by a diode of the same length. A longer cascode diode (l = 8) now holds the mirror's Vds near 0.25 V at 60 uA.
 
+Calibration flagged at slow_cold with the drawn blocks
+   With the ladder, comparator, decode and clock buffers simulated from their extractions (bias from its schematic), the calibration bench at slow_cold raised the flag at both temperature ends without mismatch, and in two of three mismatch samples (``signoff sim signoff/navmdac.toml calibration --corner slow_cold --samples 3`` on b11356b, 2026-12-24). The one sample that found a code kept 14 at -40 C and 15 at 85 C. The stage's benches had only ever run these blocks from their schematics, which carry no wire since LVS took the estimates out, so nothing in CI had seen it.
+
+   A scratch deck of the stage in calibration at a fixed trim, with cal and cal_test driven as the logic drives them, showed two causes (ngspice at slow_cold, nominal, every drawn block extracted, not committed). The phase lines were far heavier than the 150 fF that the clock drivers were sized for: each comparator puts about 46 fF of its own wire on every phase it uses, seven to a line, and the decode's row put 144 fF on ph2. ph2 crossed mid-supply 1.29 ns after the p2 pin, and xs and sel3 1.84 and 1.83 ns after it (schematics 0.39, 0.59 and 0.58 ns), while the strobe reached the comparator at p2 + 10.72 ns (10.33 ns). Then the drawn comparator decided late. Its preamplifier outputs carried about 37 fF of wire each, 9.3 fF of it between dp and dn, so their pole with the 48.8 kohm loads was near 2.5 ns against 0.6 ns on the schematic. In calibration the preamplifier starts p2 driven hard the wrong way, since the residue starts 0.59 V below the tap, and its output crossed zero 2.2 ns after the residue crossed the tap (schematic 0.3 ns). At code 15 the residue stood 642 mV at the strobe against a 590 mV tap and the comparator still reported a fail. Mismatch adds to it. In one later draw the amplifier's step at code 15 reached 601 mV at the strobe against 666 mV without mismatch, with the settled residue only 12 mV lower, so the draw's slewing, not its offset, took most of the margin.
+
+   The clock buffers' phase, track and calibration chains now end in 20/50 um drivers in 5 um fingers, with each stage at a fanout near four, and the strobe's chain is widened at low fanout so that it keeps the schematic's delay. The decode's ph2-gated stacks are three to four times wider and its select and crossing drivers about twice as strong, and its drawing brings ph2 in at the right edge beside the gates it feeds (118 fF of wire on ph2 instead of 149). ph2 now crosses at 0.43 ns, xs and sel3 at 0.64 and 0.66 ns and their complements by 0.72 ns, and the strobe arrives at p2 + 10.34 ns, within design review D1's 1 ns. The comparator's preamplifier runs at twice its current (two pair devices and four tail copies, 20 uA a side) into loads of half the resistance (two 11.57 um strips a side, 24.95 kohm), so its gain and drain levels are unchanged, and tp and tn, dp and dn run short with a vss shield between each pair. Its outputs now carry 31 fF each with 2.9 fF between them, and in a run of the comparator alone on the slow_cold residue it passes with the residue 19 mV above its tap at the strobe (55 mV before), 18.5 mV at tt and 16 mV at fast_hot, against 6 to 9 mV on its schematic. The rest of the wire is in the rows' own bars and stubs. The seven preamplifiers draw 140 uA more.
+
 Bench and tool failures
 -----------------------
 
@@ -70,6 +77,9 @@ ngspice used its older sparse solver
 Benches ran the machine out of memory
    Each ngspice run of the stage with the extracted core holds about 0.8 GB. With signoff running eight benches at once and the stage and calibration benches each running four simulations side by side, a CI run on a fresh clone reached 24 GB, and the kernel killed the calibration search at tt, which failed the bench. The two benches now run two simulations at a time (``CALIBRATION_WORKERS``, default 2), at most 16 runs and about 13 GB in all.
 
+Search and conversions on one mismatch draw
+   The calibration bench simulates a sample's search and its conversions in separate decks, so they must draw the same mismatch for the stage. ngspice draws each kit device's mismatch in the order in which the deck's instances are expanded, and the stage is the first instance of kit devices in every stage deck. Eight kit buffers placed after the stage left an operating point of slow_cold sample 1 unchanged to 0.1 mV, and the same buffers placed before it moved the top comparator's preamplifier output by 44 mV (ngspice on the fixed-code deck, every drawn block extracted, 2026-12-24). The logic of the search decks and the trim buffers of the fixed-code decks both come after the stage, so both see one draw.
+
 Logic sink would not repeat
    The seeded sink that stands for the shared logic was first written as a 20-cycle PWL with ``r=0``. ngspice refuses ``r=`` on a current source ("unknown parameter (r)") and aborts the run. The generator now writes 250 cycles (25 us) outright, longer than any bench run.
 
@@ -108,6 +118,9 @@ model_agreement at fast_hot (model bench)
 
 function at slow_cold (stage bench, trim 15)
    Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV (schematic). Attempt 2: top-plate switches four times wider and the next-stage network made true to a real stage (above), 12.85 mV to 0.35 mV (``signoff sim``, schematic without the core's estimated wire loads, 2026-12-22). On the extracted core the same bench gave 1.04 mV at slow_cold, 1.17 mV at tt and 1.39 mV at fast_hot (``signoff sim`` with the core's layout key, 2026-12-22), and as four runs with the common-mode loop started settled 0.94, 0.94 and 1.39 mV (pre-landing CI run). Met.
+
+calibration_found at slow_cold with the drawn blocks (calibration bench, own rows over three mismatch samples)
+   Before: flag high at both temperature ends without mismatch and in two of three samples (above, circuit failures). Attempt 1: the clock buffers and the decode sized for their drawn lines and the comparator's preamplifier at twice its current into half the load (above). With the bias still from its schematic, the bench kept code 9 at -40 C in 19 cycles and 10 at 85 C, with 1.21 and 1.14 mV of residue error, and codes 5 and 8, 7 and 8, and 15 and 15 in three samples, every flag low; tt kept 3 (2 at -40 C) with 1.83 mW, and fast_hot 1 at both ends (``signoff sim signoff/navmdac.toml calibration --corner slow_cold --samples 3`` and ``--corner tt,fast_hot``, 2026-12-25). The third sample passed only at code 14 or 15, at both ends, so its margin is thin: with code 15 held, its test residue stood 601 mV at the strobe at -40 C and 606 mV at 85 C against a 591 mV tap, where the comparator needs about 19 mV. RESULTS_OF_RECORD
 
 residue_error and residue_error_cross at slow_cold (calibration bench)
    Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
@@ -484,7 +497,7 @@ CI runs with no more simulations than cores
    The run of record, a fresh clone of 67c5128 (the followers of noise attempt 5 and the amplify state in one operating point), alone on 8 cores, ended SIGNOFF PASS on both configurations, with every planted fault caught (crossing_swapped by function_short, bias_resistor_long by model_gain, cal_wrap by logic_bench, top_plate_crossed by LVS), but took 33.7 minutes and 192.0 CPU-minutes. Summed from the run folders, the drawn core's loop bench took 59.6 minutes of simulation against 23.0 in the run of 6bc2569, and the models configuration's loop 11.3 against 5.1, since each of their operating points now fails dynamic gmin stepping and needs true gmin stepping; the psrr bench fell only from 16.3 to 14.9 minutes, since it now judges nine points a code set instead of seven. A second run of the same code (fresh clone of 197b4d1, documents and one comment changed) again ended SIGNOFF PASS on both configurations with every fault caught, but took 39.8 minutes and 237.3 CPU-minutes, with every bench 30 to 40 % slower than in the run of 67c5128 (the calibration bench 44.9 against 32.8 minutes of simulation, the stage bench 23.4 against 16.6), so the machine's own speed moves a run by more than the schedule's cut. The CI time is back on ``signoff/pending``. A weaker plate loop (a gain of 100 in place of 1000) is the first thing to try for the loop bench's operating points.
 
 The ladder, the comparator, the decode and the clock buffers drawn
-   Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). The benches of the models configuration still simulate their schematics.
+   Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
 
    .. list-table::
       :header-rows: 1
@@ -521,7 +534,7 @@ The ladder, the comparator, the decode and the clock buffers drawn
 
    The decode and the clock buffers are an nfet row, a met2 channel and a pfet row, each device with the schematic's finger count, ports on channel tracks at the cell's edges and rails at both ends. The stage has one supply, so they have no quiet supply to keep apart from. Floating-point rounding in a tie position moved strips by 0.7 um between two builds of the same script, which a 1e-6 tolerance fixed. The drawing code's netlist reader now drops ``;`` remarks and keeps ``nf``; the other layouts came out the same to the polygon.
 
-   LVS refuses ideal elements, so the estimated wire loads left the four schematics (11 in the ladder, 4 in the comparator, 15 each in the decode and the clock buffers). Those that stood for the runs between blocks (the clock lines, the selects and crossings, the code bits, the taps and the DAC lines) now sit in the stage netlist's wire loads, and the benches that assemble blocks themselves take the same values from ``bench/clock_wires.inc`` and ``bench/ladder_wires.inc``; the comparator's own 3 fF on its preamplifier and latch outputs are in its extraction only. The short stage bench gave 0.617 mV at tt with the estimates in the blocks, 0.627 mV without them, and 0.808 mV with the decode and the clock buffers extracted, for 31 % more CPU time at slow_cold (0.442 against 0.460 mV there), which is why the models configuration keeps their schematics for now.
+   LVS refuses ideal elements, so the estimated wire loads left the four schematics (11 in the ladder, 4 in the comparator, 15 each in the decode and the clock buffers). Those that stood for the runs between blocks (the clock lines, the selects and crossings, the code bits, the taps and the DAC lines) now sit in the stage netlist's wire loads, and the benches that assemble blocks themselves take the same values from ``bench/clock_wires.inc`` and ``bench/ladder_wires.inc``; the comparator's own 3 fF on its preamplifier and latch outputs are in its extraction only. The short stage bench gave 0.617 mV at tt with the estimates in the blocks, 0.627 mV without them, and 0.808 mV with the decode and the clock buffers extracted, for 31 % more CPU time at slow_cold (0.442 against 0.460 mV there), which is why the models configuration kept their schematics at first.
 
 Decision moment of the model's comparator with the stage's bias and ladder, an attempt
    The model bench's short run of the top comparator takes its bias from an ideal 10 uA and its taps from sources through 450 ohm. With the bias block (trim 0, the comparator bench's loads) and the ladder's taps in their place, and the phases as the stage decks drive them, a run cost 10 CPU-seconds instead of 5, and the decision moment moved from -0.008 to 0.273 ns at slow_cold and from 0.414 to 0.461 ns at fast_hot. The model's search at slow_cold then kept code 7, where the transistor calibration keeps code 8 (model_agreement 0.36 mV at slow_cold and 0.34 mV at fast_hot, both met). With the comparator bench's whole surroundings (kit buffers on the phases as well) it read 0.273 ns at tt, 0.32 ns at slow_cold and 0.508 ns at fast_hot, with the same code 7. A later moment makes the model more lenient than the transistors at the boundary between codes 7 and 8, so another term of the model or of the run's stimulus is off by about 0.3 ns. The cut was not kept and the stand-ins stay listed.
