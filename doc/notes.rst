@@ -80,6 +80,9 @@ Benches ran the machine out of memory
 Search and conversions on one mismatch draw
    The calibration bench simulates a sample's search and its conversions in separate decks, so they must draw the same mismatch for the stage. ngspice draws each kit device's mismatch in the order in which the deck's instances are expanded, and the stage is the first instance of kit devices in every stage deck. Eight kit buffers placed after the stage left an operating point of slow_cold sample 1 unchanged to 0.1 mV, and the same buffers placed before it moved the top comparator's preamplifier output by 44 mV (ngspice on the fixed-code deck, every drawn block extracted, 2026-12-24). The logic of the search decks and the trim buffers of the fixed-code decks both come after the stage, so both see one draw.
 
+Amplify state without an operating point once the bias was extracted
+   In the first CI run with every drawn block extracted (fresh clone of c551dac, 2026-12-25), every code of the models configuration's loop and psrr benches read -999, the guard of a failed operating point: dynamic and true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. The drawn core's configuration ran the same loop deck on the same extractions and found every point by true gmin stepping. The only difference between the two decks' cells was the kit's buffer on the trim bits, which the drawn core's configuration simulates from its layout and the models configuration from its schematic. The models configuration's tt deck with the buffer's extraction pasted in found its points as well (ngspice on a copy of the CI run's deck), so the models configuration now simulates the buffer from the kit's layout too. The loop bench then gave 74.61 deg worst and the psrr bench 44.7 dB at fast_hot over two samples (``signoff sim``). Why one buffer's model decides whether gmin stepping succeeds was not found. The points were found only by true gmin stepping before this change, and they still are.
+
 Logic sink would not repeat
    The seeded sink that stands for the shared logic was first written as a 20-cycle PWL with ``r=0``. ngspice refuses ``r=`` on a current source ("unknown parameter (r)") and aborts the run. The generator now writes 250 cycles (25 us) outright, longer than any bench run.
 
@@ -120,7 +123,7 @@ function at slow_cold (stage bench, trim 15)
    Attempt 1: output reset between the outputs instead of to VCM (above), 35.3 mV to 12.9 mV (schematic). Attempt 2: top-plate switches four times wider and the next-stage network made true to a real stage (above), 12.85 mV to 0.35 mV (``signoff sim``, schematic without the core's estimated wire loads, 2026-12-22). On the extracted core the same bench gave 1.04 mV at slow_cold, 1.17 mV at tt and 1.39 mV at fast_hot (``signoff sim`` with the core's layout key, 2026-12-22), and as four runs with the common-mode loop started settled 0.94, 0.94 and 1.39 mV (pre-landing CI run). Met.
 
 calibration_found at slow_cold with the drawn blocks (calibration bench, own rows over three mismatch samples)
-   Before: flag high at both temperature ends without mismatch and in two of three samples (above, circuit failures). Attempt 1: the clock buffers and the decode sized for their drawn lines and the comparator's preamplifier at twice its current into half the load (above). With the bias still from its schematic, the bench kept code 9 at -40 C in 19 cycles and 10 at 85 C, with 1.21 and 1.14 mV of residue error, and codes 5 and 8, 7 and 8, and 15 and 15 in three samples, every flag low; tt kept 3 (2 at -40 C) with 1.83 mW, and fast_hot 1 at both ends (``signoff sim signoff/navmdac.toml calibration --corner slow_cold --samples 3`` and ``--corner tt,fast_hot``, 2026-12-25). The third sample passed only at code 14 or 15, at both ends, so its margin is thin: with code 15 held, its test residue stood 601 mV at the strobe at -40 C and 606 mV at 85 C against a 591 mV tap, where the comparator needs about 19 mV. RESULTS_OF_RECORD
+   Before: flag high at both temperature ends without mismatch and in two of three samples (above, circuit failures). Attempt 1: the clock buffers and the decode sized for their drawn lines and the comparator's preamplifier at twice its current into half the load (above). With the bias still from its schematic, the bench kept code 9 at -40 C in 19 cycles and 10 at 85 C, with 1.21 and 1.14 mV of residue error, and codes 5 and 8, 7 and 8, and 15 and 15 in three samples, every flag low; tt kept 3 (2 at -40 C) with 1.83 mW, and fast_hot 1 at both ends (``signoff sim signoff/navmdac.toml calibration --corner slow_cold --samples 3`` and ``--corner tt,fast_hot``, 2026-12-25). The third sample passed only at code 14 or 15, at both ends, so its margin is thin: with code 15 held, its test residue stood 601 mV at the strobe at -40 C and 606 mV at 85 C against a 591 mV tap, where the comparator needs about 19 mV. In the CI run of record (fresh clone of d28becd, every drawn block extracted, the bias, decode and clock buffers with their units merged, 2026-12-25) the search kept 3 at tt (2 at -40 C), 10 at slow_cold at both ends and 1 at fast_hot, and over the three locked samples at slow_cold 5 and 7, 5 and 13, and 10 and 11 (-40 C and 85 C), every flag low, with at most 2.64 mV of residue error (2.54 mV with the far end's code). Power at tt is 1.83 mW with code 3, against 1.16 mW with code 2 before: the seven preamplifiers' extra 140 uA and the drawn wire on every clock line, which the schematics left out. Three further draws outside CI (seed 2 of ``signoff sim``, searches only) kept 4 and 6, 10 and 10, and 3 and 15, every flag low; in the last one, at 85 C with code 15 held, the test residue stood 598 mV at the strobe against a 591 mV tap and settled 30 mV below the nominal stage's, so it passed on the comparator's own offset. Met, with that margin.
 
 residue_error and residue_error_cross at slow_cold (calibration bench)
    Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
@@ -495,6 +498,14 @@ CI runs with no more simulations than cores
    In the run of record calibration keeps code 2 at tt, 7 at slow_cold and 1 at fast_hot (cross-temperature codes 2, 9 and 1), where it kept 1, 8 and 1 before the resizing. The noise bench still runs codes 1 and 8, so the row is not yet judged at the codes kept at tt and slow_cold, and that is listed.
 
    The run of record, a fresh clone of 67c5128 (the followers of noise attempt 5 and the amplify state in one operating point), alone on 8 cores, ended SIGNOFF PASS on both configurations, with every planted fault caught (crossing_swapped by function_short, bias_resistor_long by model_gain, cal_wrap by logic_bench, top_plate_crossed by LVS), but took 33.7 minutes and 192.0 CPU-minutes. Summed from the run folders, the drawn core's loop bench took 59.6 minutes of simulation against 23.0 in the run of 6bc2569, and the models configuration's loop 11.3 against 5.1, since each of their operating points now fails dynamic gmin stepping and needs true gmin stepping; the psrr bench fell only from 16.3 to 14.9 minutes, since it now judges nine points a code set instead of seven. A second run of the same code (fresh clone of 197b4d1, documents and one comment changed) again ended SIGNOFF PASS on both configurations with every fault caught, but took 39.8 minutes and 237.3 CPU-minutes, with every bench 30 to 40 % slower than in the run of 67c5128 (the calibration bench 44.9 against 32.8 minutes of simulation, the stage bench 23.4 against 16.6), so the machine's own speed moves a run by more than the schedule's cut. The CI time is back on ``signoff/pending``. A weaker plate loop (a gain of 100 in place of 1000) is the first thing to try for the loop bench's operating points.
+
+Unit transistors merged, and the first CI run with the drawn blocks
+   Magic lists every unit transistor of the bias (446) and every 5 um finger of the resized clock buffers (275 devices) and decode (302) as a device of its own, where the schematics have them as instances with m= or nf. ``python3 -m navmdac.units`` merges each set of parallel devices with the same model, size and nodes into one instance with m=, with each diffusion's area and perimeter the mean over its units, and keeps every extracted capacitor. The merged netlists pass LVS against the schematics (bias: 69 devices) and both configurations name them in signoff's extracted key. The drawn core's loop bench at tt took 293 CPU-seconds with the bias merged against 684 with its units apart, with the same margins to 0.01 degree (``signoff sim`` of both, side by side). The mismatch of m parallel units is one draw scaled as one device of m times the area, the same statistics as the sum of m draws, and the schematics have always been simulated that way.
+
+   The first CI run with every drawn block extracted (fresh clone of c551dac, 8 cores, 2026-12-25) had the bias merged but the clock buffers' and decode's fingers apart. It was stopped after 75 minutes: the six start-up runs had each taken 14 to 27 minutes, and the loop and psrr benches had read -999 (above, bench failures). The drawn core's configuration had ended SIGNOFF PASS. What it had measured by then on the models configuration: function 0.706, 0.711 and 0.921 mV at tt, slow_cold and fast_hot; the calibration bench kept 3, 10 and 1 (2, 10 and 1 at the far end) with every flag low, 1.12, 1.14 and 1.35 mV of residue error and 1.83 mW at tt; the comparator's threshold error over its 30 samples 19.0, 17.0 and 23.0 mV worst. With the fingers merged, a start-up run at tt and -40 C took 166 CPU-seconds (``signoff sim``).
+
+CI run of record of 2026-12-25
+   A fresh clone of d28becd, empty HOME, 8 cores, alone on the machine, passed in 61.6 minutes and 398.2 CPU-minutes, as printed by ``.ci/run``: navmdac SIGNOFF PASS (spec 3510 s) and navmdac_core SIGNOFF PASS, with every planted fault caught. It is the first run with every drawn block extracted in every bench and with the calibration bench's three mismatch samples, which start after the locked rows and set the run's end. The per-bench CPU time was not summed. The start-up runs at 85 C took over 12 minutes each. The figures are those of the README and the datasheet, generated from this run.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
