@@ -112,6 +112,17 @@ records: build
 model-nominal: build
 	MODEL_POINTS=nominal signoff sim signoff/navmdac.toml model --corner fast_hot --out build/model_nominal
 
+# the calibration bench's conversions at fixed codes with no search, against the code that the search keeps
+# (design notes); CODES and CORNERS may be set
+CODES ?= 0,1,2
+CORNERS ?= tt,slow_cold,fast_hot
+.PHONY: code-sweep
+code-sweep: build
+# signoff ends "not measured" here, since the sweep prints none of the bench's rows; the table fails on any
+# code or corner whose figures are missing.
+	-CALIBRATION_CODES=$(CODES) BENCH_WORKERS=1 signoff sim signoff/navmdac.toml calibration --corner $(CORNERS) --at fclk=10e6 --samples 0 -j 2 --out build/code_sweep
+	$(PYTHON) -m navmdac.calibration sweep-table --folder build/code_sweep --codes $(CODES) --corners $(CORNERS)
+
 # datasheet tables and plots from a finished run, e.g. make datasheet RUN="the CI run of <date> on commit <hash>"
 .PHONY: datasheet
 datasheet:

@@ -18,7 +18,7 @@ First review
    * - D1
      - The calibration strobe came only 7 ns after the DAC switches closed, so a pass needed tau < 5.05 ns while the amplifier was sized for 7 ns. At slow_cold tau grows about 1.2 times and every code fails.
      - high
-     - In calibration the decode forces its select and crossing within 1 ns of p2 (0.66 ns, complements 0.72 ns, at slow_cold with every drawn block extracted) and the DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 10 ns and reaches the comparator 0.34 ns later. Code 15 is sized for tau <= 4.6 ns at slow_cold, and the top comparator aims at 20 mV worst offset.
+     - In calibration the decode forces its select and crossing within 1 ns of p2. Drawn and extracted, at slow_cold, the crossing and select switch 0.64 and 0.66 ns after the p2 pin and their complements by 0.72 ns (a scratch deck of the stage in calibration, design notes, not committed). The DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 10 ns and reaches the comparator 0.34 ns later. Code 15 is sized for tau <= 4.6 ns at slow_cold, and the top comparator aims at 20 mV worst offset.
      - calibration bench at every corner (calibration_found, residue_error); the run with +-60 mV forced at the top comparator's input at slow_cold and fast_hot, in the design notes
    * - D2
      - A first pass at code 15 was raised by one and wrapped to 0, leaving a third of the current and 7 to 27 mV of residue error while the flag stayed low.

@@ -34,6 +34,9 @@ Calibration flagged at slow_cold with the drawn blocks
 
    The clock buffers' phase, track and calibration chains now end in 20/50 um drivers in 5 um fingers, with each stage at a fanout near four, and the strobe's chain is widened at low fanout so that it keeps the schematic's delay. The decode's ph2-gated stacks are three to four times wider and its select and crossing drivers about twice as strong, and its drawing brings ph2 in at the right edge beside the gates it feeds (118 fF of wire on ph2 instead of 149). ph2 now crosses at 0.43 ns, xs and sel3 at 0.64 and 0.66 ns and their complements by 0.72 ns, and the strobe arrives at p2 + 10.34 ns, within design review D1's 1 ns. The comparator's preamplifier runs at twice its current (two pair devices and four tail copies, 20 uA a side) into loads of half the resistance (two 11.57 um strips a side, 24.95 kohm), so its gain and drain levels are unchanged, and tp and tn, dp and dn run short with a vss shield between each pair. Its outputs now carry 31 fF each with 2.9 fF between them, and in a run of the comparator alone on the slow_cold residue it passes with the residue 19 mV above its tap at the strobe (55 mV before), 18.5 mV at tt and 16 mV at fast_hot, against 6 to 9 mV on its schematic. The rest of the wire is in the rows' own bars and stubs. The seven preamplifiers draw 140 uA more.
 
+Calibration keeps more bias than the residue row needs
+   The datasheet said that the search finds the lowest amplifier bias that still settles, so that the stage draws only the current its corner needs. The calibration bench's conversions at fixed codes with no search (``make code-sweep``, every block extracted, no mismatch, 2026-12-25) met the residue row at code 0 at every corner: 1.44 mV at tt, 4.65 mV at slow_cold and 1.36 mV at fast_hot, with 20.5, 14.6 and 28.4 uA of bias current. In the CI run of record the search kept code 3 at tt (28.8 uA), 10 at slow_cold (34.0 uA) and 1 at fast_hot (32.2 uA). Codes 1 and 2 gave 3.39 and 2.61 mV at slow_cold. The cause is the test itself: it judges a full-scale step at p2 + 10 ns against a tap 0.2 V short of it, while the row judges the residue at the end of p2, so the test asks for more speed than the row, most at slow_cold, where the slew rate that the model bench fits is lowest (0.146 V/ns at trim 15 against 0.167 at tt, CI run of record). The kept code is also one above the first that passes, by design. Not fixed: the datasheet and README now say what the search does and give these figures, and the gap is on the pending list. A later strobe or a tap nearer the step's end would bring the test closer to the row; no fixed-code run was made over mismatch or at the far temperature end, where the lowest code that meets the row is not known.
+
 Bench and tool failures
 -----------------------
 

@@ -2,9 +2,11 @@
 
 import argparse
 import concurrent.futures
+import os
 import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -161,6 +163,10 @@ def search(setting, temp, name):
 def run(setting):
     points = conversions.calibration_points()
     cross_temp = far_end(setting.temp)
+    codes = os.environ.get("CALIBRATION_CODES")
+    if codes:
+        sweep(setting, points, codes)
+        return
     if setting.offset_mv:
         offset_review(setting, points)
         return
@@ -218,6 +224,27 @@ def run(setting):
         print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
 
 
+def sweep(setting, points, codes):
+    """Record outside CI (make code-sweep): the bench's conversions at each listed code with no search, so that
+    the code the search keeps can be set against the lowest code that meets the residue row."""
+    try:
+        codes = [int(code) for code in codes.split(",")]
+    except ValueError:
+        raise BenchError(f"CALIBRATION_CODES must list codes with commas, not {codes!r}") from None
+    if not codes or any(code not in range(16) for code in codes):
+        raise BenchError(f"CALIBRATION_CODES must list codes from 0 to 15, not {codes}")
+
+    def one(code):
+        results = converted_apart(setting, code, points, CONVERSIONS_PER_RUN, f"code{code}")
+        return conversions.judge(results)[0], bias_current_ua(setting, setting.temp, code)
+
+    with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
+        found = list(pool.map(one, codes))
+    for code, (error_mv, bias) in zip(codes, found):
+        print(f"residue_error_code{code}_mv = {error_mv:.4f}")
+        print(f"bias_code{code}_ua = {bias:.3f}")
+
+
 def offset_review(setting, points):
     """Design review D1, outside CI: the corner's own search with an offset forced at the top comparator's
     residue input, then the conversions at the code it keeps, as in the bench."""
@@ -245,10 +272,34 @@ def review_report(what, found, results):
     print(f"residue_error_mv = {error_mv:.4f}")
 
 
+def sweep_table(folder, codes, corners):
+    """The sweep's figures from its runs at each corner; a corner or code without its figures fails."""
+    print(f"{'corner':10s} {'code':>4s} {'residue error (mV)':>19s} {'bias (uA)':>10s}")
+    for corner in corners.split(","):
+        logs = sorted(folder.glob(f"spec/calibration/{corner}_fclk_*/command.log"))
+        if len(logs) != 1:
+            raise BenchError(f"{folder}: {len(logs)} runs of the sweep at {corner}, not one")
+        found = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (-?[\d.]+)$", logs[0].read_text(), re.M)}
+        for code in codes.split(","):
+            try:
+                error_mv, bias = found[f"residue_error_code{int(code)}_mv"], found[f"bias_code{int(code)}_ua"]
+            except (KeyError, ValueError):
+                raise BenchError(f"{logs[0]} has no figures for code {code}") from None
+            print(f"{corner:10s} {int(code):4d} {error_mv:19.2f} {bias:10.1f}")
+
+
 def main():
-    argparse.ArgumentParser(description="calibration bench, run by signoff").parse_args()
+    parser = argparse.ArgumentParser(description="calibration bench, run by signoff")
+    parser.add_argument("table", nargs="?", choices=["sweep-table"], help="print a finished code sweep's figures")
+    parser.add_argument("--folder", type=Path, help="the sweep's output folder")
+    parser.add_argument("--codes", default="")
+    parser.add_argument("--corners", default="")
+    arguments = parser.parse_args()
     try:
-        run(setting_from_environment())
+        if arguments.table:
+            sweep_table(arguments.folder, arguments.codes, arguments.corners)
+        else:
+            run(setting_from_environment())
     except (BenchError, measure.MeasureError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         sys.exit(1)

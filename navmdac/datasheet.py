@@ -21,23 +21,31 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORE_SUFFIX = " (drawn core alone)"
 
-# where each bench's figures come from; "extracted" means every drawn block in the bench as extracted
+# where each bench's figures come from; {blocks} becomes how the run simulated its blocks (simulated_blocks)
 SOURCE = {
-    "stage": "extracted",
-    "stage_short": "extracted",
-    "swing": "extracted",
-    "ladder": "extracted",
-    "noise": "extracted, .noise estimate",
-    "model_fit": "extracted",
-    "calibration": "extracted, logic co-simulated",
-    "psrr": "extracted",
-    "loop": "extracted",
-    "startup": "extracted",
-    "comparator": "extracted",
-    "model": "model against extracted stage",
+    "stage": "{blocks}",
+    "stage_short": "{blocks}",
+    "swing": "{blocks}",
+    "ladder": "{blocks}",
+    "noise": "{blocks}, .noise estimate",
+    "model_fit": "{blocks}",
+    "calibration": "{blocks}, logic co-simulated",
+    "psrr": "{blocks}",
+    "loop": "{blocks}",
+    "startup": "{blocks}",
+    "comparator": "{blocks}",
+    "model": "model against {blocks} stage",
     "logic": "model and RTL (Icarus)",
     "flow": "routed logic (OpenROAD)",
 }
+
+# the first line that signoff writes into each extracted netlist of a run, and what it means here: the
+# project's own extractions are the configurations' extracted keys, which name navmdac.units' netlists only
+EXTRACTIONS = {
+    "extracted by Magic": "extraction",
+    "extracted by the project": "extraction, parallel units merged",
+}
+NETLIST_HEAD = re.compile(r"^\* (\S+), (.+)$")
 
 # drawn bottom up
 LAYERS = [((64, 20), "nwell", "#c8c8a0"), ((65, 20), "diff", "#4a9c4a"), ((65, 44), "tap", "#2f6f2f"),
@@ -61,15 +69,17 @@ class Row:
     limit: float
     maximum: bool
     stretch: bool
+    config: str
 
 
-def rows_from(paths):
+def rows_from(paths, config):
     rows = []
     for path in paths:
         for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
             maximum = "max" in spec
             rows.append(Row(spec["name"], spec["figure"].split(".")[0], spec.get("about", ""), spec.get("unit", ""),
-                            float(spec["max"] if maximum else spec["min"]), maximum, bool(spec.get("stretch"))))
+                            float(spec["max"] if maximum else spec["min"]), maximum, bool(spec.get("stretch")),
+                            config))
     return rows
 
 
@@ -119,11 +129,64 @@ def conversion_table(text):
     return np.array(table)
 
 
+def simulated_blocks(folder):
+    """{block: how it was simulated} for one configuration's run, from the netlists that signoff wrote there:
+    NAME.spice is an extraction, whose first line names its extractor, and NAME.schematic.spice a schematic."""
+    netlists = folder / "netlists"
+    paths = sorted(netlists.glob("*.spice"))
+    if not paths:
+        raise DatasheetError(f"{netlists} holds no netlists")
+    found = {}
+    for path in paths:
+        if path.name.endswith(".schematic.spice"):
+            name, how = path.name.removesuffix(".schematic.spice"), "schematic"
+        else:
+            first = path.read_text(errors="replace").split("\n", 1)[0]
+            match = NETLIST_HEAD.match(first)
+            if not match or match[2] not in EXTRACTIONS or f"{match[1]}.spice" != path.name:
+                raise DatasheetError(f"{path}: first line {first!r} names no extraction of its block")
+            name, how = match[1], EXTRACTIONS[match[2]]
+        if name in found:
+            raise DatasheetError(f"{netlists} holds both a schematic and an extraction of {name}")
+        found[name] = how
+    return found
+
+
+def blocks_word(blocks):
+    """'extracted' when every block of the run was simulated from an extraction, else the schematic ones."""
+    schematic = sorted(name for name, how in blocks.items() if how == "schematic")
+    if not schematic:
+        return "extracted"
+    return f"extracted except {', '.join(schematic)} (schematic)"
+
+
+def blocks_phrase(blocks):
+    schematic = sorted(name for name, how in blocks.items() if how == "schematic")
+    if not schematic:
+        return "simulated from its extraction and none from its schematic"
+    return f"simulated from its extraction except {', '.join(schematic)}, from the schematics"
+
+
+def source(row, blocks):
+    return SOURCE[row.bench].format(blocks=blocks_word(blocks[row.config]))
+
+
+def blocks_table(blocks):
+    """How each block was simulated in each configuration's run."""
+    configurations = list(blocks)
+    names = sorted(set().union(*(found.keys() for found in blocks.values())))
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Block",
+             *[f"     - Netlist in the {configuration} run" for configuration in configurations]]
+    for name in names:
+        lines += [f"   * - {name}", *[f"     - {blocks[configuration].get(name, 'not in the run')}" for configuration in configurations]]
+    return lines
+
+
 def number(value, digits=3):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def results_table(rows, values):
+def results_table(rows, values, blocks):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", *[f"     - {corner}" for corner in CORNERS], "     - Least margin",
              "     - Source"]
@@ -138,11 +201,11 @@ def results_table(rows, values):
             limit += " (stretch)"
         lines += [f"   * - {row.name}", f"     - {limit}",
                   *[f"     - {number(found[corner]) or 'n/a'}" for corner in CORNERS],
-                  f"     - {number(least)} {row.unit}".rstrip(), f"     - {SOURCE[row.bench]}"]
+                  f"     - {number(least)} {row.unit}".rstrip(), f"     - {source(row, blocks)}"]
     return lines
 
 
-def readme_table(rows, values, run):
+def readme_table(rows, values, blocks, run):
     """The README's results: every row per corner with its limit and source, as a Markdown table."""
     lines = [f"<!-- Generated by python3 -m navmdac.datasheet from {run}; do not edit. -->",
              f"Results of {run}, worst value at each corner over its samples, loads and temperature ends:", "",
@@ -154,7 +217,7 @@ def readme_table(rows, values, run):
         limit = f"{'≤' if row.maximum else '≥'} {row.limit:g} {row.unit}".strip() + (" (stretch)" if row.stretch else "")
         shown = [number(value) + (" (missed)" if value is not None and margin(row, value) < 0 else "") if value is not None
                  else "n/a" for value in found]
-        lines.append(f"| {row.name} | {limit} | " + " | ".join(shown) + f" | {SOURCE[row.bench]} |")
+        lines.append(f"| {row.name} | {limit} | " + " | ".join(shown) + f" | {source(row, blocks)} |")
     lines.append(README_END)
     return lines
 
@@ -337,18 +400,28 @@ def write(build, doc, run, readme=ROOT / "README.md"):
     # Both configurations have a phase_margin row, so the drawn core's rows are renamed before the
     # two sets of values meet.
     values = read_values(signoff / "navmdac" / "spec" / "values.csv")
-    rows = rows_from([ROOT / "signoff/navmdac.limits.toml", ROOT / "signoff/navmdac.toml"])
-    core_rows = rows_from([ROOT / "signoff/navmdac_core.limits.toml"])
+    rows = rows_from([ROOT / "signoff/navmdac.limits.toml", ROOT / "signoff/navmdac.toml"], "navmdac")
+    core_rows = rows_from([ROOT / "signoff/navmdac_core.limits.toml"], "navmdac_core")
+    blocks = {config: simulated_blocks(signoff / config) for config in ("navmdac", "navmdac_core")}
     for (name, where), value in read_values(signoff / "navmdac_core" / "spec" / "values.csv").items():
         values[(f"{name}{CORE_SUFFIX}", where)] = value
     for row in core_rows:
         row.name += CORE_SUFFIX
     rows += core_rows
-    write_readme(readme, readme_table(rows, values, run))
+    write_readme(readme, readme_table(rows, values, blocks, run))
     stage = signoff / "navmdac" / "spec"
     text = [f".. Generated by python3 -m navmdac.datasheet from {run}; do not edit.", "",
-            ".. rubric:: Figures per corner", "", *results_table(rows, values), "",
-            ".. rubric:: Calibrated code and amplifier bias", "", *calibration_table(stage), "",
+            ".. rubric:: Figures per corner", "", *results_table(rows, values, blocks), "",
+            ".. rubric:: Blocks as simulated", "",
+            "From the netlists that signoff wrote for each configuration's run. An extraction is Magic's, with "
+            "capacitance only (the kit's buffer from the kit's own layout), and \"parallel units merged\" is that "
+            "extraction with its parallel unit transistors or fingers merged by navmdac.units.", "",
+            *blocks_table(blocks), "",
+            ".. rubric:: Calibrated code and amplifier bias", "",
+            f"From the calibration bench of the same run, with every block {blocks_phrase(blocks['navmdac'])}, "
+            "and the logic co-simulated. The bias current is the bias block's own output at the kept code and "
+            "the corner's temperature.", "",
+            *calibration_table(stage), "",
             ".. rubric:: Model parameters", "", *model_table(stage), ""]
     (doc / "datasheet_results.rst").write_text("\n".join(text))
     plot_residue_errors(stage, run, doc / "residue_error.png")

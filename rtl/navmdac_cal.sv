@@ -1,6 +1,6 @@
-// Power-up search for the lowest amplifier bias code that still settles.
-// After reset we raise cal and step the trim code up from 0, giving each code one
-// settle cycle and one test cycle, and read the top comparator (cmp_cal) on the clock
+// Power-up search of the amplifier bias code: one code above the first that passes a full-scale step test.
+// After reset the logic raises cal and steps the trim code up from 0, giving each code one
+// settle cycle and one test cycle, and reads the top comparator (cmp_cal) on the clock
 // edge that ends the test cycle. test is high through the test cycle only, so the stage
 // leaves its output and its load at mid-scale in the settle cycle and steps to full scale
 // in the test. The first pass keeps one code above the tested one, saturating at 15; a

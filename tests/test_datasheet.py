@@ -2,8 +2,9 @@ import pytest
 
 from navmdac import datasheet
 
-MAXIMUM = datasheet.Row("residue_error", "calibration", "", "mV", 6.4, True, False)
-MINIMUM = datasheet.Row("psrr", "psrr", "", "dB", 40.0, False, False)
+MAXIMUM = datasheet.Row("residue_error", "calibration", "", "mV", 6.4, True, False, "navmdac")
+MINIMUM = datasheet.Row("psrr", "psrr", "", "dB", 40.0, False, False, "navmdac")
+EXTRACTED = {"navmdac": {"navmdac_core": "extraction", "navmdac_bias": "extraction, parallel units merged"}}
 
 
 def test_worst_at_takes_the_corner_and_its_samples_only():
@@ -62,12 +63,12 @@ def test_read_values_missing_fails(tmp_path):
 
 def test_results_table_fails_on_a_row_without_values():
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.results_table([MAXIMUM], {("function", "tt"): 0.6})
+        datasheet.results_table([MAXIMUM], {("function", "tt"): 0.6}, EXTRACTED)
 
 
 def test_readme_table_names_the_run_and_each_corner():
     values = {("residue_error", "tt"): 0.88, ("residue_error", "slow_cold sample 2"): 1.21}
-    lines = datasheet.readme_table([MAXIMUM], values, "the CI run of today")
+    lines = datasheet.readme_table([MAXIMUM], values, EXTRACTED, "the CI run of today")
     assert "the CI run of today" in lines[0] and lines[-1] == datasheet.README_END
     assert "| residue_error | ≤ 6.4 mV | 0.88 | 1.21 | n/a | extracted, logic co-simulated |" in lines
 
@@ -84,7 +85,7 @@ def test_readme_block_is_replaced_once(tmp_path):
 
 def test_readme_table_marks_a_miss():
     values = {("residue_error", "tt"): 7.2, ("residue_error", "slow_cold"): 1.0}
-    lines = datasheet.readme_table([MAXIMUM], values, "a run")
+    lines = datasheet.readme_table([MAXIMUM], values, EXTRACTED, "a run")
     assert "| residue_error | ≤ 6.4 mV | 7.2 (missed) | 1 | n/a |" in lines[-2]
 
 
@@ -114,3 +115,39 @@ def test_calibration_table_needs_the_flags(tmp_path):
     log.write_text(log.read_text().replace("cross_flag = 0\n", ""))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.calibration_table(tmp_path)
+
+
+def write_netlists(folder, heads):
+    netlists = folder / "netlists"
+    netlists.mkdir(parents=True)
+    for name, head in heads.items():
+        (netlists / name).write_text(f"{head}\n.subckt x a b\n.ends\n")
+
+
+def test_simulated_blocks_reads_each_netlist_of_the_run(tmp_path):
+    write_netlists(tmp_path, {"navmdac_core.spice": "* navmdac_core, extracted by Magic",
+                              "navmdac_bias.spice": "* navmdac_bias, extracted by the project",
+                              "navmdac_comp.schematic.spice": "* whatever the schematic starts with"})
+    (tmp_path / "netlists" / "kit").mkdir()
+    assert datasheet.simulated_blocks(tmp_path) == {"navmdac_core": "extraction",
+                                                    "navmdac_bias": "extraction, parallel units merged",
+                                                    "navmdac_comp": "schematic"}
+
+
+@pytest.mark.parametrize("heads", [
+    {},
+    {"navmdac_core.spice": "* navmdac_core"},
+    {"navmdac_core.spice": "* navmdac_ladder, extracted by Magic"},
+    {"navmdac_core.spice": "* navmdac_core, extracted by Magic", "navmdac_core.schematic.spice": "*"},
+])
+def test_simulated_blocks_fails_where_it_cannot_tell(tmp_path, heads):
+    write_netlists(tmp_path, heads)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.simulated_blocks(tmp_path)
+
+
+def test_source_names_the_blocks_from_their_schematics():
+    assert datasheet.source(MAXIMUM, EXTRACTED) == "extracted, logic co-simulated"
+    mixed = {"navmdac": EXTRACTED["navmdac"] | {"navmdac_decode": "schematic", "navmdac_clkbuf": "schematic"}}
+    assert datasheet.source(MAXIMUM, mixed) == "extracted except navmdac_clkbuf, navmdac_decode (schematic), logic co-simulated"
+    assert "except navmdac_clkbuf, navmdac_decode" in datasheet.blocks_phrase(mixed["navmdac"])
