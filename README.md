@@ -90,6 +90,7 @@ make crossings  # each block's shortest bench at the range crossings, outside CI
 make mismatch   # the ladder bench and the calibration bench over five mismatch samples at slow_cold and fast_hot, outside CI
 make records    # from the model: the search over 30 comparator mismatch samples a corner and the transfer over 1,000 inputs (build/records)
 make model-nominal  # the model bench on the calibration bench's own points at fast_hot, a listed miss
+make code-sweep  # the calibration bench's conversions at fixed codes 0 to 2 (CODES=...) with no search, outside CI, against the code the search keeps
 make datasheet RUN="..."  # the datasheet's tables and plots from a finished run under build/
 ```
 
