@@ -279,10 +279,10 @@ def sweep_table(folder, codes, corners):
         logs = sorted(folder.glob(f"spec/calibration/{corner}_fclk_*/command.log"))
         if len(logs) != 1:
             raise BenchError(f"{folder}: {len(logs)} runs of the sweep at {corner}, not one")
-        found = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (-?[\d.]+)$", logs[0].read_text(), re.M)}
+        found = measure.read_printed(logs[0].read_text())
         for code in codes.split(","):
             try:
-                error_mv, bias = found[f"residue_error_code{int(code)}_mv"], found[f"bias_code{int(code)}_ua"]
+                error_mv, bias = found[f"residue_error_code{int(code)}_mv"][-1], found[f"bias_code{int(code)}_ua"][-1]
             except (KeyError, ValueError):
                 raise BenchError(f"{logs[0]} has no figures for code {code}") from None
             print(f"{corner:10s} {int(code):4d} {error_mv:19.2f} {bias:10.1f}")

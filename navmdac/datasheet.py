@@ -152,16 +152,20 @@ def simulated_blocks(folder):
     return found
 
 
+def schematic_blocks(blocks):
+    return sorted(name for name, how in blocks.items() if how == "schematic")
+
+
 def blocks_word(blocks):
     """'extracted' when every block of the run was simulated from an extraction, else the schematic ones."""
-    schematic = sorted(name for name, how in blocks.items() if how == "schematic")
+    schematic = schematic_blocks(blocks)
     if not schematic:
         return "extracted"
     return f"extracted except {', '.join(schematic)} (schematic)"
 
 
 def blocks_phrase(blocks):
-    schematic = sorted(name for name, how in blocks.items() if how == "schematic")
+    schematic = schematic_blocks(blocks)
     if not schematic:
         return "simulated from its extraction and none from its schematic"
     return f"simulated from its extraction except {', '.join(schematic)}, from the schematics"
