@@ -299,7 +299,9 @@ def main():
         if arguments.table:
             sweep_table(arguments.folder, arguments.codes, arguments.corners)
         else:
-            run(setting_from_environment())
+            # The search's test and the residue at the code it keeps both follow the load, so this bench alone
+            # loads the stage with a second navmdac_stage. The network of the other benches is lighter.
+            run(setting_from_environment(next_stage=True))
     except (BenchError, measure.MeasureError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         sys.exit(1)

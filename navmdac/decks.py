@@ -36,6 +36,9 @@ LEAD_CYCLES = 1
 # CI runs of 2026-12-24). Each stage run with the extracted core holds about 0.8 GB.
 WORKERS = int(os.environ.get("BENCH_WORKERS", "2"))
 
+# trim of the second stage that loads the calibration bench
+NEXT_TRIM = 10
+
 SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
          "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
@@ -55,9 +58,21 @@ class Setting:
     clock: conversions.Clock
     offset_mv: float = 0.0
     hold_us: float = 0.0
+    next_stage: bool = False
 
 
-def setting_from_environment():
+@dataclass(frozen=True)
+class Levels:
+    """Common-mode loop levels of a run's start: cmref and the ladder midpoint, and the next stage's when it is a
+    second navmdac_stage."""
+
+    cmref: float
+    middle: float
+    next_cmref: float = None
+    next_middle: float = None
+
+
+def setting_from_environment(next_stage=False):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -70,7 +85,7 @@ def setting_from_environment():
     # review runs only, outside CI: see review() below
     offset_mv = float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
     hold_us = float(os.environ.get("SIGNOFF_HOLD_US", "0"))
-    return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency), offset_mv, hold_us)
+    return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency), offset_mv, hold_us, next_stage)
 
 
 def header_at(header, temp):
@@ -117,9 +132,41 @@ def cmfb_start(levels):
     the chip holds rst_n for 50."""
     if levels is None:
         return ""
-    cmref, middle = levels
-    return f""".ic v(xstage.xcore.cmc)={cmref:.5f} v(xstage.xcore.refreshcp)={cmref:.5f} v(xstage.xcore.refreshcn)={cmref:.5f}
-+ v(xstage.xcore.refreshop)={middle:.5f} v(xstage.xcore.refreshon)={middle:.5f} v(voutp)={middle:.5f} v(voutn)={middle:.5f}"""
+    stages = [("xstage", "voutp", "voutn", levels.cmref, levels.middle)]
+    if levels.next_cmref is not None:
+        stages.append(("xnext", "next_outp", "next_outn", levels.next_cmref, levels.next_middle))
+    lines = []
+    for stage, positive, negative, cmref, middle in stages:
+        lines.append(f".ic v({stage}.xcore.cmc)={cmref:.5f} v({stage}.xcore.refreshcp)={cmref:.5f} "
+                     f"v({stage}.xcore.refreshcn)={cmref:.5f}\n"
+                     f"+ v({stage}.xcore.refreshop)={middle:.5f} v({stage}.xcore.refreshon)={middle:.5f} "
+                     f"v({positive})={middle:.5f} v({negative})={middle:.5f}")
+    return "\n".join(lines)
+
+
+def next_stage_text(setting):
+    """The load on the outputs: a second navmdac_stage for the calibration bench, or the bench's network."""
+    if not setting.next_stage:
+        return """vnext_cm next_cm 0 {(vrefp + vrefn) / 2}
+xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage"""
+
+    # Its references have sources of their own, so that the power row counts our stage's current only.
+    # Its phases are ours swapped, from the same pins.
+    trim = "\n".join(f"xnext_trim{bit} {'shared' if NEXT_TRIM >> bit & 1 else '0'} 0 0 shared shared next_trim{bit} "
+                     "sky130_fd_sc_hd__buf_2" for bit in range(4))
+    return f"""vnext_refp_source next_refp_source 0 {{vrefp}}
+rnext_refp next_refp_source next_refp 20
+vnext_refn_source next_refn_source 0 {{vrefn}}
+rnext_refn next_refn_source next_refn 20
+{trim}
+xnext voutp voutn next_outp next_outn next_refp next_refn p2 p2e p1 p1e 0 0 0 next_trim3 next_trim2 next_trim1
++ next_trim0 next_cmp_cal next_d2 next_d1 next_d0 shared 0 navmdac_stage
+cnext_outp next_outp 0 1p
+cnext_outn next_outn 0 1p
+cnext_d2 next_d2 0 5f
+cnext_d1 next_d1 0 5f
+cnext_d0 next_d0 0 5f
+cnext_cmp_cal next_cmp_cal 0 3f"""
 
 
 def common(setting, temp, levels=None, shift=None):
@@ -153,8 +200,7 @@ xstage vinp vinn voutp voutn vrefp vrefn p1 p1e p2 p2e cal_strobe cal cal_test t
 + navmdac_stage
 
 * next stage
-vnext_cm next_cm 0 {{(vrefp + vrefn) / 2}}
-xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
+{next_stage_text(setting)}
 cd2 d2 0 5f
 cd1 d1 0 5f
 cd0 d0 0 5f
@@ -196,21 +242,22 @@ write {name}.raw {saved}
 
 
 def levels_at(setting, temp, code, name):
-    """(cmref, ladder midpoint) at the code, from an operating point with calibration off. The search decks
-    can't take it themselves: the co-simulated logic runs once a process, and an op would use it up."""
-    ending = """.option klu
+    """Levels at the code, from an operating point with calibration off. The search decks can't take them
+    themselves: the co-simulated logic runs once a process, and an op would use it up."""
+    names = ["cmfb_level", "middle_level"] + (["next_cmfb_level", "next_middle_level"] if setting.next_stage else [])
+    sources = ["v(xstage.xcore.cmref)", "v(xstage.t8)", "v(xnext.xcore.cmref)", "v(xnext.t8)"]
+    lets = "\n".join(f"let {one} = {source}" for one, source in zip(names, sources))
+    ending = f""".option klu
 .control
 set num_threads=1
 op
-let cmfb_level = v(xstage.xcore.cmref)
-let middle_level = v(xstage.t8)
-print cmfb_level middle_level
+{lets}
+print {' '.join(names)}
 .endc
 .end
 """
-    found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending),
-                    ("cmfb_level", "middle_level"))
-    return found["cmfb_level"][-1], found["middle_level"][-1]
+    found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending), names)
+    return Levels(*(found[one][-1] for one in names))
 
 
 def printed(folder, name, deck, names):

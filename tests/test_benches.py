@@ -87,6 +87,20 @@ def setting(tmp_path):
     return decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK)
 
 
+def test_calibration_load_is_a_second_stage(tmp_path):
+    network = decks.common(setting(tmp_path), 27.0)
+    assert "navmdac_next_stage" in network and "xnext voutp voutn next_cm" in network
+
+    loaded = decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, next_stage=True)
+    text = decks.common(loaded, 27.0)
+    assert "navmdac_next_stage" not in text
+    # our outputs on its inputs, its p1 on our p2, its own reference sources and a grounded cal
+    assert "xnext voutp voutn next_outp next_outn next_refp next_refn p2 p2e p1 p1e 0 0 0 " in text
+    assert "vnext_refp_source next_refp_source 0 {vrefp}" in text and "rnext_refp next_refp_source next_refp 20" in text
+    code = sum(1 << bit for bit in range(4) if f"xnext_trim{bit} shared " in text)
+    assert code == decks.NEXT_TRIM
+
+
 def search_raw(done_at, code=5, flag=0, stop=None):
     """A search run: done rises at done_at (or never), trim holds code from the start."""
     stop = stop or (calibration.RESET_CYCLES + calibration.SEARCH_CYCLES + 1) * CLOCK.period
@@ -158,10 +172,16 @@ def test_power_is_averaged_over_every_window(order):
 
 
 def test_common_mode_loop_starts_settled():
-    text = decks.cmfb_start((0.69864, 0.9))
+    text = decks.cmfb_start(decks.Levels(0.69864, 0.9))
     assert "v(xstage.xcore.cmc)=0.69864" in text and "v(xstage.xcore.refreshcn)=0.69864" in text
     assert "v(xstage.xcore.refreshop)=0.90000" in text and "v(voutn)=0.90000" in text
+    assert "xnext" not in text
     assert decks.cmfb_start(None) == ""
+
+    # a second stage as the load starts settled at its own levels
+    text = decks.cmfb_start(decks.Levels(0.69864, 0.9, 0.70012, 0.89)).splitlines()
+    assert text[0].startswith(".ic v(xstage.xcore.cmc)=0.69864") and "v(voutp)=0.90000" in text[1]
+    assert text[2].startswith(".ic v(xnext.xcore.cmc)=0.70012") and "v(next_outn)=0.89000" in text[3]
 
 
 # crossings table
