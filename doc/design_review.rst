@@ -18,7 +18,7 @@ First review
    * - D1
      - The calibration strobe came only 7 ns after the DAC switches closed, so a pass needed tau < 5.05 ns while the amplifier was sized for 7 ns. At slow_cold tau grows about 1.2 times and every code fails.
      - high
-     - In calibration the decode forces its select and crossing within 1 ns of p2. Drawn and extracted, at slow_cold, the crossing and select switch 0.64 and 0.66 ns after the p2 pin and their complements by 0.72 ns (a scratch deck of the stage in calibration, design notes, not committed). The DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 10 ns and reaches the comparator 0.34 ns later. Code 15 is sized for tau <= 4.6 ns at slow_cold, and the top comparator aims at 20 mV worst offset.
+     - In calibration the decode forces its select and crossing within 1 ns of p2. Drawn and extracted, at slow_cold, the crossing and select switch 0.64 and 0.66 ns after the p2 pin and their complements by 0.72 ns (a scratch deck of the stage in calibration, design notes, not committed). The DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 15.35 ns, where a code whose step just reaches the tap, settling with one pole from p2 + 3 ns, is left 6.4 mV short of the 0.8 V step at p2e falling. The top comparator aims at 20 mV worst offset.
      - calibration bench at every corner (calibration_found, residue_error); the run with +-60 mV forced at the top comparator's input at slow_cold and fast_hot, in the design notes
    * - D2
      - A first pass at code 15 was raised by one and wrapped to 0, leaving a third of the current and 7 to 27 mV of residue error while the flag stayed low.
@@ -53,7 +53,7 @@ First review
    * - D8
      - At 20 MS/s the window is 18 ns and needs tau <= 3.0 ns, while a strobe at p2 + 10 ns keeps a code with tau near 5 ns.
      - low
-     - The strobe scales with the window, p2 + 5.4 ns at 20 MS/s.
+     - The strobe scales with the window, p2 + 8.17 ns at 20 MS/s.
      - residue_20msps (stretch)
    * - D9
      - The switched-capacitor CMFB converges as (2/3)^n per cycle, about 15 cycles to 1 mV, not a few.
@@ -169,7 +169,7 @@ The first build converted at typical and missed at slow_cold. A review of its ru
      - The bench's next-stage network was heavier than a real next stage at slow_cold (11.55 mV against 3.87 mV on the same conversions). Its top-plate and comparator switches were normal-threshold gates that hardly conduct at VCM, and its comparator caps came into our p2 holding our last residue with their top plates grounded.
      - high
      - The network copies what a real stage shows in its p1: the core's input and top-plate switches, the feedback caps, and lumped comparators whose input plates sit on their taps in our p1 and whose top plates float onto the preamplifier gates in our p2.
-     - a run outside CI with a second navmdac_stage as the load at tt and slow_cold, in the design notes
+     - a run outside CI with a second navmdac_stage as the load at tt and slow_cold, in conversion at trim 15 on the schematic, before the comparator's preamplifier pair was doubled (design notes). The network is lighter than a second stage now, so the calibration bench loads the stage with one (R12).
    * - B7
      - Over five mismatch samples at fast_hot the calibration bench missed the residue row at 6.69 to 11.06 mV with code 1 kept, while the same bench without mismatch gave 1.21 mV. The errors followed the code, not the residue: the DAC levels were off.
      - high
@@ -275,3 +275,8 @@ With both configurations signed off, a review of the netlists, benches, layout s
      - high
      - Below four cores the two configurations run one after the other, each on every core. The search runs take ngspice's default truncation tolerance back, which ngspice cuts from 7 to 1 whenever a deck holds an XSPICE device, and their time points fell by 44 % with the same codes and figures. Every transient deck runs by the trapezoidal method, which stayed as close or closer to fine-step references than gear with a quarter fewer Newton iterations, and the comparator's second search takes two trials instead of four at the same 1 mV step.
      - ``.ci/run``, which prints both times: 86.9 minutes and 171.5 CPU-minutes on a fresh clone of c08bc28 under ``taskset -c 0,1``, and 70.3 minutes and 137.8 CPU-minutes for 6bc2569 once no more simulations than cores ran at once (21.9 minutes and 150.2 CPU-minutes on 8 cores). The run of record, 67c5128, took 33.7 minutes and 192.0 CPU-minutes on 8 cores, over the aims, because the drawn core's loop bench slowed with the amplify state in one operating point (``signoff/pending``, ci_time)
+   * - R12
+     - With a second stage as the load the test failed at trim 15 at tt and slow_cold, so the flag rose though trim 15 settled.
+     - high
+     - Second stage as the bench's load, strobe at p2 + 15.35 ns.
+     - calibration bench

@@ -59,9 +59,10 @@ class Clock:
 
     @property
     def strobe_rise(self):
-        # 1.124 tau_max after the step starts at p2 + 2 ns, tau_max = window / ln 400
+        # A code whose 0.8 V test step just reaches the tap 0.2 V short of it at the strobe, settling with one
+        # pole from p2 + 3 ns, is left 6.4 mV short at p2e falling.
         window = self.p2e_fall - (self.p2_rise + 3e-9)
-        return self.p2_rise + 2e-9 + 1.124 * window / np.log(400)
+        return self.p2_rise + 3e-9 + window * np.log(4) / np.log(0.8 / 6.4e-3)
 
     @property
     def strobe_fall(self):
