@@ -61,7 +61,7 @@ cw_n inn vss 30f
 
 * bench phases, 0.3 ns edges through 100 ohm, and the next stage's own phases
 .subckt navmdac_phases p1 p1e p2 p2e cal_strobe sample sample_b top top_b
-+ params: level=1.8 period=100n phase=47n strobe_at=65.35n
++ params: level=1.8 period=100n phase=47n strobe_at=64.99n
 vp1 p1_source 0 pulse(0 {level} 0 0.3n 0.3n {phase - 0.3n} {period})
 vp1e p1e_source 0 pulse(0 {level} 0 0.3n 0.3n {phase - 1.3n} {period})
 vp2 p2_source 0 pulse(0 {level} {period / 2} 0.3n 0.3n {phase - 0.3n} {period})

@@ -60,9 +60,10 @@ class Clock:
     @property
     def strobe_rise(self):
         # A code whose 0.8 V test step just reaches the tap 0.2 V short of it at the strobe, settling with one
-        # pole from p2 + 3 ns, is left 6.4 mV short at p2e falling.
-        window = self.p2e_fall - (self.p2_rise + 3e-9)
-        return self.p2_rise + 3e-9 + window * np.log(4) / np.log(0.8 / 6.4e-3)
+        # pole from p2 + 2.5 ns, is left 6.4 mV short at p2e falling. Loaded by a second stage, the steps start
+        # their pole between p2 + 2.4 ns (trim 15) and p2 + 3.6 ns (code 0).
+        window = self.p2e_fall - (self.p2_rise + 2.5e-9)
+        return self.p2_rise + 2.5e-9 + window * np.log(4) / np.log(0.8 / 6.4e-3)
 
     @property
     def strobe_fall(self):

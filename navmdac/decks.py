@@ -33,7 +33,8 @@ LEAD_CYCLES = 1
 
 # Simulations that one command bench runs side by side. signoff's own -j counts a command bench as one
 # job, so the Makefile sets this to keep the number of ngspice runs at or under the cores (design notes,
-# CI runs of 2026-12-24). Each stage run with the extracted core holds about 0.8 GB.
+# CI runs of 2026-12-24). Each stage run with the extracted core holds about 0.8 GB, and a calibration run with
+# its second stage about 1.7 GB.
 WORKERS = int(os.environ.get("BENCH_WORKERS", "2"))
 
 # trim of the second stage that loads the calibration bench

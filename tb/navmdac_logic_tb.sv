@@ -14,8 +14,8 @@ module navmdac_clocks #(
 );
 
     localparam real PHASE = PERIOD >= 100.0 ? 0.47 * PERIOD : 0.44 * PERIOD;
-    localparam real WINDOW = PHASE - 1.0 - 3.0;
-    localparam real STROBE = 3.0 + WINDOW * $ln(4.0) / $ln(0.8 / 6.4e-3);
+    localparam real WINDOW = PHASE - 1.0 - 2.5;
+    localparam real STROBE = 2.5 + WINDOW * $ln(4.0) / $ln(0.8 / 6.4e-3);
 
     initial cal_strobe = 1'b0;
 
@@ -202,10 +202,10 @@ module navmdac_logic_tb;
     localparam real TIMEOUT = 20000.0;
 
     // tau at trim 15, ns
-    localparam real FAST = 0.17;
-    localparam real MIDDLE = 2.35;
-    localparam real SLOW = 9.02;
-    localparam real TOO_SLOW = 11.6;
+    localparam real FAST = 0.16;
+    localparam real MIDDLE = 2.14;
+    localparam real SLOW = 8.78;
+    localparam real TOO_SLOW = 11.3;
 
     int case_failures[CASES];
     bit case_finished[CASES];
@@ -232,7 +232,7 @@ module navmdac_logic_tb;
     navmdac_logic_case #(.NAME("reset at code 15"), .TAU_TOP(TOO_SLOW), .FIRST_PASS(16), .RESET_AT(15))
         reset_15 (case_failures[7], case_finished[7]);
 
-    // 20 MS/s, where w falls from 13.35 ns to 6.17 ns
+    // 20 MS/s, where w falls from 12.99 ns to 5.81 ns
     navmdac_logic_case #(.NAME("20 MS/s, first pass at code 11"), .PERIOD(50.0), .TAU_TOP(MIDDLE), .FIRST_PASS(11))
         fast_clock (case_failures[8], case_finished[8]);
     navmdac_logic_case #(.NAME("20 MS/s, no pass"), .PERIOD(50.0), .TAU_TOP(SLOW), .FIRST_PASS(16))
