@@ -18,7 +18,7 @@ First review
    * - D1
      - The calibration strobe came only 7 ns after the DAC switches closed, so a pass needed tau < 5.05 ns while the amplifier was sized for 7 ns. At slow_cold tau grows about 1.2 times and every code fails.
      - high
-     - In calibration the decode forces its select and crossing within 1 ns of p2. Drawn and extracted, at slow_cold, the crossing and select switch 0.64 and 0.66 ns after the p2 pin and their complements by 0.72 ns (a scratch deck of the stage in calibration, design notes, not committed). The DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 15.35 ns, where a code whose step just reaches the tap, settling with one pole from p2 + 3 ns, is left 6.4 mV short of the 0.8 V step at p2e falling. The top comparator aims at 20 mV worst offset.
+     - In calibration the decode forces its select and crossing within 1 ns of p2. Drawn and extracted, at slow_cold, the crossing and select switch 0.64 and 0.66 ns after the p2 pin and their complements by 0.72 ns (a scratch deck of the stage in calibration, design notes, not committed). The DAC path has tau <= 1 ns, so the step starts by p2 + 2 ns. The strobe comes at p2 + 14.99 ns, where a code whose step just reaches the tap, settling with one pole from p2 + 2.5 ns, is left 6.4 mV short of the 0.8 V step at p2e falling. The top comparator aims at 20 mV worst offset.
      - calibration bench at every corner (calibration_found, residue_error); the run with +-60 mV forced at the top comparator's input at slow_cold and fast_hot, in the design notes
    * - D2
      - A first pass at code 15 was raised by one and wrapped to 0, leaving a third of the current and 7 to 27 mV of residue error while the flag stayed low.
@@ -53,7 +53,7 @@ First review
    * - D8
      - At 20 MS/s the window is 18 ns and needs tau <= 3.0 ns, while a strobe at p2 + 10 ns keeps a code with tau near 5 ns.
      - low
-     - The strobe scales with the window, p2 + 8.17 ns at 20 MS/s.
+     - The strobe scales with the window, p2 + 7.81 ns at 20 MS/s.
      - residue_20msps (stretch)
    * - D9
      - The switched-capacitor CMFB converges as (2/3)^n per cycle, about 15 cycles to 1 mV, not a few.
@@ -193,7 +193,7 @@ Building the model, its bench, the logic bench and the flow changed the plan in 
    * - M1
      - The plan compared model and stage at trim 8 over points on the nominal 0.8 V span. Trim 8 is the code kept at slow_cold only, and at fast_hot the 20 ohm reference sources shrink the span by 2 %, so two points lie 1.2 mV from a threshold, where the transistor flash and the model's ideal comparators pick neighbouring codes and the residues differ by 0.8 V.
      - medium
-     - The bench compares at the code that the calibration RTL keeps against the model, which matched the transistor calibration bench's code at every corner, over points placed on the span that the ladder sees. The nominal points stay as a listed miss outside CI.
+     - The bench compares at the code that the calibration RTL keeps against the model, over points placed on the span that the ladder sees. The nominal points stay as a listed miss outside CI. The model's core runs are loaded by the benches' network, so its search keeps lower codes than the transistor calibration with its second stage (``signoff/pending``).
      - model bench (model_agreement) at every corner; ``make model-nominal``; design notes
    * - M2
      - The plan ran the logic bench in Verilator, which has two-state values and cannot show an output left unknown by reset.
@@ -278,5 +278,5 @@ With both configurations signed off, a review of the netlists, benches, layout s
    * - R12
      - With a second stage as the load the test failed at trim 15 at tt and slow_cold, so the flag rose though trim 15 settled.
      - high
-     - Second stage as the bench's load, strobe at p2 + 15.35 ns.
+     - Second stage as the bench's load, strobe at p2 + 14.99 ns.
      - calibration bench

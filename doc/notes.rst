@@ -35,7 +35,12 @@ Calibration flagged at slow_cold with the drawn blocks
    The clock buffers' phase, track and calibration chains now end in 20/50 um drivers in 5 um fingers, with each stage at a fanout near four, and the strobe's chain is widened at low fanout so that it keeps the schematic's delay. The decode's ph2-gated stacks are three to four times wider and its select and crossing drivers about twice as strong, and its drawing brings ph2 in at the right edge beside the gates it feeds (118 fF of wire on ph2 instead of 149). ph2 now crosses at 0.43 ns, xs and sel3 at 0.64 and 0.66 ns and their complements by 0.72 ns, and the strobe arrives at p2 + 10.34 ns, within design review D1's 1 ns. The comparator's preamplifier runs at twice its current (two pair devices and four tail copies, 20 uA a side) into loads of half the resistance (two 11.57 um strips a side, 24.95 kohm), so its gain and drain levels are unchanged, and tp and tn, dp and dn run short with a vss shield between each pair. Its outputs now carry 31 fF each with 2.9 fF between them, and in a run of the comparator alone on the slow_cold residue it passes with the residue 19 mV above its tap at the strobe (55 mV before), 18.5 mV at tt and 16 mV at fast_hot, against 6 to 9 mV on its schematic. The rest of the wire is in the rows' own bars and stubs. The seven preamplifiers draw 140 uA more.
 
 Calibration keeps more bias than the residue row needs
-   The datasheet said that the search finds the lowest amplifier bias that still settles, so that the stage draws only the current its corner needs. The calibration bench's conversions at fixed codes with no search (``make code-sweep``, every block extracted, no mismatch, 2026-12-25) met the residue row at code 0 at every corner: 1.44 mV at tt, 4.65 mV at slow_cold and 1.36 mV at fast_hot, with 20.5, 14.6 and 28.4 uA of bias current. In the CI run of record the search kept code 3 at tt (28.8 uA), 10 at slow_cold (34.0 uA) and 1 at fast_hot (32.2 uA). Codes 1 and 2 gave 3.39 and 2.61 mV at slow_cold. The cause is the test itself: it judges a full-scale step at p2 + 10 ns against a tap 0.2 V short of it, while the row judges the residue at the end of p2, so the test asks for more speed than the row, most at slow_cold, where the slew rate that the model bench fits is lowest (0.146 V/ns at trim 15 against 0.167 at tt, CI run of record). The kept code is also one above the first that passes, by design. Not fixed: the datasheet and README now say what the search does and give these figures, and the gap is on the pending list. A later strobe or a tap nearer the step's end would bring the test closer to the row; no fixed-code run was made over mismatch or at the far temperature end, where the lowest code that meets the row is not known.
+   The datasheet said that the search finds the lowest amplifier bias that still settles, so that the stage draws only the current its corner needs. The calibration bench's conversions at fixed codes with no search (``make code-sweep``, every block extracted, no mismatch, the bench's next-stage network as the load, 2026-12-25) met the residue row at code 0 at every corner: 1.44 mV at tt, 4.65 mV at slow_cold and 1.36 mV at fast_hot, with 20.5, 14.6 and 28.4 uA of bias current. In the CI run of record the search kept code 3 at tt (28.8 uA), 10 at slow_cold (34.0 uA) and 1 at fast_hot (32.2 uA). Codes 1 and 2 gave 3.39 and 2.61 mV at slow_cold. The cause is the test itself: it judges a full-scale step at p2 + 10 ns against a tap 0.2 V short of it, while the row judges the residue at the end of p2, so the test asks for more speed than the row, most at slow_cold, where the slew rate that the model bench fits is lowest (0.146 V/ns at trim 15 against 0.167 at tt, CI run of record). The kept code is also one above the first that passes, by design. Not fixed: the datasheet and README now say what the search does and give these figures, and the gap is on the pending list. A later strobe or a tap nearer the step's end would bring the test closer to the row; no fixed-code run was made over mismatch or at the far temperature end, where the lowest code that meets the row is not known. With a second stage as the load (next entry) code 0 misses the row at slow_cold and the gap is different.
+
+Calibration test failed with a second stage as the load
+   Every run of the calibration bench, and every check of its test, loaded the stage with the bench's next-stage network. With a second navmdac_stage as the load (its inputs on our outputs, its phases swapped, its own 20 ohm references, cal low, trim 10, 1 pF a side on its outputs), the test step at p2 + 10 ns fell short of the tap even at trim 15: 0.565 V against a 0.589 V tap at tt and 0.500 V against 0.590 V at slow_cold, where the network gave 0.710 V and 0.653 V. With either load the step stood at 0.781 to 0.784 V at p2e falling. At code 0 the gap was wider: 0.356 against 0.554 V at p2 + 10 ns at tt, and 0.7674 against 0.7817 V at p2e falling, 14 mV short of the settled step. The last time constant of the step at trim 15 and tt was 5.3 ns with the second stage and 3.5 ns with the network. These figures come from a scratch deck of the stage at a fixed trim with cal and cal_test driven as the logic drives them (ngspice on decks written by ``signoff sim``, every block extracted, 2026-12-25, not committed). The calibration bench itself, with the second stage and the strobe at p2 + 10 ns, ended its search at tt with flag high and trim 15 after 33 cycles (``signoff sim signoff/navmdac.toml calibration --corner tt``). In six mismatch draws of the scratch deck at slow_cold the trim-15 step stood at 0.397 to 0.613 V at p2 + 10 ns and settled at 0.734 to 0.806 V, so the stage's own offset moves the test's pass point about as much as its speed does.
+
+   Cause: the test judged the step early in p2, where the load and the draw move it by tenths of a volt, while the residue row judges the end of p2, and the network was lighter than a real stage (bench failures, below). Fix: the calibration bench loads the stage with a second navmdac_stage, and the strobe comes where a code whose 0.8 V step just reaches the tap, settling with one pole from p2 + 2.5 ns, would be left 6.4 mV short at p2e falling. That is p2 + 14.99 ns at 10 MS/s and p2 + 7.81 ns at 20 MS/s. Fitted to the transistor steps with a second stage as the load, the pole starts at p2 + 2.4 ns at trim 15 and p2 + 3.6 ns at code 0. The first cut of that rule took the pole's start at p2 + 2 ns and let 12.8 mV stand on the step, on the view that a conversion's step is half the test's (attempt 1 below). It is not. A conversion that follows a full-scale one of the other sign finds the second stage's 4C plates at its far DAC level, so its settling error was as large as the test step's or larger. The second cut started the pole at p2 + 3 ns (p2 + 15.35 ns, attempt 2), and a mismatch sample whose own offset let a slow code pass missed the row by 0.15 mV. The logic bench's clocks follow the strobe, and its cases' time constants are scaled with it so that each keeps its first passing code and 13 mV of clearance. At 20 MS/s its middle case now first passes at code 11 (12 before). A run with two stages costs about 2.4 times the CPU of one with the network (four scratch runs of six cycles, 1,163 against 483 CPU-seconds), and the calibration bench's time-out is 240 minutes. The second stage also shows what the network hid at 20 MS/s: there trim 15 leaves 24.89 mV of residue error (CI run of 34b7151) against 3.15 mV with the network, so the stretch row is not met and stands in ``signoff/pending``. The model bench's core runs keep the network as their load, so against the model the search now keeps lower codes than on the transistors (``signoff/pending``, model_load).
 
 Bench and tool failures
 -----------------------
@@ -69,7 +74,7 @@ Next-stage network heavier than a real stage
         - 3.94 mV
         - 4.42 mV
 
-   With the present core the network is within 1 mV of the real load and never lighter. With the earlier core it was 0.48 mV lighter, because the real stage's own slow top plates added to the load. The second stage costs about four times the CPU of the network, so CI keeps the network.
+   In that check, in conversion at trim 15 on the schematic blocks and before the comparator's preamplifier input pair was doubled, the network was within 1 mV of the real load and never lighter, and with the earlier core 0.48 mV lighter, because the real stage's own slow top plates added to the load. It was never made at the calibration's strobe. With every block extracted the network is lighter than a second stage, at the strobe and at the end of p2 (circuit failures, above), so the calibration bench now loads the stage with a second stage. The other benches keep the network, since the second stage costs about 2.4 times the CPU.
 
 Operating-point search of the psrr bench gave up
    With the first drawn core, 22 of 30 psrr samples read -999 dB in the pre-landing CI run, the bench's guard for an operating point with current left in the floating plates. In tt sample 2 at code 0 the refresh caps needed a common-mode shift of -65 mV, and the search, whose slope came from a 1 mV probe, still left 44 nA after its ten operating points. The slopes are now updated by the secant of the last two points, and a later code starts from the levels and slopes of the code before, so it needs about two operating points instead of eleven. Servo sources in place of the search (B-sources of 1e7 and 1e8 V/A driven by the inductor currents) were tried first. They gave one operating point a code with mismatch off, but some mismatch samples then had no operating point at all, and they were dropped. A failed operating point now leaves the guard's inputs at values that void the code, where it had left the last code's values. The trim code goes straight onto the bench's trim sources, so the circuit is no longer reloaded for each code, and the psrr bench judges codes 0, 7 and 15. Over all sixteen codes the rejection of a sample moved by up to 1.3 dB, but the worst of codes 0, 7 and 15 was within 0.11 dB of the worst of all sixteen in each of the ten tt samples (first drawn core, ``signoff sim`` before this change, 2026-12-23). A psrr sample now takes about 20 s and a loop run about two minutes, against two and four minutes before.
@@ -127,6 +132,9 @@ function at slow_cold (stage bench, trim 15)
 
 calibration_found at slow_cold with the drawn blocks (calibration bench, own rows over three mismatch samples)
    Before: flag high at both temperature ends without mismatch and in two of three samples (above, circuit failures). Attempt 1: the clock buffers and the decode sized for their drawn lines and the comparator's preamplifier at twice its current into half the load (above). With the bias still from its schematic, the bench kept code 9 at -40 C in 19 cycles and 10 at 85 C, with 1.21 and 1.14 mV of residue error, and codes 5 and 8, 7 and 8, and 15 and 15 in three samples, every flag low; tt kept 3 (2 at -40 C) with 1.83 mW, and fast_hot 1 at both ends (``signoff sim signoff/navmdac.toml calibration --corner slow_cold --samples 3`` and ``--corner tt,fast_hot``, 2026-12-25). The third sample passed only at code 14 or 15, at both ends, so its margin is thin: with code 15 held, its test residue stood 601 mV at the strobe at -40 C and 606 mV at 85 C against a 591 mV tap, where the comparator needs about 19 mV. In the CI run of record (fresh clone of d28becd, every drawn block extracted, the bias, decode and clock buffers with their units merged, 2026-12-25) the search kept 3 at tt (2 at -40 C), 10 at slow_cold at both ends and 1 at fast_hot, and over the three locked samples at slow_cold 5 and 7, 5 and 13, and 10 and 11 (-40 C and 85 C), every flag low, with at most 2.64 mV of residue error (2.54 mV with the far end's code). Power at tt is 1.83 mW with code 3, against 1.16 mW with code 2 before: the seven preamplifiers' extra 140 uA and the drawn wire on every clock line, which the schematics left out. Three further draws outside CI (seed 2 of ``signoff sim``, searches only) kept 4 and 6, 10 and 10, and 3 and 15, every flag low; in the last one, at 85 C with code 15 held, the test residue stood 598 mV at the strobe against a 591 mV tap and settled 30 mV below the nominal stage's, so it passed on the comparator's own offset. Met, with that margin.
+
+calibration_found, residue_error and residue_error_cross with a second stage as the load (calibration bench)
+   Before: with the strobe at p2 + 10 ns the search at tt ended with flag high and trim 15 after 33 cycles (circuit failures, above). Attempt 1: strobe at p2 + 16.75 ns. The search kept 3 at tt (2 at -40 C), 6 at slow_cold (8 at 85 C) and 1 at fast_hot (1 at -40 C), and 4 and 5, 3 and 10, and 8 and 9 in the three mismatch samples at slow_cold (-40 and 85 C), every flag low. The conversions missed: tt gave 5.17 mV with code 3 and 6.64 mV with code 2, found at -40 C (residue_error_cross), and slow_cold 7.67 mV with code 6 (residue_error) and 5.51 mV with code 8. fast_hot gave 3.97 mV with code 1. The worst conversions were those after a full-scale conversion of the other sign (``signoff sim signoff/navmdac.toml calibration --corner tt,slow_cold,fast_hot`` and ``--corner slow_cold --samples 3``, every block extracted, 2026-12-25; the samples' conversions were stopped). A scratch deck with a different strobe time in each of four test cycles (p2 + 14.5 to 16 ns, cmp_cal read as the logic reads it) then gave the first passing code against the strobe. At p2 + 15.35 ns, code 4 passes at tt and code 3 does not, code 2 fails at -40 C, code 8 at slow_cold sits at the tap and code 10 passes, fast_hot's code 0 sits 3 mV above the tap, and trim 15 passes at slow_cold in the nominal stage and three mismatch draws at both temperature ends, the closest 17 mV clear (2026-12-25, not committed). Attempt 2: strobe at p2 + 15.35 ns (circuit failures, above). In the CI run of 34b7151 the search kept 5 at tt (4 at -40 C), 8 at slow_cold (11 at 85 C) and 1 at fast_hot (1 at -40 C), every flag low, with 3.38 and 4.13 mV at tt, 5.52 and 4.75 mV at slow_cold and 3.97 mV at fast_hot, and 1.91 mW at tt. The three mismatch samples at slow_cold kept 5 and 8, 5 and 14, and 12 and 12, every flag low, but sample 2 missed residue_error_mismatch with code 5 at 6.55 mV (sample 1 with code 5: 5.38 mV). The run was stopped there, after 81 minutes, with every other row met so far and navmdac_core SIGNOFF PASS. Attempt 3: strobe at p2 + 14.99 ns (circuit failures, above). The calibration bench alone (``signoff sim signoff/navmdac.toml calibration --corner tt,fast_hot`` and ``--corner slow_cold --samples 3``, every block extracted, 2026-12-25) kept 5 at tt (4 at -40 C) with 3.38 and 4.12 mV of residue error and 1.91 mW, 12 at slow_cold at both temperature ends with 3.27 mV, and 2 at fast_hot (1 at -40 C) with 3.09 and 3.98 mV. The three samples kept 6 and 9, 7 and 15, and 12 and 13, every flag low, with 5.11 and 3.22, 4.83 and 2.92, and 2.58 and 2.28 mV (own code and the far end's). Met on that bench. The whole CI was not run on this commit, and the stretch run at 20 MS/s was not repeated.
 
 residue_error and residue_error_cross at slow_cold (calibration bench)
    Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
@@ -512,6 +520,9 @@ CI run of record of 2026-12-25
 
 CI run of 0bb64c2
    A fresh clone of 0bb64c2 (the calibration's documents, the code sweep and the datasheet's table of blocks), empty HOME, 8 cores, alone on the machine, passed in 55.5 minutes and 339.4 CPU-minutes, as printed by ``.ci/run``: navmdac SIGNOFF PASS (spec 3095 s) and navmdac_core SIGNOFF PASS, with every planted fault caught. Its tables, generated by ``navmdac.datasheet`` into a scratch folder, are the same as those of the run of record to the last digit, since no netlist or bench changed; the datasheet keeps the tables of the run of record. No cut was made between the two runs: the netlists and benches are the same, and the 6.1 minutes less were not traced. A second fresh clone, of c0e723f (the same plus a smaller reader in the code sweep's table and the datasheet generator), run with ``CI=true``, passed in 57.5 minutes and 354.0 CPU-minutes with both configurations SIGNOFF PASS and every planted fault caught (navmdac spec 3221 s), and its tables were again the same as those of the run of record.
+
+CI run of 34b7151, stopped
+   A fresh clone of 34b7151 (the second stage as the calibration load, strobe at p2 + 15.35 ns), empty HOME, 8 cores, alone on the machine, was stopped after 81 minutes, when slow_cold mismatch sample 2 had missed residue_error_mismatch (attempt 2, rows and their attempts). By then navmdac_core had ended SIGNOFF PASS with its planted fault caught. Read from the run's folders, the calibration rows at tt, slow_cold and fast_hot were met, as were function (0.70, 0.71 and 0.92 mV), function_swing with its samples (at most 4.68 mV), the comparator's samples (at most 17 mV at fast_hot) and the model, logic, flow and ladder benches. The psrr, loop, start-up, noise and short stage benches' figures were not read. The stretch row read 24.89 mV at 20 MS/s (trim 15, flag high). The calibration bench's three sample runs had started about 39 minutes in, each with its own search, the search at the far end and the conversions at both codes one simulation at a time, and had about 40 minutes left, so a whole run would take about two hours. The whole CI was not run on the commit after it (3568ff1), whose strobe was checked with the calibration bench alone.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:

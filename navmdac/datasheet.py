@@ -423,7 +423,7 @@ def write(build, doc, run, readme=ROOT / "README.md"):
             *blocks_table(blocks), "",
             ".. rubric:: Calibrated code and amplifier bias", "",
             f"From the calibration bench of the same run, with every block {blocks_phrase(blocks['navmdac'])}, "
-            "and the logic co-simulated. The bias current is the bias block's own output at the kept code and "
+            "a second navmdac stage as the load, and the logic co-simulated. The bias current is the bias block's own output at the kept code and "
             "the corner's temperature.", "",
             *calibration_table(stage), "",
             ".. rubric:: Model parameters", "", *model_table(stage), ""]
