@@ -4,8 +4,8 @@
 * A load model of a navmdac stage in its p1 (our p2), not a block of ours, so its common mode and its
 * comparators' preamplifier level come from ideal sources. Its switches are the core's and the
 * comparators' own devices. The 4C plates float through our p1, where a real stage puts them on its
-* DAC level. It is lighter than a second navmdac_stage (design notes), so the
-* calibration bench loads the stage with a second stage instead.
+* DAC level. It is lighter than a second navmdac_stage (design notes), so the calibration bench loads
+* the stage with a second stage instead.
 .subckt navmdac_next_stage inp inn vcm sample sample_b top top_b vdd vss
 
 * 4C bottom plates, track_in switches of the core
