@@ -67,8 +67,9 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# No more ngspice runs than cores at any time: signoff counts a command bench as one job, so those benches
-# run one simulation at a time (BENCH_WORKERS=1). From four cores up the drawn core's configuration takes
+# About one ngspice run a core: signoff counts a command bench as one job, so those benches
+# run one simulation at a time (BENCH_WORKERS=1). The calibration bench's three mismatch samples run two at a
+# time, since they start last and set the run's end. From four cores up the drawn core's configuration takes
 # one core beside the stage's; below four the two run one after the other, each on every core. The older
 # split (2 and 6 jobs on 8 cores, two simulations a command bench) reached 15 runs at once, and two runs of
 # the same benches then took 170 and 198 CPU-minutes (design notes, CI runs of 2026-12-24).

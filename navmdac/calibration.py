@@ -160,6 +160,13 @@ def search(setting, temp, name):
     return found
 
 
+def workers():
+    """Simulations side by side. A mismatch sample (signoff sets SIGNOFF_SEED) runs two at a time whatever
+    BENCH_WORKERS says: the samples start last in a sign-off run and set its end, and each of their runs with the
+    second stage holds about 1.7 GB."""
+    return max(WORKERS, 2) if os.environ.get("SIGNOFF_SEED") else WORKERS
+
+
 def run(setting):
     points = conversions.calibration_points()
     cross_temp = far_end(setting.temp)
@@ -181,7 +188,7 @@ def run(setting):
     # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search.
     groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
     crossed = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12
-    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    pool = concurrent.futures.ThreadPoolExecutor(workers())
     try:
         searches = {pool.submit(search, setting, setting.temp, "search"): "own"}
         if crossed:
