@@ -12,7 +12,7 @@ import numpy as np
 
 from . import conversions, measure
 from .decks import (BASE_CLOCK, MAX_STEP, METHOD, ROOT, WORKERS, BenchError, common, control, convert, converted_apart, gather,
-                    header_at, levels_at, printed, setting_from_environment, simulate)
+                    header_at, levels_at, printed, setting_from_environment, simulate, trim_buffers)
 
 RESET_CYCLES = 2
 SEARCH_CYCLES = 40
@@ -124,8 +124,7 @@ def read_search(raw, setting):
 
 def bias_current_ua(setting, temp, code):
     """Amplifier bias current at the code, from the bias block alone after a supply ramp, into the core's diode level."""
-    buffers = "\n".join(f"xtrim{bit} {'vdd' if code >> bit & 1 else '0'} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2"
-                        for bit in range(4))
+    buffers = trim_buffers(code, "vdd")
     deck = f"""* navmdac bias current at code {code}
 {header_at(setting.header, temp)}
 .include {setting.netlist}

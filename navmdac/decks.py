@@ -145,6 +145,12 @@ def cmfb_start(levels):
     return "\n".join(lines)
 
 
+def trim_buffers(code, supply="shared", prefix=""):
+    """Kit buffers that hold the trim bits at the code."""
+    return "\n".join(f"x{prefix}trim{bit} {supply if code >> bit & 1 else '0'} 0 0 {supply} {supply} {prefix}trim{bit} "
+                     "sky130_fd_sc_hd__buf_2" for bit in range(4))
+
+
 def next_stage_text(setting):
     """The load on the outputs: a second navmdac_stage for the calibration bench, or the bench's network."""
     if not setting.next_stage:
@@ -153,13 +159,11 @@ xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage"
 
     # Its references have sources of their own, so that the power row counts our stage's current only.
     # Its phases are ours swapped, from the same pins.
-    trim = "\n".join(f"xnext_trim{bit} {'shared' if NEXT_TRIM >> bit & 1 else '0'} 0 0 shared shared next_trim{bit} "
-                     "sky130_fd_sc_hd__buf_2" for bit in range(4))
     return f"""vnext_refp_source next_refp_source 0 {{vrefp}}
 rnext_refp next_refp_source next_refp 20
 vnext_refn_source next_refn_source 0 {{vrefn}}
 rnext_refn next_refn_source next_refn 20
-{trim}
+{trim_buffers(NEXT_TRIM, prefix='next_')}
 xnext voutp voutn next_outp next_outn next_refp next_refn p2 p2e p1 p1e 0 0 0 next_trim3 next_trim2 next_trim1
 + next_trim0 next_cmp_cal next_d2 next_d1 next_d0 shared 0 navmdac_stage
 cnext_outp next_outp 0 1p
@@ -214,13 +218,11 @@ def fixed(setting, temp, inputs, code, name, levels=None, ending=None, shift=Non
     """Deck of a run at a fixed trim code with calibration off."""
     clock = setting.clock
     positive, negative = conversions.input_pwl(inputs, clock)
-    buffers = "\n".join(f"xtrim{bit} {'shared' if code >> bit & 1 else '0'} 0 0 shared shared trim{bit} sky130_fd_sc_hd__buf_2"
-                        for bit in range(4))
     return f"""* navmdac stage: conversions at code {code}, {temp} C
 {common(setting, temp, levels, shift)}
 vsource_p source_p 0 pwl({conversions.pwl_text(positive)})
 vsource_n source_n 0 pwl({conversions.pwl_text(negative)})
-{buffers}
+{trim_buffers(code)}
 xcal 0 0 0 shared shared cal sky130_fd_sc_hd__buf_2
 xcal_test 0 0 0 shared shared cal_test sky130_fd_sc_hd__buf_2
 vreset rst_n 0 0

@@ -270,8 +270,7 @@ def block_deck(setting, code, name, cmref=None, ending=None):
     dac = (2 * DAC_CODE - 7) * span / 8 * LADDER_SHARE
     inputs = [dac + residue / IDEAL_GAIN for residue in BLOCK_RESIDUES]
     positive, negative = conversions.input_pwl(inputs, clock)
-    buffers = "\n".join(f"xtrim{bit} {'vdd' if code >> bit & 1 else '0'} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2"
-                        for bit in range(4))
+    buffers = decks.trim_buffers(code, "vdd")
     middle = (levels[0] + levels[1]) / 2
     thermometer = "\n".join(f"vth{level} th{level}_level 0 {'{vdd}' if level <= DAC_CODE else '0'}\nrth{level} th{level}_level th{level} 1k"
                             for level in range(1, 8))
