@@ -5,7 +5,7 @@ import concurrent.futures
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -183,10 +183,13 @@ def run(setting):
         return
 
     # The two searches go first on the bench's workers. As each ends, the conversions at its code follow in
-    # runs of a few conversions; a code found at both temperatures is converted once. The case
-    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search.
+    # runs of a few conversions, at the corner's temperature and at the far end, so that a code found at
+    # either end is held at both. A code found at both temperatures is converted once at each. The case
+    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search and the
+    # far end's conversions.
     groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
     crossed = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12
+    temps = (setting.temp, cross_temp) if crossed else (setting.temp,)
     pool = concurrent.futures.ThreadPoolExecutor(workers())
     try:
         searches = {pool.submit(search, setting, setting.temp, "search"): "own"}
@@ -195,13 +198,19 @@ def run(setting):
         found, runs = {}, {}
         for future in concurrent.futures.as_completed(searches):
             result = found[searches[future]] = future.result()
-            if result.code not in runs:
-                levels = levels_at(setting, setting.temp, result.code, f"code{result.code}_levels")
-                runs[result.code] = [pool.submit(convert, setting, result.code, levels, group, f"code{result.code}_{index}")
-                                     for index, group in enumerate(groups)]
+            for temp in temps:
+                if (result.code, temp) in runs:
+                    continue
+                here = replace(setting, temp=temp)
+                name = f"code{result.code}" if temp == setting.temp else f"far_code{result.code}"
+                levels = levels_at(here, temp, result.code, f"{name}_levels")
+                runs[result.code, temp] = [pool.submit(convert, here, result.code, levels, group, f"{name}_{index}")
+                                           for index, group in enumerate(groups)]
         bias = pool.submit(bias_current_ua, setting, setting.temp, found["own"].code)
-        results, power = gather(runs[found["own"].code])
-        results_cross = gather(runs[found["cross"].code])[0] if crossed else None
+        results, power = gather(runs[found["own"].code, setting.temp])
+        if crossed:
+            results_cross = gather(runs[found["cross"].code, setting.temp])[0]
+            results_far = {which: gather(runs[found[which].code, cross_temp])[0] for which in ("own", "cross")}
         bias = bias.result()
     finally:
         pool.shutdown(cancel_futures=True)
@@ -213,6 +222,12 @@ def run(setting):
         error_cross_mv, errors_cross = conversions.judge(results_cross)
         print(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C")
         conversions.report(results_cross, errors_cross)
+        far_mv = []
+        for which, where in (("own", f"{setting.temp:g} C"), ("cross", f"{cross_temp:g} C")):
+            value, errors_far = conversions.judge(results_far[which])
+            far_mv.append(value)
+            print(f"conversions at {cross_temp:g} C with the code {found[which].code} found at {where}")
+            conversions.report(results_far[which], errors_far)
 
     own = found["own"]
     print(f"cycles = {own.cycles}")
@@ -228,6 +243,7 @@ def run(setting):
     print(f"residue_error_mv = {error_mv:.4f}")
     if crossed:
         print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
+        print(f"residue_error_far_mv = {max(far_mv):.4f}")
 
 
 def sweep(setting, points, codes):
