@@ -18,10 +18,13 @@ xms2 kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd
 xms3 kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down, outruns xms2 by 100x
 
 * cascode gate bias
-xmbp1 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ diode sets the mirror Vsd near 0.25 V, 2.3 uA
-xmbp2 vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 15, 2.3 uA
-xmbn1 vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 10, 2.7 uA
-xmbn2 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode sets the mirror Vds near 0.25 V at 60 uA, 2.7 uA
+* Each trim bit that turns on connects its cascode gate line, parked at a rail with about 60 fF of drawn
+* wire, to vcasn or vcasp. At 2.5 uA these lines took 150 ns to recover, through the next cycle's test, so
+* they run at ten times that.
+xmbp1 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 $ diode sets the mirror Vsd near 0.25 V, 23 uA
+xmbp2 vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=10 $ gm/ID 15, 23 uA
+xmbn1 vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ gm/ID 10, 27 uA
+xmbn2 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 $ diode sets the mirror Vds near 0.25 V at 60 uA, 27 uA
 
 * nmos reference, 15 units
 xmr1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=30 $ gm/ID 10, 20 uA
