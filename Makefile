@@ -38,7 +38,7 @@ build/layout/navmdac_decode.gds: layout/navmdac_decode.py layout/drawing.py netl
 build/layout/navmdac_clkbuf.gds: layout/navmdac_clkbuf.py layout/navmdac_decode.py layout/drawing.py netlist/navmdac_clkbuf.spice
 	$(PYTHON) layout/navmdac_clkbuf.py
 
-# The bias is drawn from 446 unit transistors and the clock buffers' and decode's drivers from 5 um fingers,
+# The bias is drawn from 482 unit transistors and the clock buffers' and decode's drivers from 5 um fingers,
 # which Magic's extraction lists one by one. The sign-off simulates each set of parallel units or fingers
 # as one instance with m=, as the schematics have them, with every extracted capacitor kept: with the bias
 # merged, the drawn core's loop bench took 293 against 684 CPU-seconds at tt with the same margins to

@@ -280,3 +280,8 @@ With both configurations signed off, a review of the netlists, benches, layout s
      - high
      - Second stage as the bench's load, strobe at p2 + 14.99 ns.
      - calibration bench
+   * - R13
+     - Slow draws calibrated at −40 °C kept codes that missed the residue row at 85 °C, partly because trim steps disturbed the bias.
+     - high
+     - Cascode gate lines at ten times their current. The strobe's margin is unchanged.
+     - calibration bench (residue_error_far)

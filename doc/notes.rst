@@ -42,6 +42,11 @@ Calibration test failed with a second stage as the load
 
    Cause: the test judged the step early in p2, where the load and the draw move it by tenths of a volt, while the residue row judges the end of p2, and the network was lighter than a real stage (bench failures, below). Fix: the calibration bench loads the stage with a second navmdac_stage, and the strobe comes where a code whose 0.8 V step just reaches the tap, settling with one pole from p2 + 2.5 ns, would be left 6.4 mV short at p2e falling. That is p2 + 14.99 ns at 10 MS/s and p2 + 7.81 ns at 20 MS/s. Fitted to the transistor steps with a second stage as the load, the pole starts at p2 + 2.4 ns at trim 15 and p2 + 3.6 ns at code 0. The first cut of that rule took the pole's start at p2 + 2 ns and let 12.8 mV stand on the step, on the view that a conversion's step is half the test's (attempt 1 below). It is not. A conversion that follows a full-scale one of the other sign finds the second stage's 4C plates at its far DAC level, so its settling error was as large as the test step's or larger. The second cut started the pole at p2 + 3 ns (p2 + 15.35 ns, attempt 2), and a mismatch sample whose own offset let a slow code pass missed the row by 0.15 mV. The logic bench's clocks follow the strobe, and its cases' time constants are scaled with it so that each keeps its first passing code and 13 mV of clearance. At 20 MS/s its middle case now first passes at code 11 (12 before). A run with two stages costs about 2.4 times the CPU of one with the network (four scratch runs of six cycles, 1,163 against 483 CPU-seconds), and the calibration bench's time-out is 240 minutes. The second stage also shows what the network hid at 20 MS/s: there trim 15 leaves 24.89 mV of residue error (CI run of 34b7151) against 3.15 mV with the network, so the stretch row is not met and stands in ``signoff/pending``. The model bench's core runs keep the network as their load, so against the model the search now keeps lower codes than on the transistors (``signoff/pending``, model_load).
 
+Trim steps disturbed the bias through the next test
+   In searches of the calibration bench's own decks at slow_cold (every block extracted, a second stage as the load, the residue saved, 2026-12-25, not committed), the settle cycles after trim steps of several bits did not return the residue to mid-scale. Without mismatch the settle cycles of codes 2, 4 and 8 stood at +0.26 to +0.27 V at the strobe against +0.09 to +0.11 V for the others and ended 32 mV above mid-scale, and the tests of codes 8 and 10 read 583.6 and 583.9 mV at the strobe against 589.0 and 586.5 mV for codes 7 and 9. In mismatch sample 2 the settle cycles of codes 2 and 4 ended at +0.24 V, so their tests started ahead and read 570.6 and 585.7 mV against 436.8 and 486.7 mV for codes 1 and 3. The search there kept 7 at -40 C and 15 at 85 C, and code 7 at 85 C gave 8.35 mV of residue error.
+
+   Cause: each trim bit that turns on connects its cascode gate line, parked at a rail, to vcasn or vcasp. The drawn lines carry 50 to 68 fF of wire each, against 118 and 93 fF on vcasn and vcasp themselves, and the diodes that set those levels ran at 2.7 and 2.3 uA. In a run of the extracted bias alone at slow_cold with the trim stepped as the search steps it, vcasn fell from 0.976 to 0.506 V at the step from 7 to 8 and took about 150 ns to come back, and the ibp level stood 176 mV off its final value 50 ns after a step and 6.4 mV off after 150 ns. The schematic, with no wire on those lines, moved by 2.4 mV. Fix: the cascode gate branches run at ten times their current (23 and 27 uA, each device as m = 10 of its old size, so the levels are unchanged). The same run gave 10.8 mV at 50 ns and 0.1 mV at 150 ns, and 18.2 and 2.7 mV in a mismatch draw of that run (seed 2). The bias block grew from 387.0 x 35.9 um to 415.9 x 34.9 um.
+
 Bench and tool failures
 -----------------------
 
@@ -135,6 +140,11 @@ calibration_found at slow_cold with the drawn blocks (calibration bench, own row
 
 calibration_found, residue_error and residue_error_cross with a second stage as the load (calibration bench)
    Before: with the strobe at p2 + 10 ns the search at tt ended with flag high and trim 15 after 33 cycles (circuit failures, above). Attempt 1: strobe at p2 + 16.75 ns. The search kept 3 at tt (2 at -40 C), 6 at slow_cold (8 at 85 C) and 1 at fast_hot (1 at -40 C), and 4 and 5, 3 and 10, and 8 and 9 in the three mismatch samples at slow_cold (-40 and 85 C), every flag low. The conversions missed: tt gave 5.17 mV with code 3 and 6.64 mV with code 2, found at -40 C (residue_error_cross), and slow_cold 7.67 mV with code 6 (residue_error) and 5.51 mV with code 8. fast_hot gave 3.97 mV with code 1. The worst conversions were those after a full-scale conversion of the other sign (``signoff sim signoff/navmdac.toml calibration --corner tt,slow_cold,fast_hot`` and ``--corner slow_cold --samples 3``, every block extracted, 2026-12-25; the samples' conversions were stopped). A scratch deck with a different strobe time in each of four test cycles (p2 + 14.5 to 16 ns, cmp_cal read as the logic reads it) then gave the first passing code against the strobe. At p2 + 15.35 ns, code 4 passes at tt and code 3 does not, code 2 fails at -40 C, code 8 at slow_cold sits at the tap and code 10 passes, fast_hot's code 0 sits 3 mV above the tap, and trim 15 passes at slow_cold in the nominal stage and three mismatch draws at both temperature ends, the closest 17 mV clear (2026-12-25, not committed). Attempt 2: strobe at p2 + 15.35 ns (circuit failures, above). In the CI run of 34b7151 the search kept 5 at tt (4 at -40 C), 8 at slow_cold (11 at 85 C) and 1 at fast_hot (1 at -40 C), every flag low, with 3.38 and 4.13 mV at tt, 5.52 and 4.75 mV at slow_cold and 3.97 mV at fast_hot, and 1.91 mW at tt. The three mismatch samples at slow_cold kept 5 and 8, 5 and 14, and 12 and 12, every flag low, but sample 2 missed residue_error_mismatch with code 5 at 6.55 mV (sample 1 with code 5: 5.38 mV). The run was stopped there, after 81 minutes, with every other row met so far and navmdac_core SIGNOFF PASS. Attempt 3: strobe at p2 + 14.99 ns (circuit failures, above). The calibration bench alone (``signoff sim signoff/navmdac.toml calibration --corner tt,fast_hot`` and ``--corner slow_cold --samples 3``, every block extracted, 2026-12-25) kept 5 at tt (4 at -40 C) with 3.38 and 4.12 mV of residue error and 1.91 mW, 12 at slow_cold at both temperature ends with 3.27 mV, and 2 at fast_hot (1 at -40 C) with 3.09 and 3.98 mV. The three samples kept 6 and 9, 7 and 15, and 12 and 13, every flag low, with 5.11 and 3.22, 4.83 and 2.92, and 2.58 and 2.28 mV (own code and the far end's). Met on that bench. The whole CI was not run on this commit, and the stretch run at 20 MS/s was not repeated.
+
+residue_error_far and its mismatch row, a slow chip calibrated at -40 C and run at 85 C (calibration bench)
+   The calibration rows converted each code only at the corner's own temperature, so at slow_cold a code found at -40 C was never converted at 85 C. The bench now converts the codes found at both temperature ends at both ends, and the rows residue_error_far (every corner) and residue_error_far_mismatch (slow_cold) hold the far end. The calibration bench's mismatch rows run four samples instead of three. Before: with the strobe at p2 + 14.99 ns and the bias as it was, searches of the bench's own decks at slow_cold kept 12 at both temperature ends without mismatch, 6 at -40 C and 9 at 85 C in sample 1, and 7 and 15 in sample 2. Held at 85 C, sample 1's code 6 gave 6.06 mV (4.62 mV at -40 C), and sample 2's code 7 gave 8.35 mV. Sample 2's search at -40 C first passed at code 6, after a settle cycle that ended 65 mV above the others (circuit failures, above). These were scratch runs on the bench's decks, every block extracted, 2026-12-25, not committed.
+
+   Attempt 1: the bias's cascode gate lines at ten times their current (circuit failures, above). ngspice draws the devices' mismatch in netlist order, so a sample of a given seed is a different draw once a netlist changes, and the samples below are not those above. In the CI run of dfe6044 (fresh clone, every block extracted) the search kept 8 at -40 C and 12 at 85 C at slow_cold, where it kept 12 at both ends before, because the tests after trim steps of several bits no longer read low. Code 8 gave 5.52 mV at -40 C and 5.93 mV at 85 C, and code 12 3.27 and 3.66 mV. tt kept 5 (4 at -40 C) with 3.38, 4.12 and 3.61 mV (own code, far end's code, both at the far end), and fast_hot 2 (1 at -40 C) with 3.09, 3.98 and 3.20 mV. The four samples at slow_cold kept 11 and 13, 7 and 10, 13 and 14, and 14 and 15 (-40 and 85 C), every flag low, and their worst figures were 5.66, 3.62, 3.10 and 3.17 mV over both codes at both ends. Power at tt rose from 1.91 to 1.96 mW. Every row met. The margin is thin, 0.47 mV for the nominal slow chip calibrated cold and run hot, and nothing in the search adds margin for the offset's spread or for the slowing from -40 C to 85 C, so other draws can still miss.
 
 residue_error and residue_error_cross at slow_cold (calibration bench)
    Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
@@ -523,6 +533,9 @@ CI run of 0bb64c2
 
 CI run of 34b7151, stopped
    A fresh clone of 34b7151 (the second stage as the calibration load, strobe at p2 + 15.35 ns), empty HOME, 8 cores, alone on the machine, was stopped after 81 minutes, when slow_cold mismatch sample 2 had missed residue_error_mismatch (attempt 2, rows and their attempts). By then navmdac_core had ended SIGNOFF PASS with its planted fault caught. Read from the run's folders, the calibration rows at tt, slow_cold and fast_hot were met, as were function (0.70, 0.71 and 0.92 mV), function_swing with its samples (at most 4.68 mV), the comparator's samples (at most 17 mV at fast_hot) and the model, logic, flow and ladder benches. The psrr, loop, start-up, noise and short stage benches' figures were not read. The stretch row read 24.89 mV at 20 MS/s (trim 15, flag high). The calibration bench's three sample runs had started about 39 minutes in, each with its own search, the search at the far end and the conversions at both codes one simulation at a time, and had about 40 minutes left, so a whole run would take about two hours. The whole CI was not run on the commit after it (3568ff1), whose strobe was checked with the calibration bench alone. Since the samples start last and set the run's end, each of them now runs its two searches, and then its conversions, two simulations at a time (``navmdac.calibration.workers``), as the samples of attempt 3 did under ``signoff sim``. With six more runs of about 1.7 GB each at that point of a run, the machine's 23 GB still held them in those runs. No whole run has measured the cut.
+
+CI run of dfe6044
+   A fresh clone of dfe6044, empty HOME, 8 cores, took 155.2 minutes and 1118.5 CPU-minutes (printed by ``.ci/run``). Scratch ngspice runs went on beside it for most of its length, two at a time at most, so its wall time reads long by an unmeasured share. navmdac_core ended SIGNOFF PASS. navmdac ended SIGNOFF FAIL with 32 of 33 spec items passed: every row was met, and the one failure was the pending row residue_error_far_mismatch, under which nothing failed. The row is off the list. The calibration bench set the end. Its four mismatch samples at slow_cold started 63 minutes in and ended about 95 minutes later, each running two searches and then up to eight conversion runs, two at a time.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
