@@ -146,6 +146,8 @@ residue_error_far and its mismatch row, a slow chip calibrated at -40 C and run 
 
    Attempt 1: the bias's cascode gate lines at ten times their current (circuit failures, above). ngspice draws the devices' mismatch in netlist order, so a sample of a given seed is a different draw once a netlist changes, and the samples below are not those above. In the CI run of dfe6044 (fresh clone, every block extracted) the search kept 8 at -40 C and 12 at 85 C at slow_cold, where it kept 12 at both ends before, because the tests after trim steps of several bits no longer read low. Code 8 gave 5.52 mV at -40 C and 5.93 mV at 85 C, and code 12 3.27 and 3.66 mV. tt kept 5 (4 at -40 C) with 3.38, 4.12 and 3.61 mV (own code, far end's code, both at the far end), and fast_hot 2 (1 at -40 C) with 3.09, 3.98 and 3.20 mV. The four samples at slow_cold kept 11 and 13, 7 and 10, 13 and 14, and 14 and 15 (-40 and 85 C), every flag low, and their worst figures were 5.66, 3.62, 3.10 and 3.17 mV over both codes at both ends. Power at tt rose from 1.91 to 1.96 mW. Every row met. The margin is thin, 0.47 mV for the nominal slow chip calibrated cold and run hot, and nothing in the search adds margin for the offset's spread or for the slowing from -40 C to 85 C, so other draws can still miss.
 
+   Where the margin could come from: a scratch run of the stage in calibration at slow_cold, -40 C, no mismatch, every block as in dfe6044, with cal and cal_test driven as the logic drives them and the trim stepped through every code without stopping (2026-12-26, not committed), read the test residue at the strobe as 568.8, 581.5, 592.9 and 603.1 mV at codes 5 to 8, about 11 mV a code, with the comparator failing at 6 and passing from 7 on. Code 9 read 592.7 mV, 10 mV below code 8, though its step settled 0.4 mV higher at p2e falling, so the tests are still not quite monotonic in the code. The residue fell by 21 to 22 mV at each code for a strobe 1 ns earlier. A strobe that much earlier would keep about 10 or 11 there, but the search at 85 C first passed at 11 without mismatch, where the test residue rose about 10 mV a code (searches of the bench's decks before the bias change), and at 14 in sample 4 of the CI run, so the same strobe would likely raise the flag in such draws. This was not run. Margin therefore needs a faster top of the trim range or a test that the stage's offset does not move. The same sweep at 85 C was killed before it ended.
+
 residue_error and residue_error_cross at slow_cold (calibration bench)
    Before the test-cycle fix the D1 runs at slow_cold kept code 1 and missed by 33.7 mV. After the fix, ``signoff sim signoff/navmdac.toml calibration --corner slow_cold`` again kept code 1 and missed by 33.7 mV, and the code found at 85 C (5) missed by 31.8 mV. After the output reset change the search kept code 2 in 5 cycles and missed by 23.2 mV (code 5 found at 85 C, 18.7 mV), the same figures as the CI run of 2026-12-22. After the top-plate switch change, with the new next-stage network and the shortened bench, the search kept code 4 in 9 cycles and the error was 0.68 mV, with 0.79 mV for code 3 found at 85 C (``signoff sim``, schematic core, 2026-12-22). In the pre-landing CI run on the extracted core the search kept code 6 in 13 cycles at slow_cold, the same code at 85 C, and the error was 1.38 mV (tt: code 1, 1.32 mV; fast_hot: code 1, 1.75 mV). Met.
 
