@@ -215,19 +215,13 @@ def run(setting):
     finally:
         pool.shutdown(cancel_futures=True)
 
-    error_mv, errors = conversions.judge(results)
-    print(f"conversions at the corner with its own code {found['own'].code}")
-    conversions.report(results, errors)
+    error_mv = judged(f"conversions at the corner with its own code {found['own'].code}", results)
     if crossed:
-        error_cross_mv, errors_cross = conversions.judge(results_cross)
-        print(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C")
-        conversions.report(results_cross, errors_cross)
-        far_mv = []
-        for which, where in (("own", f"{setting.temp:g} C"), ("cross", f"{cross_temp:g} C")):
-            value, errors_far = conversions.judge(results_far[which])
-            far_mv.append(value)
-            print(f"conversions at {cross_temp:g} C with the code {found[which].code} found at {where}")
-            conversions.report(results_far[which], errors_far)
+        error_cross_mv = judged(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C",
+                                results_cross)
+        error_far_mv = max(judged(f"conversions at {cross_temp:g} C with the code {found[which].code} found at {where:g} C",
+                                  results_far[which])
+                           for which, where in (("own", setting.temp), ("cross", cross_temp)))
 
     own = found["own"]
     print(f"cycles = {own.cycles}")
@@ -243,7 +237,7 @@ def run(setting):
     print(f"residue_error_mv = {error_mv:.4f}")
     if crossed:
         print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
-        print(f"residue_error_far_mv = {max(far_mv):.4f}")
+        print(f"residue_error_far_mv = {error_far_mv:.4f}")
 
 
 def sweep(setting, points, codes):
@@ -284,10 +278,16 @@ def review(setting, inputs, measured):
     review_report(f"reset held {setting.hold_us:g} us after the ramp", found, results)
 
 
-def review_report(what, found, results):
+def judged(title, results):
+    """Print the conversions under the title and return their worst residue error in mV."""
     error_mv, errors = conversions.judge(results)
-    print(f"review run: {what}")
+    print(title)
     conversions.report(results, errors)
+    return error_mv
+
+
+def review_report(what, found, results):
+    error_mv = judged(f"review run: {what}", results)
     print(f"cycles = {found.cycles}")
     print(f"flag = {found.flag}")
     print(f"code = {found.code}")
