@@ -67,12 +67,13 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# About one ngspice run a core: signoff counts a command bench as one job, so those benches
-# run one simulation at a time (BENCH_WORKERS=1). The calibration bench's three mismatch samples run two at a
-# time, since they start last and set the run's end. From four cores up the drawn core's configuration takes
-# one core beside the stage's; below four the two run one after the other, each on every core. The older
-# split (2 and 6 jobs on 8 cores, two simulations a command bench) reached 15 runs at once, and two runs of
-# the same benches then took 170 and 198 CPU-minutes (design notes, CI runs of 2026-12-24).
+# About one ngspice run a core: signoff counts a command bench as one job, so those benches run one
+# simulation at a time (BENCH_WORKERS=1), but for the calibration bench, which runs two in each of its cases,
+# since each is a chain of up to six runs and its mismatch samples start last and set the run's end. From four
+# cores up the drawn core's configuration takes one core beside the stage's; below four the two run one after
+# the other, each on every core. The older split (2 and 6 jobs on 8 cores, two simulations a command bench)
+# reached 15 runs at once, and two runs of the same benches then took 170 and 198 CPU-minutes (design notes,
+# CI runs of 2026-12-24).
 STAGE_JOBS := $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )))
 
 signoff:
@@ -123,6 +124,11 @@ code-sweep: build
 # code or corner whose figures are missing.
 	-CALIBRATION_CODES=$(CODES) BENCH_WORKERS=1 signoff sim signoff/navmdac.toml calibration --corner $(CORNERS) --at fclk=10e6 --samples 0 -j 2 --out build/code_sweep
 	$(PYTHON) -m navmdac.calibration sweep-table --folder build/code_sweep --codes $(CODES) --corners $(CORNERS)
+
+# the calibration bench's conversions at the colder far end of tt and fast_hot, outside CI (design notes)
+.PHONY: far-cold
+far-cold: build
+	CALIBRATION_FAR_COLD=1 BENCH_WORKERS=1 signoff sim signoff/navmdac.toml calibration --corner tt,fast_hot --at fclk=10e6 --samples 0 -j 2 --out build/far_cold
 
 # datasheet tables and plots from a finished run, e.g. make datasheet RUN="the CI run of <date> on commit <hash>"
 .PHONY: datasheet

@@ -11,13 +11,20 @@ from pathlib import Path
 import numpy as np
 
 from . import conversions, measure
-from .decks import (BASE_CLOCK, MAX_STEP, METHOD, ROOT, WORKERS, BenchError, common, control, convert, converted_apart, gather,
-                    header_at, levels_at, printed, setting_from_environment, simulate, trim_buffers)
+from .decks import (BASE_CLOCK, MAX_STEP, METHOD, RELTOL, ROOT, WORKERS, BenchError, common, control, convert, converted_apart,
+                    gather, header_at, levels_at, printed, setting_from_environment, simulate, trim_buffers)
 
 RESET_CYCLES = 2
 SEARCH_CYCLES = 40
 TEMPERATURE_ENDS = (-40.0, 85.0)
-CONVERSIONS_PER_RUN = 8
+# A code's sixteen conversions at one temperature go in one run: a second run costs its own operating point
+# and lead cycle
+CONVERSIONS_PER_RUN = 16
+
+# Simulations side by side, whatever BENCH_WORKERS says. Each case is a chain of up to six runs (two searches,
+# then the conversions of each code at each temperature end), and the mismatch samples start last in a
+# sign-off run and set its end. A run with the second stage holds about 1.7 GB.
+SIDE_BY_SIDE = 2
 
 SEARCH_SAVED = "v(done) v(flag) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(rst_n) v(p1)"
 
@@ -70,7 +77,7 @@ def logic_text(folder):
 def search_control(stop, name, setting):
     """The run halts where done rises, goes on for one more cycle, and is written. Without done it runs to stop."""
     period = setting.clock.period
-    return f""".option method={METHOD} klu
+    return f""".option method={METHOD} reltol={RELTOL} klu
 .tran 0.1n {stop:.4e} 0 {MAX_STEP:.1e}
 .control
 set num_threads=1
@@ -159,13 +166,6 @@ def search(setting, temp, name):
     return found
 
 
-def workers():
-    """Simulations side by side. A mismatch sample (signoff sets SIGNOFF_SEED) runs two at a time whatever
-    BENCH_WORKERS says: the samples start last in a sign-off run and set its end, and each of their runs with the
-    second stage holds about 1.7 GB."""
-    return max(WORKERS, 2) if os.environ.get("SIGNOFF_SEED") else WORKERS
-
-
 def run(setting):
     points = conversions.calibration_points()
     cross_temp = far_end(setting.temp)
@@ -182,15 +182,17 @@ def run(setting):
         review(setting, [-conversions.FULL_SCALE] * lead + converted, [lead + cycle for cycle in measured])
         return
 
-    # The two searches go first on the bench's workers. As each ends, the conversions at its code follow in
-    # runs of a few conversions, at the corner's temperature and at the far end, so that a code found at
-    # either end is held at both. A code found at both temperatures is converted once at each. The case
-    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search and the
-    # far end's conversions.
+    # The two searches go first. As each ends, the conversions at its code follow in one run at the corner's
+    # temperature, and in one at the far end where that is the hotter end (slow_cold), since a code found cold
+    # meets a slower amplifier there. Where the far end is the colder one, both codes are already converted at
+    # the corner's own, slower temperature, and CI has no time for the far end's runs; CALIBRATION_FAR_COLD=1
+    # runs them too (make far-cold). A code found at both temperatures is converted once at each. The case
+    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search.
     groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
     crossed = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12
-    temps = (setting.temp, cross_temp) if crossed else (setting.temp,)
-    pool = concurrent.futures.ThreadPoolExecutor(workers())
+    far = crossed and (cross_temp > setting.temp or os.environ.get("CALIBRATION_FAR_COLD") == "1")
+    temps = (setting.temp, cross_temp) if far else (setting.temp,)
+    pool = concurrent.futures.ThreadPoolExecutor(max(WORKERS, SIDE_BY_SIDE))
     try:
         searches = {pool.submit(search, setting, setting.temp, "search"): "own"}
         if crossed:
@@ -210,6 +212,7 @@ def run(setting):
         results, power = gather(runs[found["own"].code, setting.temp])
         if crossed:
             results_cross = gather(runs[found["cross"].code, setting.temp])[0]
+        if far:
             results_far = {which: gather(runs[found[which].code, cross_temp])[0] for which in ("own", "cross")}
         bias = bias.result()
     finally:
@@ -219,6 +222,7 @@ def run(setting):
     if crossed:
         error_cross_mv = judged(f"conversions at the corner with the code {found['cross'].code} found at {cross_temp:g} C",
                                 results_cross)
+    if far:
         error_far_mv = max(judged(f"conversions at {cross_temp:g} C with the code {found[which].code} found at {where:g} C",
                                   results_far[which])
                            for which, where in (("own", setting.temp), ("cross", cross_temp)))
@@ -237,6 +241,7 @@ def run(setting):
     print(f"residue_error_mv = {error_mv:.4f}")
     if crossed:
         print(f"residue_error_cross_mv = {error_cross_mv:.4f}")
+    if far:
         print(f"residue_error_far_mv = {error_far_mv:.4f}")
 
 

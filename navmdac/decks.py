@@ -25,6 +25,12 @@ MAX_STEP = 1e-9
 # Trap also takes a quarter fewer Newton iterations (design notes, CI time).
 METHOD = "trap"
 
+# A relative tolerance of 2e-3 against ngspice's 1e-3: sixteen calibration conversions at slow_cold moved by
+# 44 uV at most, with every decision of the flash unchanged and the residue error 2 uV higher, for about a
+# quarter fewer Newton iterations, which the calibration bench needs to fit in CI. At 5e-3 a decision near
+# a threshold flipped (design notes, CI time).
+RELTOL = 2e-3
+
 # Fixed-code runs start with the common-mode loop settled (cmfb_start), and one cycle at zero comes ahead
 # of the first full-scale step. At slow_cold a conversion with only its step ahead of it in the run read
 # 2.2 mV off the same conversion later in a run, on an earlier version of the stage. With one cycle
@@ -232,7 +238,7 @@ rflag flag 0 1meg
 
 
 def control(stop, name, saved=SAVED, step=MAX_STEP):
-    return f""".option method={METHOD} klu
+    return f""".option method={METHOD} reltol={RELTOL} klu
 .tran 0.1n {stop:.4e} 0 {step:.1e}
 .control
 set num_threads=1

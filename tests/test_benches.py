@@ -87,16 +87,6 @@ def setting(tmp_path):
     return decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK)
 
 
-def test_mismatch_samples_run_two_at_a_time(monkeypatch):
-    monkeypatch.setattr(calibration, "WORKERS", 1)
-    monkeypatch.setenv("SIGNOFF_SEED", "")
-    assert calibration.workers() == 1
-    monkeypatch.setenv("SIGNOFF_SEED", "2")
-    assert calibration.workers() == 2
-    monkeypatch.setattr(calibration, "WORKERS", 3)
-    assert calibration.workers() == 3
-
-
 def test_calibration_load_is_a_second_stage(tmp_path):
     network = decks.common(setting(tmp_path), 27.0)
     assert "navmdac_next_stage" in network and "xnext voutp voutn next_cm" in network
