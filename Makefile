@@ -67,14 +67,14 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # every figure not met and every part not built yet
-# About one ngspice run a core: signoff counts a command bench as one job, so those benches run one
-# simulation at a time (BENCH_WORKERS=1), but for the calibration bench, which runs two in each of its cases,
-# since each is a chain of up to six runs and its mismatch samples start last and set the run's end. From four
-# cores up the drawn core's configuration takes one core beside the stage's; below four the two run one after
-# the other, each on every core. The older split (2 and 6 jobs on 8 cores, two simulations a command bench)
-# reached 15 runs at once, and two runs of the same benches then took 170 and 198 CPU-minutes (design notes,
-# CI runs of 2026-12-24).
-STAGE_JOBS := $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )))
+# signoff counts a command bench as one job, so those benches run one simulation at a time
+# (BENCH_WORKERS=1), but for the calibration bench, which runs up to four in each of its cases, since each is
+# a chain of up to six runs and its mismatch samples start last and set the run's end. Its runs share the
+# machine's slots for runs with the second stage (navmdac/decks.py), which bound their memory, so the stage's
+# configuration takes two jobs more than the cores, and the samples start sooner. From four cores up the drawn
+# core's configuration takes one core beside the stage's; below four the two run one after the other, each
+# on every core.
+STAGE_JOBS := $(shell echo $$(( $(JOBS) + 2 )))
 
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending

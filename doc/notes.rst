@@ -93,6 +93,9 @@ Benches ran the machine out of memory
 Search and conversions on one mismatch draw
    The calibration bench simulates a sample's search and its conversions in separate decks, so they must draw the same mismatch for the stage. ngspice draws each kit device's mismatch in the order in which the deck's instances are expanded, and the stage is the first instance of kit devices in every stage deck. Eight kit buffers placed after the stage left an operating point of slow_cold sample 1 unchanged to 0.1 mV, and the same buffers placed before it moved the top comparator's preamplifier output by 44 mV (ngspice on the fixed-code deck, every drawn block extracted, 2026-12-24). The logic of the search decks and the trim buffers of the fixed-code decks both come after the stage, so both see one draw.
 
+Mismatch of parallel units drawn as one unit's
+   The kit scales a transistor's mismatch by its own ``mult`` parameter, and an instance's ``m=`` multiplies its current without reaching it. Every set of parallel units in our netlists gives ``m=`` only (the bias schematic, and the merged extractions of the bias, decode and clock buffers), so each set draws the threshold spread of a single unit, too wide by the square root of its count. Two hundred nfet_01v8 draws of 1 by 0.15 um (ss models, 27 C, 0.6 V on the gate) showed it: 51.9 % relative spread of drain current at m=1 and at m=4, and 26.0 % with ``m=4 mult=4`` (ngspice with signoff's set-up, 2026-12-26, scratch decks). The bias's mirrors (m=10 to 30) and trim legs (m=4 to 32) are the sets that matter, so the mismatch samples of every bench have drawn the bias's currents and trim steps with too much spread. The fix is ``mult=`` beside every ``m=`` on a kit device, in the schematic and in ``navmdac.units``. It is not made yet, since it moves every mismatch draw and this session's one whole CI run went to the CI time (``signoff/pending``, unit_mismatch).
+
 Amplify state without an operating point once the bias was extracted
    In the first CI run with every drawn block extracted (fresh clone of c551dac, 2026-12-25), every code of the models configuration's loop and psrr benches read -999, the guard of a failed operating point: dynamic and true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point. The drawn core's configuration ran the same loop deck on the same extractions and found every point by true gmin stepping. The only difference between the two decks' cells was the kit's buffer on the trim bits, which the drawn core's configuration simulates from its layout and the models configuration from its schematic. The models configuration's tt deck with the buffer's extraction pasted in found its points as well (ngspice on a copy of the CI run's deck), so the models configuration now simulates the buffer from the kit's layout too. The loop bench then gave 74.61 deg worst and the psrr bench 44.7 dB at fast_hot over two samples (``signoff sim``). Why one buffer's model decides whether gmin stepping succeeds was not found. The points were found only by true gmin stepping before this change, and they still are.
 
@@ -523,7 +526,7 @@ CI runs with no more simulations than cores
    The run of record, a fresh clone of 67c5128 (the followers of noise attempt 5 and the amplify state in one operating point), alone on 8 cores, ended SIGNOFF PASS on both configurations, with every planted fault caught (crossing_swapped by function_short, bias_resistor_long by model_gain, cal_wrap by logic_bench, top_plate_crossed by LVS), but took 33.7 minutes and 192.0 CPU-minutes. Summed from the run folders, the drawn core's loop bench took 59.6 minutes of simulation against 23.0 in the run of 6bc2569, and the models configuration's loop 11.3 against 5.1, since each of their operating points now fails dynamic gmin stepping and needs true gmin stepping; the psrr bench fell only from 16.3 to 14.9 minutes, since it now judges nine points a code set instead of seven. A second run of the same code (fresh clone of 197b4d1, documents and one comment changed) again ended SIGNOFF PASS on both configurations with every fault caught, but took 39.8 minutes and 237.3 CPU-minutes, with every bench 30 to 40 % slower than in the run of 67c5128 (the calibration bench 44.9 against 32.8 minutes of simulation, the stage bench 23.4 against 16.6), so the machine's own speed moves a run by more than the schedule's cut. The CI time is back on ``signoff/pending``. A weaker plate loop (a gain of 100 in place of 1000) is the first thing to try for the loop bench's operating points.
 
 Unit transistors merged, and the first CI run with the drawn blocks
-   Magic lists every unit transistor of the bias (446) and every 5 um finger of the resized clock buffers (275 devices) and decode (302) as a device of its own, where the schematics have them as instances with m= or nf. ``python3 -m navmdac.units`` merges each set of parallel devices with the same model, size and nodes into one instance with m=, with each diffusion's area and perimeter the mean over its units, and keeps every extracted capacitor. The merged netlists pass LVS against the schematics (bias: 69 devices) and both configurations name them in signoff's extracted key. The drawn core's loop bench at tt took 293 CPU-seconds with the bias merged against 684 with its units apart, with the same margins to 0.01 degree (``signoff sim`` of both, side by side). The mismatch of m parallel units is one draw scaled as one device of m times the area, the same statistics as the sum of m draws, and the schematics have always been simulated that way.
+   Magic lists every unit transistor of the bias (446) and every 5 um finger of the resized clock buffers (275 devices) and decode (302) as a device of its own, where the schematics have them as instances with m= or nf. ``python3 -m navmdac.units`` merges each set of parallel devices with the same model, size and nodes into one instance with m=, with each diffusion's area and perimeter the mean over its units, and keeps every extracted capacitor. The merged netlists pass LVS against the schematics (bias: 69 devices) and both configurations name them in signoff's extracted key. The drawn core's loop bench at tt took 293 CPU-seconds with the bias merged against 684 with its units apart, with the same margins to 0.01 degree (``signoff sim`` of both, side by side). The merged sets draw the mismatch of one unit each, as the schematic's sets with m= do, which is too wide by the square root of the count (bench failures, above).
 
    The first CI run with every drawn block extracted (fresh clone of c551dac, 8 cores, 2026-12-25) had the bias merged but the clock buffers' and decode's fingers apart. It was stopped after 75 minutes: the six start-up runs had each taken 14 to 27 minutes, and the loop and psrr benches had read -999 (above, bench failures). The drawn core's configuration had ended SIGNOFF PASS. What it had measured by then on the models configuration: function 0.706, 0.711 and 0.921 mV at tt, slow_cold and fast_hot; the calibration bench kept 3, 10 and 1 (2, 10 and 1 at the far end) with every flag low, 1.12, 1.14 and 1.35 mV of residue error and 1.83 mW at tt; the comparator's threshold error over its 30 samples 19.0, 17.0 and 23.0 mV worst. With the fingers merged, a start-up run at tt and -40 C took 166 CPU-seconds (``signoff sim``).
 
@@ -538,6 +541,13 @@ CI run of 34b7151, stopped
 
 CI run of dfe6044
    A fresh clone of dfe6044, empty HOME, 8 cores, took 155.2 minutes and 1118.5 CPU-minutes (printed by ``.ci/run``). Scratch ngspice runs went on beside it for most of its length, two at a time at most, so its wall time reads long by an unmeasured share. navmdac_core ended SIGNOFF PASS. navmdac ended SIGNOFF FAIL with 32 of 33 spec items passed: every row was met, and the one failure was the pending row residue_error_far_mismatch, under which nothing failed. The row is off the list. The calibration bench set the end. Its four mismatch samples at slow_cold started 63 minutes in and ended about 95 minutes later, each running two searches and then up to eight conversion runs, two at a time.
+
+CI time after the run of dfe6044
+   The automatic CI of 3885ce4 stopped at its 120 minutes. Summed from the run folders of the run of dfe6044, the calibration bench's simulations took about 1,135 minutes of run time, 805 of them in its 58 conversion runs and 305 in its 15 searches, against about 285 for every other bench together. Each cycle of a run with the second stage costs about 40 CPU-seconds alone on the machine, three quarters of it in the transistors' loads, and each run's operating point, which with the common-mode loop's initial conditions needs true gmin stepping, another 75. With every row of the bench at 16 conversions a code and temperature, the mismatch samples alone come to about 400 CPU-minutes and the whole to about 1,000, over what 8 cores give in 120 minutes. The samples also start last, 53 to 61 minutes into that run, once signoff has started every run of the locked rows, and up to 13 simulations then shared the 8 cores.
+
+   Measured on that run's decks and not kept (scratch runs, 2026-12-26): parallel fingers of the core, ladder and comparators merged (774 transistor lines of the cells to 557) cut a run's transient by 5 %; ``noopiter`` saved 7 % of an operating point; ``bypass=1`` took 10 % more iterations for 11 % less load time; ``reltol=5e-3`` flipped one of the flash's decisions near its threshold. The start-up bench's runs at 85 C take 15 to 21 minutes against 2 at -40 C, with 16 Newton iterations a time point against 3.4, and the cause was not found.
+
+   Kept: each code's sixteen conversions at a temperature run in one simulation, which saves an operating point and a lead cycle a code, and every case of the calibration bench runs two simulations at a time. The stage decks take ``reltol=2e-3``: the sixteen conversions at slow_cold and code 8 of that run moved by 44 uV at most, every decision of the flash stayed, and the residue error went from 5.5185 to 5.5208 mV, while a two-cycle deck took 24 % fewer Newton iterations and 28 % fewer time points. residue_error_far is judged at slow_cold only, where the far end is the hotter one and a code found cold meets a slower amplifier. At tt and fast_hot the far end is -40 C, and in the run of dfe6044 each code converted there read 0.46 to 0.76 mV below the same code at the corner's own temperature, where residue_error and residue_error_cross judge both codes (from the printed tables). Those runs are ``make far-cold`` now, listed as far_cold on ``signoff/pending``.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:

@@ -23,8 +23,8 @@ CONVERSIONS_PER_RUN = 16
 
 # Simulations side by side, whatever BENCH_WORKERS says. Each case is a chain of up to six runs (two searches,
 # then the conversions of each code at each temperature end), and the mismatch samples start last in a
-# sign-off run and set its end. A run with the second stage holds about 1.7 GB.
-SIDE_BY_SIDE = 2
+# sign-off run and set its end. The machine's slots for runs with the second stage bound them all together.
+SIDE_BY_SIDE = 4
 
 SEARCH_SAVED = "v(done) v(flag) v(trim3) v(trim2) v(trim1) v(trim0) v(cal) v(rst_n) v(p1)"
 
@@ -159,7 +159,7 @@ def search(setting, temp, name):
     """The co-simulated search from reset at the temperature. A search that does not end fails the bench."""
     inputs = [-conversions.FULL_SCALE] * (reset_cycles(setting) + SEARCH_CYCLES + 1)
     levels = levels_at(setting, temp, 0, f"{name}_levels")
-    found = read_search(simulate(setting.folder, name, searched(setting, temp, inputs, name, levels)), setting)
+    found = read_search(simulate(setting.folder, name, searched(setting, temp, inputs, name, levels), heavy=True), setting)
     if np.isnan(found.cycles):
         raise BenchError(f"{name}: done did not rise within {SEARCH_CYCLES} cycles of the reset release "
                          f"(trim {found.code} and flag {found.flag} at the end)")
@@ -277,7 +277,7 @@ def offset_review(setting, points):
 def review(setting, inputs, measured):
     """Second review, case 3, outside CI: the search and conversions at the corner alone, in one run from a
     supply ramp with rst_n held."""
-    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search", None, early=False))
+    raw = simulate(setting.folder, "search", searched(setting, setting.temp, inputs, "search", None, early=False), heavy=True)
     found = read_search(raw, setting)
     results = conversions.read_conversions(raw, measured, setting.clock)
     review_report(f"reset held {setting.hold_us:g} us after the ramp", found, results)

@@ -1,9 +1,12 @@
 """Stage decks shared by the stage, swing, calibration and model benches, and the runs that simulate them."""
 
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,6 +48,12 @@ WORKERS = int(os.environ.get("BENCH_WORKERS", "2"))
 
 # trim of the second stage that loads the calibration bench
 NEXT_TRIM = 10
+
+# Runs with the second stage each hold about 1.7 GB, and signoff runs several cases of the calibration bench
+# at once, each with several runs side by side. So every such run first takes one of these slots on the
+# machine (lock files under build/): eight use about 14 GB of the 24 that a CI machine has, and a smaller
+# machine gets one more than its cores.
+HEAVY_SLOTS = min(8, (os.cpu_count() or 1) + 1)
 
 SAVED = ("v(vinp) v(vinn) v(voutp) v(voutn) v(d2) v(d1) v(d0) v(vrefp) v(vrefn) v(vdd) v(p1) v(rst_n) v(done) v(flag) "
          "v(trim3) v(trim2) v(trim1) v(trim0) v(cal) i(vprobe) i(vrefp_source) i(vrefn_source)")
@@ -265,16 +274,41 @@ print {' '.join(names)}
 .endc
 .end
 """
-    found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending), names)
+    found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending), names, setting.next_stage)
     return Levels(*(found[one][-1] for one in names))
 
 
-def printed(folder, name, deck, names):
+@contextlib.contextmanager
+def slot(heavy):
+    """Hold one of the machine's HEAVY_SLOTS for a heavy run; a light run goes at once."""
+    if not heavy:
+        yield
+        return
+    folder = ROOT / "build/slots"
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(HEAVY_SLOTS):
+            handle = open(folder / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                handle.close()
+            return
+        time.sleep(2)
+
+
+def printed(folder, name, deck, names, heavy=False):
     """Run a deck whose figures are printed, keeping its log, and return the named vectors.
     A failed run or a missing name raises BenchError."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    with slot(heavy):
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or ERROR.search(done.stdout):
         raise BenchError(f"ngspice failed on {name}; see {name}.log")
@@ -285,12 +319,12 @@ def printed(folder, name, deck, names):
         raise BenchError(f"{name}: nothing was printed as {error}; see {name}.log") from None
 
 
-def simulate(folder, name, deck):
+def simulate(folder, name, deck, heavy=False):
     """Run ngspice on the deck in the folder and return its raw file. Any failure raises BenchError."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
+    with slot(heavy), open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or ERROR.search(text):
@@ -322,7 +356,7 @@ def convert(setting, code, levels, points, name):
     """A fixed-code run at the corner's temperature: (conversions, power in mW, length of the power window)."""
     clock = setting.clock
     inputs, measured = conversions.schedule(points, lead=LEAD_CYCLES)
-    raw = simulate(setting.folder, name, fixed(setting, setting.temp, inputs, code, name, levels))
+    raw = simulate(setting.folder, name, fixed(setting, setting.temp, inputs, code, name, levels), setting.next_stage)
     start, stop = LEAD_CYCLES * clock.period, len(inputs) * clock.period
     return conversions.read_conversions(raw, measured, clock), power_mw(raw, start, stop), stop - start
 

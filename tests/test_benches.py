@@ -124,7 +124,7 @@ def test_search_without_done_fails_the_bench(tmp_path, monkeypatch):
     found = calibration.read_search(search_raw(None), setting(tmp_path))
     assert np.isnan(found.cycles)
     monkeypatch.setattr(calibration, "levels_at", lambda *arguments: (0.7, 0.9))
-    monkeypatch.setattr(calibration, "simulate", lambda folder, name, deck: search_raw(None))
+    monkeypatch.setattr(calibration, "simulate", lambda folder, name, deck, heavy: search_raw(None))
     monkeypatch.setattr(calibration, "searched", lambda *arguments, **keywords: "")
     with pytest.raises(calibration.BenchError, match="done did not rise"):
         calibration.search(setting(tmp_path), 27.0, "search")
@@ -133,7 +133,7 @@ def test_search_without_done_fails_the_bench(tmp_path, monkeypatch):
 def test_search_with_late_done_fails_the_bench(tmp_path, monkeypatch):
     late = (calibration.RESET_CYCLES + calibration.SEARCH_CYCLES + 0.5) * CLOCK.period
     monkeypatch.setattr(calibration, "levels_at", lambda *arguments: (0.7, 0.9))
-    monkeypatch.setattr(calibration, "simulate", lambda folder, name, deck: search_raw(late))
+    monkeypatch.setattr(calibration, "simulate", lambda folder, name, deck, heavy: search_raw(late))
     monkeypatch.setattr(calibration, "searched", lambda *arguments, **keywords: "")
     with pytest.raises(calibration.BenchError):
         calibration.search(setting(tmp_path), 27.0, "search")
@@ -221,3 +221,17 @@ def test_offset_review_moves_the_flash_input(tmp_path):
     review = decks.Setting(tmp_path, "", Path("none"), 27.0, 1.8, CLOCK, offset_mv=60.0)
     text = decks.stage_file(review).read_text()
     assert "voffset_review voutp seen_p 0.0600" in text and "xflash vinp vinn seen_p voutn " in text
+
+
+def test_heavy_runs_wait_for_a_free_slot(monkeypatch, tmp_path):
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    monkeypatch.setattr(decks, "HEAVY_SLOTS", 1)
+    monkeypatch.setattr(decks.time, "sleep", lambda seconds: (_ for _ in ()).throw(TimeoutError))
+    with decks.slot(True):
+        with decks.slot(False):
+            pass
+        with pytest.raises(TimeoutError):
+            with decks.slot(True):
+                pass
+    with decks.slot(True):
+        pass

@@ -27,7 +27,7 @@ Every block is hand-written SPICE under `netlist/`, sized from gm/ID tables that
 | decode | `layout/navmdac_decode.py` | 451.8 × 34.2 | 15,448 |
 | clock buffers | `layout/navmdac_clkbuf.py` | 257.6 × 28.7 | 7,390 |
 
-Every bench simulates each drawn block that it instantiates from its extraction (capacitance only). The bias block's 482 unit transistors, and the fingers of the decode's and clock buffers' drivers, are merged into their parallel sets first, as their schematics have them, with every extracted capacitor kept (`python3 -m navmdac.units`, run by `make units`), because one device a unit cost a quarter of every transient run's CPU time. LVS refuses ideal elements, so the schematics carry no wire estimates, and the estimated wiring between blocks sits in the stage netlist. The stage itself is not drawn yet, so there is no macro, LEF or stage LVS (`signoff/pending`).
+Every bench simulates each drawn block that it instantiates from its extraction (capacitance only). The bias block's 482 unit transistors, and the fingers of the decode's and clock buffers' drivers, are merged into their parallel sets first, as their schematics have them, with every extracted capacitor kept (`python3 -m navmdac.units`, run by `make units`), because one device a unit cost a quarter of every transient run's CPU time. Each merged set, like each set with m= in the bias schematic, draws the mismatch of a single unit, which is too wide by the square root of its count (`signoff/pending`, unit_mismatch). LVS refuses ideal elements, so the schematics carry no wire estimates, and the estimated wiring between blocks sits in the stage netlist. The stage itself is not drawn yet, so there is no macro, LEF or stage LVS (`signoff/pending`).
 
 ![navmdac_core layout](doc/navmdac_core_layout.png)
 
@@ -93,6 +93,7 @@ make mismatch   # the ladder bench and the calibration bench over five mismatch 
 make records    # from the model: the search over 30 comparator mismatch samples a corner and the transfer over 1,000 inputs (build/records)
 make model-nominal  # the model bench on the calibration bench's own points at fast_hot, a listed miss
 make code-sweep  # the calibration bench's conversions at fixed codes 0 to 2 (CODES=...) with no search, outside CI, against the code the search keeps
+make far-cold   # the calibration bench at tt and fast_hot with its conversions at the colder far end (-40 °C) too, outside CI
 make datasheet RUN="..."  # the datasheet's tables and plots from a finished run under build/
 ```
 
