@@ -545,9 +545,13 @@ CI run of dfe6044
 CI time after the run of dfe6044
    The automatic CI of 3885ce4 stopped at its 120 minutes. Summed from the run folders of the run of dfe6044, the calibration bench's simulations took about 1,135 minutes of run time, 805 of them in its 58 conversion runs and 305 in its 15 searches, against about 285 for every other bench together. Each cycle of a run with the second stage costs about 40 CPU-seconds alone on the machine, three quarters of it in the transistors' loads, and each run's operating point, which with the common-mode loop's initial conditions needs true gmin stepping, another 75. With every row of the bench at 16 conversions a code and temperature, the mismatch samples alone come to about 400 CPU-minutes and the whole to about 1,000, over what 8 cores give in 120 minutes. The samples also start last, 53 to 61 minutes into that run, once signoff has started every run of the locked rows, and up to 13 simulations then shared the 8 cores.
 
-   Measured on that run's decks and not kept (scratch runs, 2026-12-26): parallel fingers of the core, ladder and comparators merged (774 transistor lines of the cells to 557) cut a run's transient by 5 %; ``noopiter`` saved 7 % of an operating point; ``bypass=1`` took 10 % more iterations for 11 % less load time; ``reltol=5e-3`` flipped one of the flash's decisions near its threshold. The start-up bench's runs at 85 C take 15 to 21 minutes against 2 at -40 C, with 16 Newton iterations a time point against 3.4, and the cause was not found.
+   Measured on that run's decks and not kept (scratch runs, 2026-12-26): parallel fingers of the core, ladder and comparators merged (774 transistor lines of the cells to 557) cut a run's transient by 5 %; ``noopiter`` saved 7 % of an operating point; ``bypass=1`` took 10 % more iterations for 11 % less load time; ``reltol=5e-3`` flipped one of the flash's decisions near its threshold (the input at -390 mV, 2 mV from it), which took slow_cold's residue error from 5.52 to 6.68 mV, since the figure depends on which side of a threshold the bench's edge inputs fall. The start-up bench's runs at 85 C take 15 to 21 minutes against 2 at -40 C, with 16 Newton iterations a time point against 3.4, and the cause was not found.
 
    Kept: each code's sixteen conversions at a temperature run in one simulation, which saves an operating point and a lead cycle a code, and every case of the calibration bench runs two simulations at a time. The stage decks take ``reltol=2e-3``: the sixteen conversions at slow_cold and code 8 of that run moved by 44 uV at most, every decision of the flash stayed, and the residue error went from 5.5185 to 5.5208 mV, while a two-cycle deck took 24 % fewer Newton iterations and 28 % fewer time points. residue_error_far is judged at slow_cold only, where the far end is the hotter one and a code found cold meets a slower amplifier. At tt and fast_hot the far end is -40 C, and in the run of dfe6044 each code converted there read 0.46 to 0.76 mV below the same code at the corner's own temperature, where residue_error and residue_error_cross judge both codes (from the printed tables). Those runs are ``make far-cold`` now, listed as far_cold on ``signoff/pending``.
+
+   A fresh clone with those changes (42f440d, empty HOME, 8 cores) was stopped 62 minutes into its sign-off. By then the calibration bench had finished every corner without mismatch with the codes of the run of dfe6044 (5 and 4 at tt, 8 and 12 at slow_cold, 2 and 1 at fast_hot, 15 with the flag high at 20 MS/s), and its figures had moved by 0.09 mV at most: residue_error 3.33, 5.52 and 3.16 mV, residue_error_cross 4.07, 3.27 and 4.07 mV, residue_error_far 5.91 mV at slow_cold, 24.70 mV at 20 MS/s. A conversion run of 33 cycles took 26 minutes among 11 simulations. But the samples had not started: signoff's seven jobs were held by single long runs (the start-up bench at 85 C, the model bench, slow_cold's last conversions) while a core stood idle, and the samples' chains of six runs, two at a time, would have ended the run after about 140 minutes. Every run with the second stage now first takes one of eight slots on the machine (a lock file under ``build/slots``), which bounds their memory at about 14 GB, so each case runs up to four simulations and the stage's configuration takes two jobs more than the cores.
+
+   A fresh clone of e124bd3 (empty HOME, 8 cores) had its four mismatch samples start 54 to 64 minutes into its sign-off, and after 120 minutes samples 1 and 3 were still converting, with the run on course for about 140 minutes. Samples 2 and 4 had ended with every flag low: codes 7 and 10 with 2.50, 2.27 and 3.60 mV (residue_error, residue_error_cross and residue_error_far), and codes 14 and 15 with 2.46, 2.31 and 3.17 mV. With up to 14 simulations on the 8 cores, and the eight slots full from the samples' start to the end, the run is bound by CPU time, not by the order of its jobs. What would bring the bench within CI's time is fewer simulated cycles: one conversion a code instead of two (on the tables of dfe6044 the eight inputs at the edge of each code's region farther from the full-scale input before it read 0.01 to 0.9 mV above the sixteen, and 6.46 mV for slow_cold's own code, so that set is the stricter one and the design would miss with it), fewer mismatch samples, or the code found at 85 C converted over mismatch outside CI. Each of these changes what the rows judge, so none was made.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
