@@ -551,7 +551,7 @@ CI time after the run of dfe6044
 
    A fresh clone with those changes (42f440d, empty HOME, 8 cores) was stopped 62 minutes into its sign-off. By then the calibration bench had finished every corner without mismatch with the codes of the run of dfe6044 (5 and 4 at tt, 8 and 12 at slow_cold, 2 and 1 at fast_hot, 15 with the flag high at 20 MS/s), and its figures had moved by 0.09 mV at most: residue_error 3.33, 5.52 and 3.16 mV, residue_error_cross 4.07, 3.27 and 4.07 mV, residue_error_far 5.91 mV at slow_cold, 24.70 mV at 20 MS/s. A conversion run of 33 cycles took 26 minutes among 11 simulations. But the samples had not started: signoff's seven jobs were held by single long runs (the start-up bench at 85 C, the model bench, slow_cold's last conversions) while a core stood idle, and the samples' chains of six runs, two at a time, would have ended the run after about 140 minutes. Every run with the second stage now first takes one of eight slots on the machine (a lock file under ``build/slots``), which bounds their memory at about 14 GB, so each case runs up to four simulations and the stage's configuration takes two jobs more than the cores.
 
-   A fresh clone of e124bd3 (empty HOME, 8 cores) had its four mismatch samples start 54 to 64 minutes into its sign-off, and after 120 minutes samples 1 and 3 were still converting, with the run on course for about 140 minutes. Samples 2 and 4 had ended with every flag low: codes 7 and 10 with 2.50, 2.27 and 3.60 mV (residue_error, residue_error_cross and residue_error_far), and codes 14 and 15 with 2.46, 2.31 and 3.17 mV. With up to 14 simulations on the 8 cores, and the eight slots full from the samples' start to the end, the run is bound by CPU time, not by the order of its jobs. What would bring the bench within CI's time is fewer simulated cycles: one conversion a code instead of two (on the tables of dfe6044 the eight inputs at the edge of each code's region farther from the full-scale input before it read 0.01 to 0.9 mV above the sixteen, and 6.46 mV for slow_cold's own code, so that set is the stricter one and the design would miss with it), fewer mismatch samples, or the code found at 85 C converted over mismatch outside CI. Each of these changes what the rows judge, so none was made.
+   A fresh clone of e124bd3 (empty HOME, 8 cores, ``CI=true``) took 122.8 minutes and 902.1 CPU-minutes (printed by ``.ci/run``), against 155.2 and 1118.5 for dfe6044. navmdac_core ended SIGNOFF PASS. navmdac ended SIGNOFF FAIL with 30 of 32 spec items passed: every row that gave a value was met, but startup_time and startup_bias had no value at tt and 85 C, where ngspice had not finished after the deck's 30 minutes. Those runs take 15 to 21 minutes with the machine to themselves, so the start-up bench now allows 60. Its four mismatch samples started 54 to 64 minutes into its sign-off and ended about 121 minutes in, every flag low, with the codes of the run of dfe6044: 11 and 13 with 5.67, 4.59 and 5.54 mV (residue_error, residue_error_cross and residue_error_far), 7 and 10 with 2.50, 2.27 and 3.60 mV, 13 and 14 with 3.10, 2.83 and 2.98 mV, and 14 and 15 with 2.46, 2.31 and 3.17 mV. With up to 14 simulations on the 8 cores, and the eight slots full from the samples' start to the end, the run is bound by CPU time, not by the order of its jobs. What would bring the bench within CI's time is fewer simulated cycles: one conversion a code instead of two (on the tables of dfe6044 the eight inputs at the edge of each code's region farther from the full-scale input before it read 0.01 to 0.9 mV above the sixteen, and 6.46 mV for slow_cold's own code, so that set is the stricter one and the design would miss with it), fewer mismatch samples, or the code found at 85 C converted over mismatch outside CI. Each of these changes what the rows judge, so none was made.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
