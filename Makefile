@@ -71,10 +71,11 @@ pytest:
 # (BENCH_WORKERS=1), but for the calibration bench, which runs up to four in each of its cases, since each is
 # a chain of up to six runs and its mismatch samples start last and set the run's end. Its runs share the
 # machine's slots for runs with the second stage (navmdac/decks.py), which bound their memory, so the stage's
-# configuration takes two jobs more than the cores, and the samples start sooner. From four cores up the drawn
-# core's configuration takes one core beside the stage's; below four the two run one after the other, each
-# on every core.
-STAGE_JOBS := $(shell echo $$(( $(JOBS) + 2 )))
+# configuration takes six jobs more than the cores: signoff starts the locked rows' cases first, and the
+# samples start once all of those have started (design notes, CI time). From four cores up the drawn core's
+# configuration takes one core beside the stage's; below four the two run one after the other, each on every
+# core.
+STAGE_JOBS := $(shell echo $$(( $(JOBS) + 6 )))
 
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -129,6 +130,11 @@ code-sweep: build
 .PHONY: far-cold
 far-cold: build
 	CALIBRATION_FAR_COLD=1 BENCH_WORKERS=1 signoff sim signoff/navmdac.toml calibration --corner tt,fast_hot --at fclk=10e6 --samples 0 -j 2 --out build/far_cold
+
+# the search at 85 C and its code's conversions over the slow_cold mismatch samples, outside CI (design notes)
+.PHONY: cross-mismatch
+cross-mismatch: build
+	CALIBRATION_CROSS_MISMATCH=1 BENCH_WORKERS=1 signoff sim signoff/navmdac.toml calibration --corner slow_cold --at fclk=10e6 --samples 4 -j 2 --out build/cross_mismatch
 
 # datasheet tables and plots from a finished run, e.g. make datasheet RUN="the CI run of <date> on commit <hash>"
 .PHONY: datasheet

@@ -59,7 +59,11 @@ xnext voutp voutn next_cm sample sample_b top top_b shared 0 navmdac_next_stage
 
 * Trapezoidal: against a run at reltol 1e-4 and 0.2 ns steps (slow_cold, -40 C) it put the final
 * common mode 98 uV off where gear was 243 uV off, with the same settling time, for a fifth less CPU.
-.option method=trap klu
+* ngspice's own sparse solver, not KLU: once the rail was up at 85 C, KLU took about 15 Newton
+* iterations a time point (3.4 at -40 C) and 15 to 21 minutes a run; its first factorisation here is
+* of the unpowered operating point. The sparse solver takes 3.4 at both ends and about 3 minutes a run,
+* with the same settling time and the bias current within 0.2 nA at tt (design notes, CI time).
+.option method=trap
 .tran 0.1n {stop} 0 1n
 
 .control

@@ -553,6 +553,15 @@ CI time after the run of dfe6044
 
    A fresh clone of e124bd3 (empty HOME, 8 cores, ``CI=true``) took 122.8 minutes and 902.1 CPU-minutes (printed by ``.ci/run``), against 155.2 and 1118.5 for dfe6044. navmdac_core ended SIGNOFF PASS. navmdac ended SIGNOFF FAIL with 30 of 32 spec items passed: every row that gave a value was met, but startup_time and startup_bias had no value at tt and 85 C, where ngspice had not finished after the deck's 30 minutes. Those runs take 15 to 21 minutes with the machine to themselves, so the start-up bench now allows 60. Its four mismatch samples started 54 to 64 minutes into its sign-off and ended about 121 minutes in, every flag low, with the codes of the run of dfe6044: 11 and 13 with 5.67, 4.59 and 5.54 mV (residue_error, residue_error_cross and residue_error_far), 7 and 10 with 2.50, 2.27 and 3.60 mV, 13 and 14 with 3.10, 2.83 and 2.98 mV, and 14 and 15 with 2.46, 2.31 and 3.17 mV. With up to 14 simulations on the 8 cores, and the eight slots full from the samples' start to the end, the run is bound by CPU time, not by the order of its jobs. What would bring the bench within CI's time is fewer simulated cycles: one conversion a code instead of two (on the tables of dfe6044 the eight inputs at the edge of each code's region farther from the full-scale input before it read 0.01 to 0.9 mV above the sixteen, and 6.46 mV for slow_cold's own code, so that set is the stricter one and the design would miss with it), fewer mismatch samples, or the code found at 85 C converted over mismatch outside CI. Each of these changes what the rows judge, so none was made.
 
+CI time after the run of e124bd3
+   The automatic CI of a55943f (the start-up bench at 60 minutes a run) stopped at its 120 minutes. Three changes of 2026-12-26 were measured on the decks of the run of e124bd3 (scratch runs, one ngspice thread each, the signoff run's .spiceinit):
+
+   - The start-up bench's runs at 85 C. From 0.5 us on, with the rail up, KLU took about 15 Newton iterations a time point against 3.4 at -40 C, and the time step fell to about 90 ps through every p2. At 55 C it was the same, at 25 C not. Trim 15 in place of 0 and the deck without the logic sink changed nothing, and gear or a damped trapezoid (xmu 0.45 and 0.3) ran slower still. With ngspice's own sparse solver the same deck took 3.4 iterations a point at 85 C. KLU keeps the pivot order of its first factorisation, made here at the unpowered operating point with the supply at 0 V, which is our reading of the cause and was not traced in ngspice. Over the whole 6 us at tt, the sparse solver gave the same settling time at both ends (2.196 and 2.496 us) and the bias current within 0.2 nA (123.3934 against 123.3936 uA at 85 C), in 188 s against 15 to 21 minutes at 85 C, and 193 s against 165 s at -40 C. The start-up deck now takes the sparse solver, and the bench is back at signoff's 30 minutes a run. The other stage decks keep KLU: on a four-cycle calibration deck the sparse solver was still in gmin stepping after five minutes, where KLU's whole run took three.
+   - Operating points. A conversion run with the second stage spent about 70 s and 1,170 Newton iterations of gmin stepping on its operating point, while the levels' operating point before it, at the same code and temperature, took about 15 s. The levels run now writes its node voltages (wrnodev), and the run after it takes the stages' own nets as .nodeset. The operating point of slow_cold's code 8 deck then took 15 iterations and 9 s of analysis against 71 s, and over four cycles the residues read within 0.06 uV of the deck without it, with the same 1,482 time points. KLU refuses a nodeset on a net that a source alone drives (rst_n), so only the stages' nets are set. The stage bench at tt read 0.7565 mV against 0.7569 mV in the run of e124bd3 (two printed errors moved by 0.01 mV), and the swing bench at slow_cold read 1.6994 mV, as in that run (``signoff sim``, 2026-12-26). The calibration bench at slow_cold kept codes 8 and 12 with 5.5156, 3.2682 and 5.9114 mV (residue_error, residue_error_cross and residue_error_far), as in that run to 0.1 uV, and in mismatch sample 1 it kept 11 with 5.6773 and 5.5381 mV against 5.6743 and 5.5373 mV (``signoff sim`` with two samples, stopped after sample 1).
+   - The mismatch samples of the calibration bench. Each ran two searches and four conversion runs of 33 cycles, about 90 CPU-minutes, and they start last. CI now runs in each sample the search at -40 C and the conversions of its code at -40 C and at 85 C, which are the rows that issue 29 asked to stay (calibration_found_mismatch, residue_error_mismatch, residue_error_far_mismatch). The search at 85 C and its code's conversions over mismatch, about 45 CPU-minutes a sample, are ``make cross-mismatch``, and the rows calibration_found_cross_mismatch and residue_error_cross_mismatch left the configuration; ``signoff/pending`` lists them as cross_mismatch with their last figures (CI run of e124bd3). The locked rows, and the far end's conversions with both codes at slow_cold without mismatch, are unchanged.
+
+   The stage's configuration also takes six jobs more than the cores, not two, since signoff starts the samples only once every case of the locked rows has started.
+
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
 

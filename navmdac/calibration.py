@@ -36,6 +36,11 @@ def reset_cycles(setting):
     return int(np.ceil((1e-6 + setting.hold_us * 1e-6) / setting.clock.period)) + 1
 
 
+def mismatched(header):
+    """Whether the run's header draws the kit's mismatch (a sample)."""
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header, re.I | re.M) is not None
+
+
 def far_end(temp):
     """The end of the temperature range farther from the corner's temperature."""
     return max(TEMPERATURE_ENDS, key=lambda end: abs(end - temp))
@@ -187,10 +192,14 @@ def run(setting):
     # meets a slower amplifier there. Where the far end is the colder one, both codes are already converted at
     # the corner's own, slower temperature, and CI has no time for the far end's runs; CALIBRATION_FAR_COLD=1
     # runs them too (make far-cold). A code found at both temperatures is converted once at each. The case
-    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search.
+    # calibrated at the far temperature end is the 10 MS/s one only, so other clocks skip its search. In a
+    # mismatch sample CI runs the search at the corner's temperature and its code's conversions at both ends;
+    # the search at the far end and its code's conversions cost about 45 CPU-minutes a sample, which CI has
+    # no time for, and CALIBRATION_CROSS_MISMATCH=1 runs them too (make cross-mismatch).
     groups = [points[index:index + CONVERSIONS_PER_RUN] for index in range(0, len(points), CONVERSIONS_PER_RUN)]
-    crossed = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12
-    far = crossed and (cross_temp > setting.temp or os.environ.get("CALIBRATION_FAR_COLD") == "1")
+    base = abs(setting.clock.period - 1 / BASE_CLOCK) < 1e-12
+    crossed = base and (not mismatched(setting.header) or os.environ.get("CALIBRATION_CROSS_MISMATCH") == "1")
+    far = base and (cross_temp > setting.temp or os.environ.get("CALIBRATION_FAR_COLD") == "1")
     temps = (setting.temp, cross_temp) if far else (setting.temp,)
     pool = concurrent.futures.ThreadPoolExecutor(max(WORKERS, SIDE_BY_SIDE))
     try:
@@ -213,7 +222,7 @@ def run(setting):
         if crossed:
             results_cross = gather(runs[found["cross"].code, setting.temp])[0]
         if far:
-            results_far = {which: gather(runs[found[which].code, cross_temp])[0] for which in ("own", "cross")}
+            results_far = {which: gather(runs[found[which].code, cross_temp])[0] for which in found}
         bias = bias.result()
     finally:
         pool.shutdown(cancel_futures=True)
@@ -225,7 +234,7 @@ def run(setting):
     if far:
         error_far_mv = max(judged(f"conversions at {cross_temp:g} C with the code {found[which].code} found at {where:g} C",
                                   results_far[which])
-                           for which, where in (("own", setting.temp), ("cross", cross_temp)))
+                           for which, where in (("own", setting.temp), ("cross", cross_temp)) if which in found)
 
     own = found["own"]
     print(f"cycles = {own.cycles}")

@@ -86,6 +86,7 @@ class Levels:
     middle: float
     next_cmref: float = None
     next_middle: float = None
+    nodeset: Path = None
 
 
 def setting_from_environment(next_stage=False):
@@ -149,9 +150,9 @@ def cmfb_start(levels):
     if levels is None:
         return ""
     stages = [("xstage", "voutp", "voutn", levels.cmref, levels.middle)]
+    lines = [f".include {levels.nodeset}"] if levels.nodeset else []
     if levels.next_cmref is not None:
         stages.append(("xnext", "next_outp", "next_outn", levels.next_cmref, levels.next_middle))
-    lines = []
     for stage, positive, negative, cmref, middle in stages:
         lines.append(f".ic v({stage}.xcore.cmc)={cmref:.5f} v({stage}.xcore.refreshcp)={cmref:.5f} "
                      f"v({stage}.xcore.refreshcn)={cmref:.5f}\n"
@@ -259,23 +260,50 @@ write {name}.raw {saved}
 """
 
 
+# Node voltages of the levels' operating point that a run at the same code and temperature takes as .nodeset:
+# the stages' own nets. KLU cannot take a nodeset on a net that only a source drives (rst_n in a fixed-code
+# deck). From them the operating point of a conversion run with the second stage took 15 Newton iterations
+# and 9 s, against about 1,170 and 70 s of gmin stepping, with the same residues to 0.06 uV over four
+# cycles (design notes, CI time).
+NODESET = re.compile(r"^\.ic[ \t]+(v\((?:(?:xstage|xnext)\.[^)\s]+|voutp|voutn|next_outp|next_outn)\)[ \t]*=[ \t]*\S+)[ \t]*$",
+                     re.I | re.M)
+
+
 def levels_at(setting, temp, code, name):
-    """Levels at the code, from an operating point with calibration off. The search decks can't take them
-    themselves: the co-simulated logic runs once a process, and an op would use it up."""
-    names = ["cmfb_level", "middle_level"] + (["next_cmfb_level", "next_middle_level"] if setting.next_stage else [])
-    sources = ["v(xstage.xcore.cmref)", "v(xstage.t8)", "v(xnext.xcore.cmref)", "v(xnext.t8)"]
-    lets = "\n".join(f"let {one} = {source}" for one, source in zip(names, sources))
+    """Levels at the code, from an operating point with calibration off, and its node voltages as a nodeset for
+    the runs that follow. The search decks can't take them themselves: the co-simulated logic runs once a
+    process, and an op would use it up."""
+    pairs = [("cmfb_level", "v(xstage.xcore.cmref)"), ("middle_level", "v(xstage.t8)")]
+    if setting.next_stage:
+        pairs += [("next_cmfb_level", "v(xnext.xcore.cmref)"), ("next_middle_level", "v(xnext.t8)")]
+    names = [one for one, _ in pairs]
+    lets = "\n".join(f"let {one} = {source}" for one, source in pairs)
     ending = f""".option klu
 .control
 set num_threads=1
 op
+wrnodev {name}.nodes
 {lets}
 print {' '.join(names)}
 .endc
 .end
 """
     found = printed(setting.folder, name, fixed(setting, temp, [0.0], code, name, ending=ending), names, setting.next_stage)
-    return Levels(*(found[one][-1] for one in names))
+    return Levels(*(found[one][-1] for one in names), nodeset=nodeset_from(setting.folder / f"{name}.nodes"))
+
+
+def nodeset_from(nodes):
+    """The stages' nets of a wrnodev file as .nodeset lines, in a file beside it. A missing or short file fails."""
+    try:
+        text = nodes.read_text()
+    except OSError as error:
+        raise BenchError(f"the operating point's node voltages were not written: {error}") from None
+    lines = [f".nodeset {match[1]}" for match in NODESET.finditer(text)]
+    if not any(".xcore.cmref)" in line for line in lines):
+        raise BenchError(f"{nodes} holds no node voltages of the stage's core")
+    path = nodes.with_suffix(".nodeset")
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 @contextlib.contextmanager

@@ -235,3 +235,67 @@ def test_heavy_runs_wait_for_a_free_slot(monkeypatch, tmp_path):
                 pass
     with decks.slot(True):
         pass
+
+
+def test_levels_nodeset_keeps_the_stages_nets(tmp_path):
+    nodes = tmp_path / "code4_levels.nodes"
+    nodes.write_text("* Intermediate Transient Solution\n.ic v(supply) = 1.71\n.ic v(rst_n) = 0\n"
+                     ".ic v(voutp) = 0.0388\n.ic v(xstage.xcore.cmref) = 0.64\n.ic v(xnext.t8) = 0.9\n"
+                     ".ic v(xtrim0.a_27_47) = 1.7\n.ic v(next_outn) = 0.04\n")
+    path = decks.nodeset_from(nodes)
+    assert path.read_text().splitlines() == [".nodeset v(voutp) = 0.0388", ".nodeset v(xstage.xcore.cmref) = 0.64",
+                                             ".nodeset v(xnext.t8) = 0.9", ".nodeset v(next_outn) = 0.04"]
+    assert decks.cmfb_start(decks.Levels(0.64, 0.9, nodeset=path)).splitlines()[0] == f".include {path}"
+
+
+@pytest.mark.parametrize("text", [None, "* Intermediate Transient Solution\n.ic v(supply) = 1.71\n"])
+def test_levels_without_the_cores_voltages_fail(tmp_path, text):
+    nodes = tmp_path / "code4_levels.nodes"
+    if text is not None:
+        nodes.write_text(text)
+    with pytest.raises(decks.BenchError):
+        decks.nodeset_from(nodes)
+
+
+def test_mismatch_samples_are_told_by_the_header():
+    assert calibration.mismatched("* slow_cold sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not calibration.mismatched("* slow_cold\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+
+
+@pytest.mark.parametrize("temp, sample, searched, converted", [
+    (-40.0, False, {-40.0, 85.0}, {(8, -40.0), (12, -40.0), (8, 85.0), (12, 85.0)}),
+    (-40.0, True, {-40.0}, {(8, -40.0), (8, 85.0)}),
+    (27.0, False, {27.0, -40.0}, {(8, 27.0), (12, 27.0)}),
+])
+def test_calibration_runs_by_corner_and_sample(tmp_path, monkeypatch, capsys, temp, sample, searched, converted):
+    header = f".param MC_MM_SWITCH={int(sample)}\n"
+    case = decks.Setting(tmp_path, header, Path("none"), temp, 1.71, CLOCK, next_stage=True)
+    searches, runs = set(), set()
+
+    def search(here, at, name):
+        searches.add(at)
+        return calibration.Search(20, 0, 8 if at == temp else 12)
+
+    def convert(here, code, levels, points, name):
+        runs.add((code, here.temp))
+        return [("a", 0.0)], 1.0, 1.0
+
+    monkeypatch.delenv("CALIBRATION_CROSS_MISMATCH", raising=False)
+    monkeypatch.delenv("CALIBRATION_FAR_COLD", raising=False)
+    monkeypatch.setattr(calibration, "search", search)
+    monkeypatch.setattr(calibration, "convert", convert)
+    monkeypatch.setattr(calibration, "levels_at", lambda *arguments: None)
+    monkeypatch.setattr(calibration, "bias_current_ua", lambda *arguments: 10.0)
+    monkeypatch.setattr(calibration, "judged", lambda title, results: 1.0)
+    calibration.run(case)
+    printed = capsys.readouterr().out
+    assert searches == searched and runs == converted
+    assert ("cross_flag" in printed) == (not sample)
+    assert ("residue_error_far_mv" in printed) == (temp == -40.0)
+
+    # make cross-mismatch runs the far end's search over mismatch too
+    monkeypatch.setenv("CALIBRATION_CROSS_MISMATCH", "1")
+    searches.clear()
+    runs.clear()
+    calibration.run(case)
+    assert 85.0 in searches or temp != -40.0

@@ -94,6 +94,7 @@ make records    # from the model: the search over 30 comparator mismatch samples
 make model-nominal  # the model bench on the calibration bench's own points at fast_hot, a listed miss
 make code-sweep  # the calibration bench's conversions at fixed codes 0 to 2 (CODES=...) with no search, outside CI, against the code the search keeps
 make far-cold   # the calibration bench at tt and fast_hot with its conversions at the colder far end (-40 °C) too, outside CI
+make cross-mismatch  # the calibration bench's four slow_cold mismatch samples with the search at 85 °C and its code's conversions too, outside CI
 make datasheet RUN="..."  # the datasheet's tables and plots from a finished run under build/
 ```
 
