@@ -562,6 +562,8 @@ CI time after the run of e124bd3
 
    The stage's configuration also takes six jobs more than the cores, not two, since signoff starts the samples only once every case of the locked rows has started.
 
+   A fresh clone of a4f6915 (empty HOME, 8 cores, ``CI=true``) took 89.7 minutes and 636.3 CPU-minutes (printed by ``.ci/run``), against 122.8 and 902.1 for e124bd3. Both configurations ended SIGNOFF PASS with every planted fault caught, and every row was met. The calibration bench kept the codes of the run of e124bd3: 5 and 4 at tt, 8 and 12 at slow_cold, 2 and 1 at fast_hot, 15 with the flag high at 20 MS/s (24.69 mV), and 11, 7, 13 and 14 in the samples, every flag low. residue_error read 3.33, 5.52 and 3.19 mV, residue_error_cross 4.07, 3.27 and 4.07 mV, residue_error_far 5.91 mV at slow_cold, and the samples at most 5.68 mV at -40 C and 5.54 mV at 85 C. The start-up bench's runs took 9 to 12 minutes each, with the load average at 15 to 18 on the 8 cores. The samples' cases started 37 to 39 minutes into the sign-off, but their searches only 48 to 57 minutes in, since the levels runs before them waited for slots that the corners' conversion runs held, and the samples' last conversions ended the spec check 87 minutes in.
+
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
 

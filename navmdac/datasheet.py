@@ -242,7 +242,8 @@ def write_readme(path, lines):
 
 def calibration_table(folder):
     """Code, bias, cycles and flag of each corner's search and of its search at the far temperature end,
-    then the same for each mismatch sample that the run holds."""
+    then the same for each mismatch sample that the run holds. CI runs no search at the far end in a sample
+    (make cross-mismatch does), so a sample's far-end cells may say so; a corner's may not."""
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Code kept", "     - Amplifier bias current", "     - Cycles to done", "     - Flag",
              "     - Code kept at the far temperature end", "     - Flag at the far end"]
@@ -257,8 +258,11 @@ def calibration_table(folder):
         found = figures(log.read_text())
         try:
             lines += [f"   * - {name}", f"     - {found['code']:.0f}", f"     - {found['bias_ua']:.1f} uA",
-                      f"     - {found['cycles']:.0f}", f"     - {found['flag']:.0f}", f"     - {found['cross_code']:.0f}",
-                      f"     - {found['cross_flag']:.0f}"]
+                      f"     - {found['cycles']:.0f}", f"     - {found['flag']:.0f}"]
+            if "sample" in name and "cross_code" not in found and "cross_flag" not in found:
+                lines += ["     - not run in CI", "     - not run in CI"]
+            else:
+                lines += [f"     - {found['cross_code']:.0f}", f"     - {found['cross_flag']:.0f}"]
         except KeyError as missing:
             raise DatasheetError(f"{log} has no {missing}") from None
     return lines

@@ -117,6 +117,21 @@ def test_calibration_table_needs_the_flags(tmp_path):
         datasheet.calibration_table(tmp_path)
 
 
+def test_calibration_table_says_where_a_sample_ran_no_far_end_search(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_calibration(tmp_path, corner, 2)
+    write_calibration(tmp_path, "slow_cold_sample_1", 11)
+    log = tmp_path / "calibration" / "slow_cold_sample_1" / "command.log"
+    log.write_text("cycles = 25\nflag = 0\ncode = 11\nbias_ua = 30.1\n")
+    lines = datasheet.calibration_table(tmp_path)
+    assert lines[-2:] == ["     - not run in CI", "     - not run in CI"]
+
+    # a corner's far-end search is always run, and a sample's half-printed one is an error
+    log.write_text("cycles = 25\nflag = 0\ncode = 11\nbias_ua = 30.1\ncross_code = 12\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.calibration_table(tmp_path)
+
+
 def write_netlists(folder, heads):
     netlists = folder / "netlists"
     netlists.mkdir(parents=True)
