@@ -556,13 +556,13 @@ CI time after the run of dfe6044
 CI time after the run of e124bd3
    The automatic CI of a55943f (the start-up bench at 60 minutes a run) stopped at its 120 minutes. Three changes of 2026-12-26 were measured on the decks of the run of e124bd3 (scratch runs, one ngspice thread each, the signoff run's .spiceinit):
 
-   - The start-up bench's runs at 85 C. From 0.5 us on, with the rail up, KLU took about 15 Newton iterations a time point against 3.4 at -40 C, and the time step fell to about 90 ps through every p2. At 55 C it was the same, at 25 C not. Trim 15 in place of 0 and the deck without the logic sink changed nothing, and gear or a damped trapezoid (xmu 0.45 and 0.3) ran slower still. With ngspice's own sparse solver the same deck took 3.4 iterations a point at 85 C. KLU keeps the pivot order of its first factorisation, made here at the unpowered operating point with the supply at 0 V, which is our reading of the cause and was not traced in ngspice. Over the whole 6 us at tt, the sparse solver gave the same settling time at both ends (2.196 and 2.496 us) and the bias current within 0.2 nA (123.3934 against 123.3936 uA at 85 C), in 188 s against 15 to 21 minutes at 85 C, and 193 s against 165 s at -40 C. The start-up deck now takes the sparse solver, and the bench is back at signoff's 30 minutes a run. The other stage decks keep KLU: on a four-cycle calibration deck the sparse solver was still in gmin stepping after five minutes, where KLU's whole run took three.
+   - The start-up bench's runs at 85 C. Over the first 0.5 us KLU took 3.2 Newton iterations a time point, but over the first 2 us 15 (3.4 at -40 C), so from about the end of the 1 us supply ramp on it took far more, and the time step fell to about 90 ps through the second half of every cycle. At 55 C it was the same, at 25 C not. Trim 15 in place of 0 and the deck without the logic sink kept 10.5 to 11.6 iterations a point over 1.4 us (10.9 as it stands), and gear or a damped trapezoid (xmu 0.45 and 0.3) ran slower still. With ngspice's own sparse solver the same deck took 3.4 iterations a point at 85 C. KLU keeps the pivot order of its first factorisation, made here at the unpowered operating point with the supply at 0 V, which is our reading of the cause and was not traced in ngspice. Over the whole 6 us at tt, the sparse solver gave the same settling time at both ends (2.196 and 2.496 us) and the bias current within 0.2 nA (123.3934 against 123.3936 uA at 85 C), in 188 s against 15 to 21 minutes at 85 C, and 193 s against 165 s at -40 C. The start-up deck now takes the sparse solver, and the bench is back at signoff's 30 minutes a run. The other stage decks keep KLU: on a four-cycle calibration deck the sparse solver was still in gmin stepping after five minutes, where KLU's whole run took three.
    - Operating points. A conversion run with the second stage spent about 70 s and 1,170 Newton iterations of gmin stepping on its operating point, while the levels' operating point before it, at the same code and temperature, took about 15 s. The levels run now writes its node voltages (wrnodev), and the run after it takes the stages' own nets as .nodeset. The operating point of slow_cold's code 8 deck then took 15 iterations and 9 s of analysis against 71 s, and over four cycles the residues read within 0.06 uV of the deck without it, with the same 1,482 time points. KLU refuses a nodeset on a net that a source alone drives (rst_n), so only the stages' nets are set. The stage bench at tt read 0.7565 mV against 0.7569 mV in the run of e124bd3 (two printed errors moved by 0.01 mV), and the swing bench at slow_cold read 1.6994 mV, as in that run (``signoff sim``, 2026-12-26). The calibration bench at slow_cold kept codes 8 and 12 with 5.5156, 3.2682 and 5.9114 mV (residue_error, residue_error_cross and residue_error_far), as in that run to 0.1 uV, and in mismatch sample 1 it kept 11 with 5.6773 and 5.5381 mV against 5.6743 and 5.5373 mV (``signoff sim`` with two samples, stopped after sample 1).
    - The mismatch samples of the calibration bench. Each ran two searches and four conversion runs of 33 cycles, about 90 CPU-minutes, and they start last. CI now runs in each sample the search at -40 C and the conversions of its code at -40 C and at 85 C, which are the rows that issue 29 asked to stay (calibration_found_mismatch, residue_error_mismatch, residue_error_far_mismatch). The search at 85 C and its code's conversions over mismatch, about 45 CPU-minutes a sample, are ``make cross-mismatch``, and the rows calibration_found_cross_mismatch and residue_error_cross_mismatch left the configuration; ``signoff/pending`` lists them as cross_mismatch with their last figures (CI run of e124bd3). The locked rows, and the far end's conversions with both codes at slow_cold without mismatch, are unchanged.
 
    The stage's configuration also takes six jobs more than the cores, not two, since signoff starts the samples only once every case of the locked rows has started.
 
-   A fresh clone of a4f6915 (empty HOME, 8 cores, ``CI=true``) took 89.7 minutes and 636.3 CPU-minutes (printed by ``.ci/run``), against 122.8 and 902.1 for e124bd3. Both configurations ended SIGNOFF PASS with every planted fault caught, and every row was met. The calibration bench kept the codes of the run of e124bd3: 5 and 4 at tt, 8 and 12 at slow_cold, 2 and 1 at fast_hot, 15 with the flag high at 20 MS/s (24.69 mV), and 11, 7, 13 and 14 in the samples, every flag low. residue_error read 3.33, 5.52 and 3.19 mV, residue_error_cross 4.07, 3.27 and 4.07 mV, residue_error_far 5.91 mV at slow_cold, and the samples at most 5.68 mV at -40 C and 5.54 mV at 85 C. The start-up bench's runs took 9 to 12 minutes each, with the load average at 15 to 18 on the 8 cores. The samples' cases started 37 to 39 minutes into the sign-off, but their searches only 48 to 57 minutes in, since the levels runs before them waited for slots that the corners' conversion runs held, and the samples' last conversions ended the spec check 87 minutes in.
+   A fresh clone of a4f6915 (empty HOME, 8 cores, ``CI=true``) took 89.7 minutes and 636.3 CPU-minutes (printed by ``.ci/run``), against 122.8 and 902.1 for e124bd3. Both configurations ended SIGNOFF PASS with every planted fault caught, and every row was met. The calibration bench kept the codes of the run of e124bd3: 5 and 4 at tt, 8 and 12 at slow_cold, 2 and 1 at fast_hot, 15 with the flag high at 20 MS/s (24.69 mV), and 11, 7, 13 and 14 in the samples, every flag low. residue_error read 3.33, 5.52 and 3.19 mV, residue_error_cross 4.07, 3.27 and 4.07 mV, residue_error_far 5.91 mV at slow_cold, and the samples at most 5.68 mV at -40 C and 5.54 mV at 85 C. Against the run of e124bd3, whose stage decks differ by the nodesets alone, figures moved by 33 uV at most (residue_error at fast_hot, 3.1907 against 3.1574 mV; residue_error_cross there 4.0711 against 4.0656 mV, function_swing over mismatch at fast_hot 5.5465 against 5.5597 mV, model_agreement at tt 0.1499 against 0.1464 mV), so over a whole run the operating point's starting guess moves a residue by tens of microvolts, not the 0.06 uV of the four-cycle deck. The start-up bench's runs took 9 to 12 minutes each, with the load average at 15 to 18 on the 8 cores. The samples' cases started 37 to 39 minutes into the sign-off, but their searches only 48 to 57 minutes in, since the levels runs before them waited for slots that the corners' conversion runs held, and the samples' last conversions ended the spec check 87 minutes in. A fresh clone of 7c16512 (that run's documents and the datasheet generator's change) took 87.5 minutes and 622.9 CPU-minutes, ended SIGNOFF PASS on both configurations with every planted fault caught, and gave the same figures to the table's digits.
 
 The ladder, the comparator, the decode and the clock buffers drawn
    Each block is drawn by its own script on the shared drawing code and judged by DRC, LVS and extraction in the drawn core's configuration (``signoff run signoff/navmdac_core.toml --only drc,lvs,pex``, all six cells clean, 2026-12-24). As first drawn, before the clock buffers, the decode and the comparator were resized for their drawn wire (calibration flagged at slow_cold with the drawn blocks, above), they measured:
