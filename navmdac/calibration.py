@@ -12,7 +12,7 @@ import numpy as np
 
 from . import conversions, measure
 from .decks import (BASE_CLOCK, MAX_STEP, METHOD, RELTOL, ROOT, WORKERS, BenchError, common, control, convert, converted_apart,
-                    gather, header_at, levels_at, printed, setting_from_environment, simulate, trim_buffers)
+                    gather, header_at, levels_at, mismatched, printed, setting_from_environment, simulate, trim_buffers)
 
 RESET_CYCLES = 2
 SEARCH_CYCLES = 40
@@ -34,11 +34,6 @@ def reset_cycles(setting):
     if not setting.hold_us:
         return RESET_CYCLES
     return int(np.ceil((1e-6 + setting.hold_us * 1e-6) / setting.clock.period)) + 1
-
-
-def mismatched(header):
-    """Whether the run's header draws the kit's mismatch (a sample)."""
-    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header, re.I | re.M) is not None
 
 
 def far_end(temp):

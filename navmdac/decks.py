@@ -105,6 +105,11 @@ def setting_from_environment(next_stage=False):
     return Setting(folder, header, netlist, temp, vdd, conversions.Clock(1 / frequency), offset_mv, hold_us, next_stage)
 
 
+def mismatched(header):
+    """Whether the run's header draws the kit's mismatch (a sample)."""
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header, re.I | re.M) is not None
+
+
 def header_at(header, temp):
     lines = [line for line in header.splitlines() if not line.lower().startswith(".temp")]
     return "\n".join(lines + [f".temp {temp}"])

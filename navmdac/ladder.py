@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .decks import mismatched
 
 # The run's time grows with the square of the copies (25: 6 CPU-seconds, 100: 90), so CI takes 25 a
 # sample and the records outside CI 200.
@@ -57,7 +58,7 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         sys.exit(f"the ladder bench runs under signoff, which sets {missing}")
-    if "MC_MM_SWITCH=1" not in header.replace(" ", ""):
+    if not mismatched(header):
         sys.exit("the ladder bench needs a mismatch sample: its header has no MC_MM_SWITCH=1")
     (folder / "ladder.sp").write_text(deck(header, netlist, copies))
     run = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, capture_output=True, text=True)

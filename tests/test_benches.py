@@ -258,8 +258,8 @@ def test_levels_without_the_cores_voltages_fail(tmp_path, text):
 
 
 def test_mismatch_samples_are_told_by_the_header():
-    assert calibration.mismatched("* slow_cold sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
-    assert not calibration.mismatched("* slow_cold\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert decks.mismatched("* slow_cold sample 2\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not decks.mismatched("* slow_cold\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
 
 
 @pytest.mark.parametrize("temp, sample, searched, converted", [
@@ -298,4 +298,4 @@ def test_calibration_runs_by_corner_and_sample(tmp_path, monkeypatch, capsys, te
     searches.clear()
     runs.clear()
     calibration.run(case)
-    assert 85.0 in searches or temp != -40.0
+    assert searches == {temp, calibration.far_end(temp)}
